@@ -1,0 +1,67 @@
+"""LEF abstracts written from the drawn shapes."""
+
+from pathlib import Path
+
+import jinja2
+import klayout.db as db
+
+from slat.place import dbu
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+USES = {"VDD": "POWER", "VSS": "GROUND"}
+
+
+def um(value):
+    return f"{value / dbu(1):.3f}"
+
+
+def rectangles(region):
+    rects = []
+    for polygon in region.merged().each():
+        for piece in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = piece.bbox()
+            rects.append(f"{um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)}")
+    return sorted(rects, key=lambda r: [float(v) for v in r.split()[::-1]])
+
+
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                              keep_trailing_newline=True)
+
+
+def macro(cell, template, klass="CORE", generator=""):
+    pins = []
+    for name in cell.ports:
+        direction = cell.directions[name]
+        region = cell.region("Metal1.drawing", name)
+        pin = {
+            "name": name,
+            "direction": DIRECTIONS[direction],
+            "use": USES.get(name, "SIGNAL"),
+            "shape": "ABUTMENT" if name in USES else "",
+            "layer": "Metal1",
+            "rects": rectangles(region),
+            "gate_area": "",
+            "diff_area": "",
+        }
+        if name not in USES:
+            if cell.gate_area.get(name):
+                pin["gate_area"] = f"{cell.gate_area[name]:.4f}"
+            diffusion = cell.diffusion_area(name)
+            if diffusion:
+                pin["diff_area"] = f"{diffusion:.4f}"
+        pins.append(pin)
+    inner = db.Region()
+    for rect, net in cell.shapes.get("Metal1.drawing", []):
+        if net not in cell.ports:
+            inner.insert(db.Box(*rect))
+    return environment().get_template("lef.j2").render(
+        generator=generator, name=cell.name, klass=klass, width=um(cell.width), height=um(cell.height),
+        site=template["site.name"], pins=pins, obstructions=rectangles(inner))
+
+
+def site(template, generator=""):
+    return environment().get_template("site.j2").render(
+        generator=generator, name=template["site.name"], symmetry=template["site.symmetry"],
+        width=um(dbu(template["site.width"])), height=um(dbu(template["height"])))

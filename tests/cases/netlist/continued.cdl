@@ -1,0 +1,10 @@
+* device and port lists split over continuation lines
+.SUBCKT good_continued A Y
++ VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MN0 Y A VSS VSS sg13_lv_nmos
++ w=0.74u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.10u
+* a comment between the lines
++ l=0.13u ng=1
+.ENDS good_continued

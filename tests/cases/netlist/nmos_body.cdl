@@ -1,0 +1,5 @@
+.SUBCKT bad_nmos_body A Y VDD VSS
+*.PININFO A:I Y:O VDD:B VSS:B
+MP0 Y A VDD VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+MN0 Y A VSS VDD sg13_lv_nmos w=0.74u l=0.13u ng=1
+.ENDS

@@ -1,0 +1,5 @@
+* no port directions at all
+.SUBCKT bad_no_pininfo A Y VDD VSS
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+MP0 Y A VDD VDD sg13_lv_pmos w=1.10u l=0.13u ng=1
+.ENDS

@@ -1,0 +1,5 @@
+rules:
+  - rule: M1.b
+    value: 0.18
+    key: M1_b
+    deck: rule_decks/beol/5_19_via1.drc

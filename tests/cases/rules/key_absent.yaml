@@ -1,0 +1,5 @@
+rules:
+  - rule: M1.b
+    value: 0.18
+    key: M1_bb
+    deck: rule_decks/beol/5_16_metal1.drc

@@ -1,0 +1,60 @@
+# SLAT
+
+SLAT is a small standard-cell library for IHP SG13G2 at 1.2 V. Its rows are 8 Metal1 tracks tall (3.36 um) on a site of our own, `SlatSite`, so they are shorter than the kit's 9-track rows and never abut sg13g2_stdcell. Every leaf layout is found by solvers from the cell's transistor netlist. CP-SAT chooses the placement and z3 the routing. The proof record of each cell shows that its width is the least at which it can be routed, and that its routing is the cheapest for its placement. The project's own code writes the GDS, the LEF and the other views from that layout.
+
+The library is built up to three larger pieces:
+
+- an 8-bit ripple-carry adder macro, `slat_adder8`, tiled from full-adder slices
+- an OpenROAD block that uses every row cell
+- a measurement study of the static mirror and modified GDI full adders, compared with the kit's cells on extracted netlists
+
+This release builds `slat_inv_x1`, `slat_tap` and `slat_tie`. Every other cell, view and bench is already named in the sign-off configuration, and what is not built yet is listed in `signoff/pending` with its reason.
+
+## Building and testing
+
+From a fresh clone:
+
+```
+make          # GDS, LEF and proof record of every leaf, and the site LEF, under build/
+make test     # pytest, then signoff run signoff/slat.toml, then signoff/pending
+```
+
+`make -j` is safe, and a change to one cell's netlist rebuilds only that cell. After a change to the generator, `make views` copies the rebuilt LEF files and proof records over the committed copies in `lef/` and `reports/leaves/`, which the tests compare with a rebuild. `make clean` removes `build/`.
+
+CI runs `bash .ci/run`, which installs any missing tool that Debian packages, makes a virtual environment `.venv` from `requirements.txt` with an empty HOME, and then runs `make -j` and `make test`. It prints the wall time of each step and ends with `signoff/pending`.
+
+The last line of `signoff run` is the verdict. SIGNOFF PASS is the only sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Requirements
+
+| Tool | Use |
+|---|---|
+| IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` | layer map, device models, DRC and LVS decks |
+| KLayout | the kit's DRC deck in `signoff` |
+| Magic and Netgen | extraction and LVS in `signoff` |
+| ngspice | schematic and extracted benches, characterisation |
+| OpenROAD | the block and the macro (not built in this release) |
+| Python 3.11 | the generator and the tests, with the packages pinned in `requirements.txt` |
+| `signoff` | the machine's sign-off command |
+
+Every package in `requirements.txt` installs from PyPI under the name and version given there. None has been replaced by another package.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| `Makefile` | every build step, one rule per cell and view |
+| `.ci/run` | the CI script |
+| `tech/` | `template.yaml` (the 8-track template) and `rules.yaml` (the rule values read from the kit's deck) |
+| `cells/` | transistor netlists, `NAME.cdl` |
+| `slat/` | the Python package (netlist, placement, routing, drawing, LEF and later steps) |
+| `templates/` | jinja2 templates for LEF, decks, Liberty and Verilog |
+| `benches/` | SPICE testbenches that `signoff` runs |
+| `lef/`, `lib/`, `verilog/` | committed views |
+| `signoff/` | `slat.toml`, `slat.limits.toml` and `pending` |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (planted faults) |
+| `reports/` | solver proof records and study tables |
+| `doc/` | design notes, `design_review.rst` and datasheets |
+| `macro/`, `block/` | the adder macro and the OpenROAD block |
+
+`build/` holds everything generated and is never committed.

@@ -108,7 +108,12 @@ def leaf(frame, routing):
     cell = base(circuit.name, placement.width, t)
     cell.directions = dict(circuit.directions)
     cell.ports = list(circuit.ports)
-    cell.add("pSD.drawing", (0, dbu(t["psd.bottom"]), placement.width, dbu(t["psd.top"])))
+    psd_bottom = dbu(t["psd.bottom"])
+    if frame.pband[0] - psd_bottom < dbu(r.value("pSD.i")) or psd_bottom - frame.nband[1] < dbu(r.value("pSD.j")):
+        raise DrawError(f"{circuit.name}: the pSD edge is too near a device band")
+    if frame.y(frame.gate_track) - frame.placement_spacing().pad // 2 - frame.nband[1] < dbu(r.value("Gat.d")):
+        raise DrawError(f"{circuit.name}: a gate pad comes within Gat.d of the NMOS diffusion")
+    cell.add("pSD.drawing", (0, psd_bottom, placement.width, dbu(t["psd.top"])))
 
     # DIFFUSION: where two devices of unequal width share a diffusion, the wider one keeps Act.c past its gate
     spacing = frame.placement_spacing()
@@ -203,7 +208,7 @@ def tap(name, template, rules):
     middle = width // 2
     pitch = contact + space
 
-    # PTAP: its pSD stays clear of a mirrored tap below and of NMOS gates there
+    # PTAP: its pSD stays clear of a mirrored tap below, of NMOS gates there and of NMOS diffusion beside
     psd_bottom = max(dbu(r.value("pSD.b")) // 2, dbu(r.value("pSD.j")) - dbu(t["nmos_band"][0]))
     psd_bottom = -(-psd_bottom // 10) * 10
     ptap_bottom = psd_bottom + dbu(r.value("pSD.c1"))
@@ -215,6 +220,8 @@ def tap(name, template, rules):
     ptap = (xs[0] - contact // 2 - enclosure, ptap_bottom, xs[1] + contact // 2 + enclosure, ptap_top)
     cell.add("Activ.drawing", ptap)
     psd = (ptap[0] - dbu(r.value("pSD.c1")), psd_bottom, ptap[2] + dbu(r.value("pSD.c1")), ptap_top + dbu(r.value("pSD.c1")))
+    if psd[0] < dbu(r.value("pSD.d")) - dbu(r.value("Act.b")) // 2:
+        raise DrawError(f"{name}: the ptap pSD comes within pSD.d of diffusion beside the cell")
     if psd[2] - psd[0] < strip or psd[3] - psd[1] < strip:
         raise DrawError(f"{name}: the ptap pSD is narrower than pSD.a")
     cell.add("pSD.drawing", psd)

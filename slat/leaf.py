@@ -23,7 +23,10 @@ class LeafError(Exception):
     pass
 
 
-def generate(name, root=ROOT, out=None, cells=None, seed=SEED, rlimit=RLIMIT, conflicts=CONFLICTS):
+def generate(name, root=ROOT, out=None, cells=None, seed=None, rlimit=None, conflicts=None):
+    seed = SEED if seed is None else seed
+    rlimit = RLIMIT if rlimit is None else rlimit
+    conflicts = CONFLICTS if conflicts is None else conflicts
     root = Path(root)
     out = Path(out) if out else root / "build"
     template = load_template(root / "tech" / "template.yaml")
@@ -122,7 +125,7 @@ def main(argv=None):
         if not args.name:
             parser.error("a cell name or --site")
         cell, records = generate(args.name, out=args.out)
-    except (LeafError, NetlistError, PlaceError, RouteError, TechError, draw.DrawError) as error:
+    except (LeafError, NetlistError, PlaceError, RouteError, TechError, draw.DrawError, lef.LefError) as error:
         print(f"slat.leaf: {error}", file=sys.stderr)
         return 1
     print(f"{cell.name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, {len(records)} solver records")

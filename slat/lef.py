@@ -12,6 +12,10 @@ DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
 USES = {"VDD": "POWER", "VSS": "GROUND"}
 
 
+class LefError(Exception):
+    pass
+
+
 def um(value):
     return f"{value / dbu(1):.3f}"
 
@@ -33,8 +37,12 @@ def environment():
 def macro(cell, template, klass="CORE", generator=""):
     pins = []
     for name in cell.ports:
-        direction = cell.directions[name]
+        direction = cell.directions.get(name)
+        if direction not in DIRECTIONS:
+            raise LefError(f"{cell.name}: port {name} has no direction")
         region = cell.region("Metal1.drawing", name)
+        if region.is_empty():
+            raise LefError(f"{cell.name}: port {name} has no Metal1")
         pin = {
             "name": name,
             "direction": DIRECTIONS[direction],

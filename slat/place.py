@@ -42,6 +42,11 @@ class Spacing:
         end = gate // 2 + to_gate + cont + enclosure
         if end < gate // 2 + dbu(rules.value("Act.c")):
             raise PlaceError("an end diffusion would be shorter than Act.c")
+        if gate < dbu(rules.value("Gat.a")):
+            raise PlaceError("the gate length is under Gat.a")
+        # a wider device's diffusion steps down Act.c past its gate, and the step keeps Gat.d from the next gate
+        if pad + poly_space < gate + dbu(rules.value("Act.c")) + dbu(rules.value("Gat.d")):
+            raise PlaceError("a diffusion step would come within Gat.d of a gate")
         half_activ_space = dbu(rules.value("Act.b")) // 2
         return cls(
             gate=gate,

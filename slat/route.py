@@ -70,9 +70,13 @@ class Frame:
         self.nband = tuple(dbu(v) for v in t["nmos_band"])
         self.pband = tuple(dbu(v) for v in t["pmos_band"])
         self.routing_tracks = range(1, self.ntracks - 1)
+        # rails wider than the M1.e threshold would need the wide-metal space next to them
+        rail_space = self.space
+        if dbu(t["rails.width"]) > dbu(r.value("M1.e.width")):
+            rail_space = dbu(r.value("M1.e"))
         self.half_height = {}
         for k in self.routing_tracks:
-            room = min(k * self.pitch - self.rail_half, self.height - self.rail_half - k * self.pitch) - self.space
+            room = min(k * self.pitch - self.rail_half, self.height - self.rail_half - k * self.pitch) - rail_space
             self.half_height[k] = max(self.wire_half, min(self.landing_half_y, room))
         self._junctions()
         self._columns()
@@ -235,13 +239,14 @@ class Routing:
 class Router:
     """The z3 model of one frame; route() proves the cheapest routing or unroutable."""
 
-    spent = 0
-
     def __init__(self, frame, seed=1, rlimit=20_000_000):
         self.frame = frame
         self.seed = seed
         self.rlimit = rlimit
         self.records = []
+        # a context of its own, so that results never depend on what ran before in the process
+        self.ctx = z3.Context()
+        self.spent = 0
         self._build()
 
     def _build(self):
@@ -256,9 +261,9 @@ class Router:
         net_var = {}
         used = {}
         for p in f.pieces:
-            used[p.index] = z3.Bool(f"u{p.index}")
+            used[p.index] = z3.Bool(f"u{p.index}", self.ctx)
         for key, p in f.node.items():
-            bools = {n: z3.Bool(f"n{p.index}_{n}") for n in self.nets}
+            bools = {n: z3.Bool(f"n{p.index}_{n}", self.ctx) for n in self.nets}
             net_var[key] = bools
             constraints.append(z3.PbLe([(b, 1) for b in bools.values()], 1))
             constraints.append(used[p.index] == z3.Or(list(bools.values())))
@@ -282,7 +287,7 @@ class Router:
                     constraints.append(z3.Not(used[p.index]))
             elif p.kind == "land":
                 (a,) = p.anchors
-                constraints.append(z3.Implies(used[p.index], z3.Or([net_var[a][n] for n in self.port_nets] or [False])))
+                constraints.append(z3.Implies(used[p.index], z3.Or([net_var[a][n] for n in self.port_nets] or [z3.BoolVal(False, self.ctx)])))
         for c, k, net in f.strips:
             constraints.append(used[f.vedge[c, k].index])
 
@@ -318,10 +323,10 @@ class Router:
                     constraints.append(z3.Not(both))
                     continue
                 bridges = self._bridges(p, q, used)
-                constraints.append(z3.Implies(both, z3.Or(bridges) if bridges else False))
+                constraints.append(z3.Implies(both, z3.Or(bridges) if bridges else z3.BoolVal(False, self.ctx)))
 
         # CONNECTIVITY: every used node descends to its net's root
-        level = {key: z3.Int(f"d{f.node[key].index}") for key in f.node}
+        level = {key: z3.Int(f"d{f.node[key].index}", self.ctx) for key in f.node}
         roots = {}
         for key in sorted(f.fixed):
             net = f.fixed[key]
@@ -342,7 +347,7 @@ class Router:
                     continue
                 other = p.anchors[1] if p.anchors[0] == key else p.anchors[0]
                 ways.append(z3.And(used[p.index], level[other] < level[key]))
-            constraints.append(z3.Implies(used[node.index], z3.Or(ways) if ways else False))
+            constraints.append(z3.Implies(used[node.index], z3.Or(ways) if ways else z3.BoolVal(False, self.ctx)))
         for net in self.nets:
             if net not in supplies and net not in roots and net in self.port_nets:
                 raise RouteError(f"{circuit.name}: port {net} reaches no device")
@@ -393,8 +398,8 @@ class Router:
     def _same_net(self, p, q, net_var):
         drop, other = (p, q) if p.kind == "drop" else (q, p)
         if other.kind == "drop":
-            return z3.BoolVal(drop.net == other.net)
-        return net_var[other.anchors[0]].get(drop.net, z3.BoolVal(False))
+            return z3.BoolVal(drop.net == other.net, self.ctx)
+        return net_var[other.anchors[0]].get(drop.net, z3.BoolVal(False, self.ctx))
 
     @staticmethod
     def _stacked(p, q):
@@ -413,11 +418,11 @@ class Router:
                     continue
                 lo, hi = sorted((a[0], b[0]))
                 chain = [used[f.hedge[c, a[1]].index] for c in range(lo, hi)]
-                ways.append(z3.And(chain) if chain else z3.BoolVal(True))
+                ways.append(z3.And(chain) if chain else z3.BoolVal(True, self.ctx))
         return ways
 
     def _check(self, bound, step):
-        solver = z3.Solver()
+        solver = z3.Solver(ctx=self.ctx)
         solver.set("random_seed", self.seed)
         solver.set("rlimit", self.rlimit)
         solver.add(self.constraints)
@@ -430,8 +435,7 @@ class Router:
             if key == "rlimit count":
                 total = int(stats.get_key_value(key))
         # z3 keeps one resource count for the whole process
-        count = total - Router.spent
-        Router.spent = total
+        count, self.spent = total - self.spent, total
         if answer == z3.unknown:
             raise RouteError(f"{self.frame.circuit.name}: z3 gave no answer for {step} within rlimit {self.rlimit} "
                              f"({solver.reason_unknown()})")

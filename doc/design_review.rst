@@ -25,7 +25,7 @@ The architecture was examined by a design review before any layout existed, and 
    * - R3. Placement ignores the gate band, so series stacks cannot be drawn.
      - Two padded gates at 0.31 um put their contact pads 0.01 um apart on track 4, against Gat.b of 0.18 um.
      - blocker
-     - The placement model takes the band spacings from the rule table (0.48 um between padded gates, 0.395 um from a pad to bare poly, 0.51 um across a contacted diffusion, 0.68 um beside a Metal1 strap that crosses the band unless the net hops on Via1 and Metal2).
+     - The placement model takes the band spacings from the rule table: every gate carries a pad, so gates are at least 0.48 um apart, and 0.51 um across a contacted diffusion. A Metal1 strap that crosses the band is judged by the router, whose explicit spacing constraints keep it M1.b from every pad of another net, so a strap beside a tight gate is refused and the net takes a column further out.
      - tests/test_place.py (pitch of a three-high series stack). The ``drc`` of slat_fa_mirror_x1 and slat_maj3_x1 is not built yet.
    * - R4. A routing unsat was counted as a width proof.
      - z3 finds the first placement at width W unroutable and the width moves to W + 1, although another placement at W may route.

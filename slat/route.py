@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import z3
 
-from slat.place import dbu
+from slat.place import Spacing, contact_nets, dbu
 
 SOLVER = f"z3 {z3.get_version_string()}"
 
@@ -47,7 +47,7 @@ class Frame:
     pieces: list = field(default_factory=list)
     fixed: dict = field(default_factory=dict)     # (column, track) -> net
     contact_nodes: set = field(default_factory=set)
-    strips: list = field(default_factory=list)    # (column, track, track + 1, net) of contact strips
+    strips: list = field(default_factory=list)    # (column, lower track, net) of each contact strip segment
 
     def __post_init__(self):
         t, r = self.template, self.rules
@@ -121,12 +121,10 @@ class Frame:
                     self._add_junction(kind, terms[1], slot.x + sp_offset, [device])
 
     def placement_spacing(self):
-        from slat.place import Spacing
         return Spacing.from_rules(self.template, self.rules)
 
     @property
     def contacted(self):
-        from slat.place import contact_nets
         return contact_nets(self.circuit)
 
     def _add_junction(self, kind, net, x, devices):
@@ -254,9 +252,7 @@ class Router:
         circuit = f.circuit
         self.nets = circuit.nets()
         supplies = {"VDD", "VSS"}
-        ports = [n for n in circuit.ports if n not in supplies and circuit.directions.get(n) != "inout" or
-                 (n not in supplies and n in circuit.ports)]
-        self.port_nets = sorted(set(ports))
+        self.port_nets = sorted(n for n in circuit.ports if n not in supplies)
         constraints = []
         net_var = {}
         used = {}
@@ -288,7 +284,7 @@ class Router:
             elif p.kind == "land":
                 (a,) = p.anchors
                 constraints.append(z3.Implies(used[p.index], z3.Or([net_var[a][n] for n in self.port_nets] or [z3.BoolVal(False, self.ctx)])))
-        for c, k, net in f.strips:
+        for c, k, _ in f.strips:
             constraints.append(used[f.vedge[c, k].index])
 
         # CELL EDGES
@@ -311,13 +307,11 @@ class Router:
                     continue
                 both = z3.And(used[p.index], used[q.index])
                 if d == 0:
-                    for n in self.nets:
-                        pa, qa = net_var[p.anchors[0]][n], net_var[q.anchors[0]][n]
-                        if p.kind == "drop" or q.kind == "drop":
-                            continue
-                        constraints.append(z3.Implies(both, pa == qa))
                     if p.kind == "drop" or q.kind == "drop":
                         constraints.append(z3.Implies(both, self._same_net(p, q, net_var)))
+                    else:
+                        for n in self.nets:
+                            constraints.append(z3.Implies(both, net_var[p.anchors[0]][n] == net_var[q.anchors[0]][n]))
                     continue
                 if self._stacked(p, q):
                     constraints.append(z3.Not(both))

@@ -48,6 +48,14 @@ def test_record_proves_the_least_width(name):
     assert records[-1]["step"] == "result"
 
 
+def test_area_by_hand():
+    records = rows(ROOT / "reports" / "leaves" / "slat_inv_x1.csv")
+    # 3 sites of 0.48 um by 3.36 um
+    assert records[-1]["meaning"].startswith("3 sites, 4.8384 um2,")
+    records = rows(ROOT / "reports" / "leaves" / "slat_tie.csv")
+    assert records[-1]["meaning"].startswith("4 sites, 6.4512 um2,")
+
+
 def test_cost_bound_queries_prove_the_cost():
     records = rows(ROOT / "reports" / "leaves" / "slat_inv_x1.csv")
     cost = int(records[-1]["bound"])

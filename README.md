@@ -37,7 +37,7 @@ The last line of `signoff run` is the verdict. SIGNOFF PASS is the only sign-off
 | Python 3.11 | the generator and the tests, with the packages pinned in `requirements.txt` |
 | `signoff` | the machine's sign-off command |
 
-Every package in `requirements.txt` installs from PyPI under the name and version given there. None has been replaced by another package.
+Every package in `requirements.txt` installs from PyPI under the name and version given there. None has been replaced by another package. The Liberty reader, liberty-parser, joins the list with the characteriser that imports it, because the project installs only what its code uses.
 
 ## Repository
 

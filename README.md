@@ -19,7 +19,7 @@ make          # GDS, LEF and proof record of every leaf, and the site LEF, under
 make test     # pytest, then signoff run signoff/slat.toml, then signoff/pending
 ```
 
-`make -j` is safe, and a change to one cell's netlist rebuilds only that cell. After a change to the generator, `make views` copies the rebuilt LEF files and proof records over the committed copies in `lef/` and `reports/leaves/`, which the tests compare with a rebuild. `make clean` removes `build/`.
+A developer makes the same environment once with `python3 -m venv .venv && .venv/bin/pip install -r requirements.txt`, and the Makefile then uses `.venv/bin/python`. `make -j` is safe, and a change to one cell's netlist rebuilds only that cell. After a change to the generator, `make views` copies the rebuilt LEF files and proof records over the committed copies in `lef/` and `reports/leaves/`, which the tests compare with a rebuild. `make clean` removes `build/`.
 
 CI runs `bash .ci/run`, which installs any missing tool that Debian packages, makes a virtual environment `.venv` from `requirements.txt` with an empty HOME, and then runs `make -j` and `make test`. It prints the wall time of each step and ends with `signoff/pending`.
 

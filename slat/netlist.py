@@ -87,7 +87,7 @@ def _device(path, line, fields, ports, models, template):
         _fail(path, line, f"{name}: expected NAME D G S B MODEL followed by parameters")
     drain, gate, source, body, model = fields[1:6]
 
-    # Parameters
+    # PARAMETERS
     values = {}
     for field in fields[6:]:
         key, equals, text = field.partition("=")
@@ -106,7 +106,7 @@ def _device(path, line, fields, ports, models, template):
     w = _length(path, line, name, "w", values["w"])
     l = _length(path, line, name, "l", values["l"])
 
-    # Model, body and supplies
+    # MODEL, BODY AND SUPPLIES
     kind = models.get(model)
     if kind is None:
         _fail(path, line, f"{name}: unknown device model {model}, expected {' or '.join(sorted(models))}")
@@ -116,7 +116,7 @@ def _device(path, line, fields, ports, models, template):
         if net in SUPPLIES and net not in ports:
             _fail(path, line, f"{name}: supply net {net} is missing from the .SUBCKT line")
 
-    # Template limits
+    # TEMPLATE LIMITS
     widest = template["widest_finger"]
     if w > widest + TOLERANCE:
         _fail(path, line, f"{name}: w={w} um is wider than the widest finger ({widest} um)")
@@ -164,7 +164,7 @@ def read_cdl(path, models=None):
     for line, fields in _statements(path, text):
         keyword = fields[0].upper()
 
-        # Subcircuit header
+        # SUBCIRCUIT HEADER
         if keyword == ".SUBCKT":
             if name is not None:
                 _fail(path, line, f"second .SUBCKT, only one subcircuit ({name}) is allowed per file")

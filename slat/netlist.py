@@ -202,7 +202,7 @@ def read_cdl(path, models=None):
             seen[device.name] = line
             devices.append(device)
 
-    # Whole-file checks
+    # WHOLE-FILE CHECKS
     if name is None:
         _fail(path, 1, "no .SUBCKT")
     if not ended:
@@ -213,7 +213,7 @@ def read_cdl(path, models=None):
         if port not in directions:
             _fail(path, pininfo_line, f"port {port} is missing from *.PININFO")
 
-    # Floating gates
+    # FLOATING GATES
     channel_nets = {net for device in devices for net in (device.drain, device.source)}
     for device in devices:
         if device.gate not in ports and device.gate not in channel_nets:

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from slat.place import dbu
+from slat.place import dbu, shares
 
 LAYERS = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "NWell.drawing",
           "Metal1.drawing", "Metal1.pin", "Metal1.text", "prBoundary.boundary")
@@ -111,28 +111,27 @@ def leaf(frame, routing):
     psd_bottom = dbu(t["psd.bottom"])
     if frame.pband[0] - psd_bottom < dbu(r.value("pSD.i")) or psd_bottom - frame.nband[1] < dbu(r.value("pSD.j")):
         raise DrawError(f"{circuit.name}: the pSD edge is too near a device band")
-    if frame.y(frame.gate_track) - frame.placement_spacing().pad // 2 - frame.nband[1] < dbu(r.value("Gat.d")):
+    if frame.y(frame.gate_track) - frame.spacing.pad // 2 - frame.nband[1] < dbu(r.value("Gat.d")):
         raise DrawError(f"{circuit.name}: a gate pad comes within Gat.d of the NMOS diffusion")
     cell.add("pSD.drawing", (0, psd_bottom, placement.width, dbu(t["psd.top"])))
 
     # DIFFUSION: where two devices of unequal width share a diffusion, the wider one keeps Act.c past its gate
-    spacing = frame.placement_spacing()
+    spacing = frame.spacing
     extension = spacing.gate // 2 + dbu(r.value("Act.c"))
     slots = placement.slots
     for kind in ("n", "p"):
         for index, slot in enumerate(slots):
-            terms = slot.terminals(kind)
-            if not terms:
+            if kind not in slot.devices:
                 continue
             width = dbu(slot.devices[kind][0].w)
-            before = slots[index - 1] if index and slots[index - 1].terminals(kind) else None
-            after = slots[index + 1] if index + 1 < len(slots) and slots[index + 1].terminals(kind) else None
             left, right = slot.x - spacing.end, slot.x + spacing.end
-            if before and before.terminals(kind)[1] == terms[0]:
+            if index and shares(slots, index - 1, kind):
+                before = slots[index - 1]
                 left = (before.x + slot.x) // 2
                 if width > dbu(before.devices[kind][0].w):
                     left = min(left, slot.x - extension)
-            if after and after.terminals(kind)[0] == terms[1]:
+            if shares(slots, index, kind):
+                after = slots[index + 1]
                 right = (slot.x + after.x) // 2
                 if width > dbu(after.devices[kind][0].w):
                     right = max(right, slot.x + extension)

@@ -5,9 +5,14 @@ import klayout.db as db
 from slat.place import dbu
 
 
+def landing_half(rules):
+    """Half sizes of the Metal1 under a Via1, with its end caps along x."""
+    via = dbu(rules.value("V1.a")) // 2
+    return via + dbu(rules.value("V1.c1")), via + dbu(rules.value("V1.c"))
+
+
 def landing(x, y, rules):
-    half_x = dbu(rules.value("V1.a")) // 2 + dbu(rules.value("V1.c1"))
-    half_y = dbu(rules.value("V1.a")) // 2 + dbu(rules.value("V1.c"))
+    half_x, half_y = landing_half(rules)
     return db.Box(x - half_x, y - half_y, x + half_x, y + half_y)
 
 

@@ -84,6 +84,14 @@ class Placement:
     key: tuple                 # (device, slot, flip) of every device, for the no-good cut
 
 
+def shares(slots, index, kind):
+    """True when the devices of slots index and index + 1 in this row share one diffusion."""
+    if index + 1 >= len(slots):
+        return False
+    left, right = slots[index].terminals(kind), slots[index + 1].terminals(kind)
+    return bool(left and right and left[1] == right[0])
+
+
 def contact_nets(circuit):
     """Nets whose diffusion must carry a contact wherever it lies."""
     count = {}

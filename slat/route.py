@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 
 import z3
 
-from slat.place import Spacing, contact_nets, dbu
+from slat.pins import landing_half
+from slat.place import Spacing, contact_nets, dbu, shares
 
 SOLVER = f"z3 {z3.get_version_string()}"
 
@@ -19,8 +20,6 @@ class Junction:
     net: str
     x: int              # contact column
     tracks: list        # Metal1 tracks that carry a diffusion contact
-    left: int           # diffusion extent of the contact region
-    right: int
 
 
 @dataclass
@@ -60,9 +59,7 @@ class Frame:
         self.wire_half = dbu(r.value("M1.a")) // 2
         self.contact = dbu(r.value("Cnt.a"))
         self.contact_half_m1 = self.contact // 2 + dbu(r.value("M1.c1"))
-        self.via_half = dbu(r.value("V1.a")) // 2
-        self.landing_half_x = self.via_half + dbu(r.value("V1.c1"))
-        self.landing_half_y = self.via_half + dbu(r.value("V1.c"))
+        self.landing_half_x, self.landing_half_y = landing_half(r)
         self.activ_enclosure = dbu(r.value("Cnt.c"))
         self.width = self.placement.width
         self.pin_tracks = range(t["metal1_tracks.pin_first"], t["metal1_tracks.pin_last"] + 1)
@@ -70,6 +67,8 @@ class Frame:
         self.nband = tuple(dbu(v) for v in t["nmos_band"])
         self.pband = tuple(dbu(v) for v in t["pmos_band"])
         self.routing_tracks = range(1, self.ntracks - 1)
+        self.spacing = Spacing.from_rules(t, r)
+        self.contacted = contact_nets(self.circuit)
         # rails wider than the M1.e threshold would need the wide-metal space next to them
         rail_space = self.space
         if dbu(t["rails.width"]) > dbu(r.value("M1.e.width")):
@@ -101,7 +100,7 @@ class Frame:
         return tracks
 
     def _junctions(self):
-        sp_offset = self.placement_spacing().contact_offset
+        offset = self.spacing.contact_offset
         slots = self.placement.slots
         for kind in ("n", "p"):
             for index, slot in enumerate(slots):
@@ -109,29 +108,19 @@ class Frame:
                 if not terms:
                     continue
                 device = slot.devices[kind][0]
-                before = slots[index - 1].terminals(kind) if index else None
-                after = slots[index + 1].terminals(kind) if index + 1 < len(slots) else None
-                if not (before and before[1] == terms[0]):
-                    self._add_junction(kind, terms[0], slot.x - sp_offset, [device])
-                if after and after[0] == terms[1]:
-                    other = slots[index + 1].devices[kind][0]
+                if index == 0 or not shares(slots, index - 1, kind):
+                    self._add_junction(kind, terms[0], slot.x - offset, [device])
+                if shares(slots, index, kind):
                     if terms[1] in self.contacted:
+                        other = slots[index + 1].devices[kind][0]
                         self._add_junction(kind, terms[1], (slot.x + slots[index + 1].x) // 2, [device, other])
                 else:
-                    self._add_junction(kind, terms[1], slot.x + sp_offset, [device])
-
-    def placement_spacing(self):
-        return Spacing.from_rules(self.template, self.rules)
-
-    @property
-    def contacted(self):
-        return contact_nets(self.circuit)
+                    self._add_junction(kind, terms[1], slot.x + offset, [device])
 
     def _add_junction(self, kind, net, x, devices):
         width = min(dbu(d.w) for d in devices)
         tracks = self.contact_tracks(kind, width, "/".join(d.name for d in devices))
-        half = self.contact // 2 + self.activ_enclosure
-        self.junctions.append(Junction(kind, net, x, tracks, x - half, x + half))
+        self.junctions.append(Junction(kind, net, x, tracks))
 
     # COLUMNS AND PIECES
 

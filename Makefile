@@ -1,16 +1,15 @@
 CELLS = slat_inv_x1 slat_tap slat_tie
 
-ifneq ($(wildcard .venv/bin/python),)
-PYTHON ?= .venv/bin/python
-export PATH := $(CURDIR)/.venv/bin:$(PATH)
-else
-PYTHON ?= python3
-endif
+# The environment is made from requirements.txt on first use and again whenever that file changes.
+VENV = .venv
+PYTHON = $(VENV)/bin/python
+SYSTEM_PYTHON ?= python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 SIGNOFF = signoff
 CONFIG = signoff/slat.toml
 
-GENERATOR = $(wildcard tech/*.yaml) $(wildcard slat/*.py) $(wildcard templates/*.j2)
+GENERATOR = $(VENV)/stamp $(wildcard tech/*.yaml) $(wildcard slat/*.py) $(wildcard templates/*.j2)
 
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
@@ -21,6 +20,14 @@ SITE_LEF = build/lef/slat_site.lef
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(SITE_LEF) $(RECORDS)
+
+# PYTHON ENVIRONMENT
+# --clear drops packages that an older requirements.txt installed.
+$(VENV)/stamp: requirements.txt
+	$(SYSTEM_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "$(SYSTEM_PYTHON) is older than 3.11" >&2; exit 1; }
+	$(SYSTEM_PYTHON) -m venv --clear $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # LEAVES
 # One generator call writes all three views of a cell, so they are one grouped pattern rule.
@@ -42,7 +49,7 @@ views: $(LEF) $(SITE_LEF) $(RECORDS)
 # TESTS
 # Every step runs even after a failure, so one CI log shows them all. Any non-zero
 # exit fails, including pytest's 5 for no tests collected.
-test: all
+test: all $(VENV)/stamp
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \

@@ -1,6 +1,6 @@
 # SLAT
 
-SLAT is a small standard-cell library for IHP SG13G2 at 1.2 V. Its rows are 8 Metal1 tracks tall (3.36 um) on a site of our own, `SlatSite`, so they are shorter than the kit's 9-track rows and never abut sg13g2_stdcell. Every leaf layout is found by solvers from the cell's transistor netlist. CP-SAT chooses the placement and z3 the routing. The proof record of each cell shows that its width is the least at which it can be routed, and that its routing is the cheapest for its placement. The project's own code writes the GDS, the LEF and the other views from that layout.
+SLAT is a small standard-cell library for IHP SG13G2 at 1.2 V. Its rows are 8 Metal1 tracks tall (3.36 um) on a site of our own, `SlatSite`, so they are shorter than the kit's 9-track rows and never abut sg13g2_stdcell. Every leaf layout is found by solvers from the cell's transistor netlist. CP-SAT chooses the placement and z3 the routing. The proof record of each cell shows two things: the least width of any placement in the generator's placement model, and the least routing cost for the placement that was routed. It makes no claim that no narrower layout exists outside that model. The project's own code writes the GDS, the LEF and the other views from that layout.
 
 The library is built up to three larger pieces:
 
@@ -19,9 +19,9 @@ make          # GDS, LEF and proof record of every leaf, and the site LEF, under
 make test     # pytest, then signoff run signoff/slat.toml, then signoff/pending
 ```
 
-A developer makes the same environment once with `python3 -m venv .venv && .venv/bin/pip install -r requirements.txt`, and the Makefile then uses `.venv/bin/python`. `make -j` is safe, and a change to one cell's netlist rebuilds only that cell. After a change to the generator, `make views` copies the rebuilt LEF files and proof records over the committed copies in `lef/` and `reports/leaves/`, which the tests compare with a rebuild. `make clean` removes `build/`.
+`make` creates the Python environment `.venv` from `requirements.txt` on its first run, and again whenever that file changes, so these two commands are all the set-up there is. The environment needs a `python3` of 3.11 or newer on PATH (set `SYSTEM_PYTHON` to use another). `make -j` is safe, and a change to one cell's netlist rebuilds only that cell. After a change to the generator, `make views` copies the rebuilt LEF files and proof records over the committed copies in `lef/` and `reports/leaves/`, which the tests compare with a rebuild. `make clean` removes `build/`.
 
-CI runs `bash .ci/run`, which installs any missing tool that Debian packages, makes a virtual environment `.venv` from `requirements.txt` with an empty HOME, and then runs `make -j` and `make test`. It prints the wall time of each step and ends with `signoff/pending`.
+CI runs `bash .ci/run`, which installs any missing tool that Debian packages, removes `.venv` and `build/`, and then runs `make -j` and `make test` with an empty HOME, so the environment is made by `make` as in a fresh clone. It prints the wall time of each step and ends with `signoff/pending`.
 
 The last line of `signoff run` is the verdict. SIGNOFF PASS is the only sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 

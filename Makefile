@@ -1,10 +1,9 @@
 CELLS = slat_inv_x1 slat_tap slat_tie
 
-# The environment is made from requirements.txt on first use and again whenever that file changes.
 VENV = .venv
 PYTHON = $(VENV)/bin/python
 SYSTEM_PYTHON ?= python3
-export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 SIGNOFF = signoff
 CONFIG = signoff/slat.toml
@@ -22,7 +21,8 @@ SITE_LEF = build/lef/slat_site.lef
 all: $(GDS) $(LEF) $(SITE_LEF) $(RECORDS)
 
 # PYTHON ENVIRONMENT
-# --clear drops packages that an older requirements.txt installed.
+# Made on first use and again whenever requirements.txt changes. --clear drops packages that an
+# older requirements.txt installed.
 $(VENV)/stamp: requirements.txt
 	$(SYSTEM_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "$(SYSTEM_PYTHON) is older than 3.11" >&2; exit 1; }
 	$(SYSTEM_PYTHON) -m venv --clear $(VENV)

@@ -24,7 +24,7 @@ all: $(GDS) $(LEF) $(SITE_LEF) $(RECORDS)
 # Made on first use and again whenever requirements.txt changes. --clear drops packages that an
 # older requirements.txt installed.
 $(VENV)/stamp: requirements.txt
-	$(SYSTEM_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "$(SYSTEM_PYTHON) is older than 3.11" >&2; exit 1; }
+	$(SYSTEM_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 11))' || { echo "$(SYSTEM_PYTHON) is not a Python 3.11 or newer" >&2; exit 1; }
 	$(SYSTEM_PYTHON) -m venv --clear $(VENV)
 	$(PYTHON) -m pip install --no-cache-dir --disable-pip-version-check -r requirements.txt
 	touch $@
@@ -49,7 +49,7 @@ views: $(LEF) $(SITE_LEF) $(RECORDS)
 # TESTS
 # Every step runs even after a failure, so one CI log shows them all. Any non-zero
 # exit fails, including pytest's 5 for no tests collected.
-test: all $(VENV)/stamp
+test: all
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(SIGNOFF) run $(CONFIG) || status=1; \

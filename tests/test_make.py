@@ -20,11 +20,12 @@ def test_python_older_than_311_is_refused(tmp_path):
     old.chmod(0o755)
     result, venv = make_venv(tmp_path, old)
     assert result.returncode != 0
-    assert "older than 3.11" in result.stderr
+    assert "not a Python 3.11 or newer" in result.stderr
     assert not venv.exists()
 
 
 def test_missing_python_fails(tmp_path):
     result, venv = make_venv(tmp_path, tmp_path / "no_such_python")
     assert result.returncode != 0
+    assert "not a Python 3.11 or newer" in result.stderr
     assert not (venv / "stamp").exists()

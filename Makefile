@@ -15,7 +15,9 @@ LEF = $(CELLS:%=build/lef/%.lef)
 RECORDS = $(CELLS:%=build/leaves/%.csv)
 SITE_LEF = build/lef/slat_site.lef
 
-.PHONY: all views test clean
+ADDERS = slat_fa_mirror_x1 slat_fa_gdi_x1
+
+.PHONY: all adders views test clean
 .DELETE_ON_ERROR:
 
 all: $(GDS) $(LEF) $(SITE_LEF) $(RECORDS)
@@ -39,6 +41,10 @@ $(SITE_LEF): $(GENERATOR) | build/lef
 
 build/gds build/lef build/leaves:
 	mkdir -p $@
+
+# The generator stops undecided on both full adders (listed in signoff/pending), so they are built
+# by their own target and not by all.
+adders: $(ADDERS:%=build/gds/%.gds)
 
 # COMMITTED VIEWS
 views: $(LEF) $(SITE_LEF) $(RECORDS)

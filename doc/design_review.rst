@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
+The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The review of the generator change added G1 to G5 (Review of the generator change, sections G1 to G5), and the rows P1 to P3 are the three causes for which the first generator could not lay out either full adder. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The architecture was examined by a design review before any layout existed, and 
      - At A = 0, B = 1, CI = 1 the unrestored X sits at 0.80 V (tt), so S comes out at 1.19 V where 0 is expected.
      - blocker
      - An inverter restores X to XB, which gates both multiplexers, so the cell has 16 devices. No GDI node may drive a gate before it is restored.
-     - Not built yet: the schematic and extracted transition benches of slat_fa_gdi_x1, which come with the full adders.
+     - benches/slat_fa_gdi_x1_transitions.sp from the schematic, 0 errors over the 56 transitions at both corners (reports/schematic_benches.md). The extracted run waits for the cell's layout.
    * - R2. The device bands put gate end caps on the cell edge.
      - An NMOS channel starting at y = 0.18 um puts its poly end cap on the cell edge, where it meets the gate of the flipped row.
      - major
@@ -25,13 +25,13 @@ The architecture was examined by a design review before any layout existed, and 
    * - R3. Placement ignores the gate band, so series stacks cannot be drawn.
      - Two padded gates at 0.31 um put their contact pads 0.01 um apart on track 4, against Gat.b of 0.18 um.
      - blocker
-     - The placement model takes the band spacings from the rule table: every gate carries a pad, so gates are at least 0.48 um apart, and 0.51 um across a contacted diffusion. A Metal1 strap that crosses the band is judged by the router, whose explicit spacing constraints keep it M1.b from every pad of another net, so a strap beside a tight gate is refused and the net takes a column further out.
-     - tests/test_place.py (pitch of a three-high series stack). The ``drc`` of slat_fa_mirror_x1 and slat_maj3_x1 is not built yet.
+     - Every gate carries a pad, so gates are at least 0.48 um apart, and 0.51 um across a contacted diffusion. A Metal1 strap beside a pad is judged by the router's explicit spacing constraints, and a net that can't cross the band on Metal1 takes a Via1 and Metal2 hop.
+     - tests/test_place.py (pitch of a three-high series stack). The ``drc`` of slat_fa_mirror_x1 and slat_maj3_x1 can't run yet, since neither cell has a layout.
    * - R4. A routing unsat was counted as a width proof.
      - z3 finds the first placement at width W unroutable and the width moves to W + 1, although another placement at W may route.
      - major
-     - An unroutable placement becomes a no-good cut at the same width. The width grows only when CP-SAT answers INFEASIBLE with every cut in place, and the record names the placement as unroutable.
-     - tests/test_leaf.py, on a case under tests/cases/ whose first placement at W is unroutable while another at W routes, and which must come out at W. The committed proof records reports/leaves/\*.csv.
+     - An unroutable placement is cut with the placements that route exactly alike. The width grows only when CP-SAT answers INFEASIBLE with every cut in place, and the record names the placement as unroutable.
+     - tests/test_leaf.py (the fanout case: two placements at 4 sites are unroutable, and the width moves to 5 only after CP-SAT answers INFEASIBLE with both cut; the width loop with a stand-in router). No case has yet been found whose first placement at its routed width is unroutable while a later one routes, so that test is a listed miss. The committed proof records reports/leaves/\*.csv.
    * - R5. The fine-grid routing model is too large to decide.
      - A 0.005 um grid gives the mirror adder about 472,000 node-net variables and 5.7e8 clauses, more than memory holds and more than any count limit decides.
      - blocker
@@ -70,10 +70,51 @@ The architecture was examined by a design review before any layout existed, and 
    * - C3. Pins cannot always be reached.
      - A pin meets the template rule yet lies under in-cell Metal2, or two pins block each other's Via1 landings.
      - major
-     - The router gives every signal pin a Via1 landing on a Metal2 track of its own, clear of other nets and of the other pins. The generator draws no in-cell Metal2 yet.
+     - The router gives every signal pin a Via1 landing on a Metal2 track of its own, clear of other nets, of the other pins and of every in-cell Via1 and Metal2 (G1).
      - tests/test_route.py (pin landings).
    * - C4. The LEF has no antenna data.
      - The LEF gives no gate or diffusion area, so OpenROAD cannot check antenna ratios on the block's long wires.
      - minor
      - The LEF writer gives ANTENNAGATEAREA on inputs and ANTENNADIFFAREA on outputs, measured from the drawn layout.
      - tests/test_lef.py. The long-wire block case, where OpenROAD must report a violation, is not built yet and is listed in signoff/pending.
+   * - G1. In-cell Metal2 blocked pin access.
+     - An in-cell Metal2 hop 0.015 um from a pin's Metal2 track leaves the block router no Via1 landing on that track.
+     - blocker
+     - Each signal pin picks one access crossing on a Metal2 track of its own, and every in-cell Via1 and Metal2, the pin's own included, keeps V1.b and M2.b from that whole track. The drawn-cell check in slat.pins looks for the same.
+     - tests/test_route.py (a hop forced onto the inverter's output column keeps both pin tracks clear, and Metal2 5 nm inside M2.b of a pin track is a fault). The OpenROAD pin-access run comes with the block.
+   * - G2. The width proof depended on where the slack went.
+     - A placement routes only when the slack sits on one side, so a left-packed mirror is unroutable and its cut removes the routable original.
+     - major
+     - The offset of the placement within the cell is a bit-vector of the router's model, so a placement and its mirror route alike.
+     - tests/test_route.py (the inverter at 3 sites routes at neither end of its slack, and its mirror routes at exactly the mirrored offsets). A placement that routes at a single offset has not been found among the cells and cases, so that case is not in the tests.
+   * - G3. The LP bound of the column model could not close.
+     - With fractional flips every diffusion is half shared, which put the GDI adder's root bound at 9 to 10 sites.
+     - major
+     - Each row carries a counted cut from its diffusion graph (networkx): its shared junctions are at most its devices less its least number of diffusion runs.
+     - tests/test_place.py (the root bound equals the least width on slat_inv_x1, slat_tie and both adders, 3, 4, 14 and 17 sites, and one site narrower is INFEASIBLE with 0 conflicts).
+   * - G4. Via1 and Metal2 on tracks 1 and 7 broke the rails' spacing.
+     - A Via1 landing on track 1 is 0.165 um from the VSS rail, against M1.b of 0.18 um.
+     - major
+     - Via1 and Metal2 use tracks 2 to 6 only (``via_first`` and ``via_last`` in tech/template.yaml), and the router refuses a template whose pin or via tracks come within M1.b of a rail.
+     - tests/test_route.py (a template with pin or via tracks from track 1 is refused).
+   * - G5. "The routing changes" did not show that DRC catches the router fault.
+     - With a constraint dropped, z3 may return a different routing of equal cost that breaks nothing.
+     - minor
+     - The fault's test must show that the least routing cost strictly drops and that the patched GDS breaks the dropped rule.
+     - Not built yet (the router fault comes with a routed slat_fa_mirror_x1).
+   * - P1. The slot placement model proved no width on the adders.
+     - Each device had a slot of its own and no symmetry was broken, so the mirror adder stayed FEASIBLE at 17 sites against a bound of 11 after 2,000,000 conflicts.
+     - blocker
+     - Gate columns in an AddCircuit, the mirror image and interchangeable devices broken by constraints, and the counted cut of G3.
+     - tests/test_place.py (both adders OPTIMAL at 14 and 17 sites within 735 conflicts, and a sound symmetry breaking on an enumerated case).
+   * - P2. The strap rule of R3 was never put into placement or routing.
+     - Nets with diffusion in both rows and no gate of their own (a_n, ci_n, S and CO in the GDI adder) found no column to cross the band on Metal1.
+     - blocker
+     - The router draws in-cell Via1 and Metal2 on tracks 2 to 6 and hops such a net over the band. The full adders are still unroutable for other reasons, listed as slat-miss rows.
+     - tests/test_route.py (a forced hop on the inverter is drawn and kept clear of the pin tracks). The adders' miss is tests/test_leaf.py::test_adder_first_placement_routes.
+   * - P3. A no-good cut removed one assignment only.
+     - A cut of one exact device, slot and flip assignment let the 64 placements tried at one width be copies of each other, so no width was ever used up.
+     - major
+     - The cut removes the placement's whole orbit (its mirror and the swaps of interchangeable devices) and nothing else, on a model whose symmetry breaking keeps one member of each orbit.
+     - tests/test_place.py (after a cut, exactly the orbit's feasible members are gone).
+

@@ -16,7 +16,7 @@ MACRO slat_inv_x1
     ANTENNAGATEAREA 0.2392 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.380 1.575 0.865 1.785 ;
+        RECT 0.435 1.575 0.900 1.785 ;
     END
   END A
   PIN Y
@@ -25,17 +25,15 @@ MACRO slat_inv_x1
     ANTENNADIFFAREA 0.6256 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.635 0.330 0.895 0.510 ;
-        RECT 0.685 0.510 0.845 0.735 ;
-        RECT 0.635 0.735 0.895 0.945 ;
-        RECT 0.685 0.945 0.845 1.365 ;
-        RECT 0.845 1.155 1.280 1.365 ;
-        RECT 1.120 1.365 1.280 1.995 ;
-        RECT 0.845 1.995 1.345 2.205 ;
-        RECT 0.685 1.995 0.845 2.415 ;
-        RECT 0.635 2.415 0.895 2.625 ;
-        RECT 0.685 2.625 0.845 2.850 ;
-        RECT 0.635 2.850 0.895 3.030 ;
+        RECT 0.385 0.330 0.645 0.510 ;
+        RECT 0.435 0.510 0.595 0.735 ;
+        RECT 0.095 0.735 0.645 0.945 ;
+        RECT 0.095 0.945 0.255 1.995 ;
+        RECT 0.095 1.995 0.435 2.205 ;
+        RECT 0.435 1.995 0.595 2.415 ;
+        RECT 0.385 2.415 0.645 2.625 ;
+        RECT 0.435 2.625 0.595 2.850 ;
+        RECT 0.385 2.850 0.645 3.030 ;
     END
   END Y
   PIN VDD
@@ -44,10 +42,8 @@ MACRO slat_inv_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.125 2.415 0.385 2.625 ;
-        RECT 0.175 2.625 0.335 2.850 ;
-        RECT 0.125 2.850 0.385 3.030 ;
-        RECT 0.175 3.030 0.335 3.210 ;
+        RECT 0.895 2.850 1.155 3.030 ;
+        RECT 0.945 3.030 1.105 3.210 ;
         RECT 0.000 3.210 1.440 3.510 ;
     END
   END VDD
@@ -58,10 +54,8 @@ MACRO slat_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.150 1.440 0.150 ;
-        RECT 0.175 0.150 0.335 0.330 ;
-        RECT 0.125 0.330 0.385 0.510 ;
-        RECT 0.175 0.510 0.335 0.735 ;
-        RECT 0.125 0.735 0.385 0.945 ;
+        RECT 0.945 0.150 1.105 0.330 ;
+        RECT 0.895 0.330 1.155 0.510 ;
     END
   END VSS
 END slat_inv_x1

@@ -16,9 +16,9 @@ MACRO slat_tie
     ANTENNADIFFAREA 0.2516 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.055 2.415 1.405 2.625 ;
-        RECT 1.195 2.625 1.355 2.850 ;
-        RECT 1.145 2.850 1.405 3.030 ;
+        RECT 0.200 2.415 0.920 2.625 ;
+        RECT 0.250 2.625 0.410 2.850 ;
+        RECT 0.200 2.850 0.460 3.030 ;
     END
   END HI
   PIN LO
@@ -27,9 +27,9 @@ MACRO slat_tie
     ANTENNADIFFAREA 0.1700 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.125 0.330 0.385 0.510 ;
-        RECT 0.175 0.510 0.335 0.735 ;
-        RECT 0.095 0.735 0.385 0.945 ;
+        RECT 1.220 0.330 1.480 0.510 ;
+        RECT 1.015 0.735 1.270 0.945 ;
+        RECT 1.270 0.510 1.430 0.945 ;
     END
   END LO
   PIN VDD
@@ -38,8 +38,8 @@ MACRO slat_tie
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.635 2.850 0.895 3.030 ;
-        RECT 0.685 3.030 0.845 3.210 ;
+        RECT 0.710 2.850 0.970 3.030 ;
+        RECT 0.760 3.030 0.920 3.210 ;
         RECT 0.000 3.210 1.920 3.510 ;
     END
   END VDD
@@ -50,20 +50,20 @@ MACRO slat_tie
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.150 1.920 0.150 ;
-        RECT 0.685 0.150 0.845 0.330 ;
-        RECT 0.635 0.330 0.895 0.510 ;
+        RECT 0.760 0.150 0.920 0.330 ;
+        RECT 0.710 0.330 0.970 0.510 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.145 0.330 1.405 0.510 ;
-      RECT 1.195 0.510 1.355 1.575 ;
-      RECT 0.380 1.575 0.640 1.785 ;
-      RECT 0.890 1.575 1.355 1.785 ;
-      RECT 0.430 1.785 0.590 1.995 ;
-      RECT 0.335 1.995 0.590 2.205 ;
-      RECT 0.175 1.995 0.335 2.850 ;
-      RECT 0.125 2.850 0.385 3.030 ;
+      RECT 0.200 0.330 0.460 0.510 ;
+      RECT 0.250 0.510 0.410 1.155 ;
+      RECT 0.250 1.155 0.665 1.365 ;
+      RECT 0.505 1.365 0.665 1.575 ;
+      RECT 0.455 1.575 0.715 1.785 ;
+      RECT 0.965 1.575 1.430 1.785 ;
+      RECT 1.270 1.785 1.430 2.850 ;
+      RECT 1.220 2.850 1.480 3.030 ;
   END
 END slat_tie
 

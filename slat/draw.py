@@ -10,7 +10,7 @@ import klayout.db as db
 from slat.place import dbu, shares
 
 LAYERS = ("Activ.drawing", "GatPoly.drawing", "Cont.drawing", "pSD.drawing", "NWell.drawing",
-          "Metal1.drawing", "Metal1.pin", "Metal1.text", "prBoundary.boundary")
+          "Metal1.drawing", "Metal1.pin", "Metal1.text", "Via1.drawing", "Metal2.drawing", "prBoundary.boundary")
 
 
 class DrawError(Exception):
@@ -102,12 +102,18 @@ def base(name, width, template):
 
 
 def leaf(frame, routing):
-    """The drawn cell of a placed and routed frame."""
+    """The drawn cell of a placed and routed frame, shifted by the routing's offset."""
     t, r = frame.template, frame.rules
     placement, circuit = frame.placement, frame.circuit
     cell = base(circuit.name, placement.width, t)
     cell.directions = dict(circuit.directions)
     cell.ports = list(circuit.ports)
+    shift = routing.offset
+
+    def add(layer, rect, net=None):
+        x1, y1, x2, y2 = rect
+        cell.add(layer, (x1 + shift, y1, x2 + shift, y2), net)
+
     psd_bottom = dbu(t["psd.bottom"])
     if frame.pband[0] - psd_bottom < dbu(r.value("pSD.i")) or psd_bottom - frame.nband[1] < dbu(r.value("pSD.j")):
         raise DrawError(f"{circuit.name}: the pSD edge is too near a device band")
@@ -136,7 +142,7 @@ def leaf(frame, routing):
                 if width > dbu(after.devices[kind][0].w):
                     right = max(right, slot.x + extension)
             bottom, top = frame.activ(kind, width)
-            cell.add("Activ.drawing", (left, bottom, right, top))
+            add("Activ.drawing", (left, bottom, right, top))
 
     # GATES
     endcap = dbu(r.value("Gat.c"))
@@ -150,30 +156,38 @@ def leaf(frame, routing):
             low = frame.activ("n", dbu(slot.devices["n"][0].w))[0] - endcap
         if "p" in slot.devices:
             high = frame.activ("p", dbu(slot.devices["p"][0].w))[1] + endcap
-        cell.add("GatPoly.drawing", (slot.x - gate_half, low, slot.x + gate_half, high), slot.gate)
-        cell.add("GatPoly.drawing", (slot.x - pad_half, pad_y - pad_half, slot.x + pad_half, pad_y + pad_half), slot.gate)
-        cell.add("Cont.drawing", (slot.x - contact_half, pad_y - contact_half, slot.x + contact_half, pad_y + contact_half),
-                 slot.gate)
+        add("GatPoly.drawing", (slot.x - gate_half, low, slot.x + gate_half, high), slot.gate)
+        add("GatPoly.drawing", (slot.x - pad_half, pad_y - pad_half, slot.x + pad_half, pad_y + pad_half), slot.gate)
+        add("Cont.drawing", (slot.x - contact_half, pad_y - contact_half, slot.x + contact_half, pad_y + contact_half),
+            slot.gate)
         for kind, (device, _) in slot.devices.items():
             cell.gate_area[slot.gate] = cell.gate_area.get(slot.gate, 0.0) + device.w * device.l
 
     for junction in frame.junctions:
         for k in junction.tracks:
             y = frame.y(k)
-            cell.add("Cont.drawing", (junction.x - contact_half, y - contact_half, junction.x + contact_half,
-                                      y + contact_half), junction.net)
+            add("Cont.drawing", (junction.x - contact_half, y - contact_half, junction.x + contact_half,
+                                 y + contact_half), junction.net)
 
-    # METAL1
+    # METAL1, VIA1 AND METAL2
     for piece in frame.pieces:
         net = routing.nets.get(piece.index)
         if net is None:
             continue
-        cell.add("Metal1.drawing", piece.rect, net)
-        if net in circuit.ports:
-            cell.add("Metal1.pin", piece.rect, net)
-        if piece.kind == "land":
-            x1, y1, x2, y2 = piece.rect
-            cell.labels.append((net, "Metal1.text", (x1 + x2) // 2, (y1 + y2) // 2))
+        layer = {"Metal1": "Metal1.drawing", "Via1": "Via1.drawing", "Metal2": "Metal2.drawing"}[piece.layer]
+        add(layer, piece.rect, net)
+        if piece.layer == "Metal1" and net in circuit.ports:
+            add("Metal1.pin", piece.rect, net)
+
+    # LABELS: each pin at its access crossing, each inner net on one of its contacts
+    for net, (track_x, track) in sorted(routing.access.items()):
+        cell.labels.append((net, "Metal1.text", track_x, frame.y(track)))
+    inner = {}
+    for (column, track), net in sorted(frame.fixed.items()):
+        if net not in circuit.ports:
+            inner.setdefault(net, (frame.columns[column] + shift, frame.y(track)))
+    for net, (x, y) in sorted(inner.items()):
+        cell.labels.append((net, "Metal1.text", x, y))
     rail_pins(cell)
     return cell
 

@@ -3,19 +3,19 @@
 import argparse
 import csv
 import sys
+import time
 from pathlib import Path
 
 from slat import draw, lef
 from slat.netlist import NetlistError, read_cdl
 from slat.place import SOLVER as CPSAT, PlaceError, Placer
-from slat.route import SOLVER as Z3, Frame, RouteError, Router
+from slat.route import COSTS, SOLVER as Z3, Frame, RouteError, Router
 from slat.tech import ROOT, TechError, load_rules, load_template
 
 SEED = 1
 CONFLICTS = 200_000     # CP-SAT conflicts for one placement query
-RLIMIT = 20_000_000     # z3 resource count for one routing query
-EXTRA_SITES = 4         # widths tried past the least placement width
-PLACEMENTS = 64         # placements tried at one width
+RLIMIT = 200_000_000    # z3 resource count for one routing query
+PLACEMENTS = 64         # placements routed in all, over every width
 FIELDS = ("step", "width_sites", "placement", "bound", "answer", "count", "seed", "solver", "meaning")
 
 
@@ -56,48 +56,75 @@ def generate(name, root=ROOT, out=None, cells=None, seed=None, rlimit=None, conf
 
 
 def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts):
-    placer = Placer(circuit, template, rules, seed=seed, conflicts=conflicts)
-
     def record(step, width, number, bound, answer, count, solver, meaning):
         records.append(dict(step=step, width_sites=width, placement=number, bound=bound, answer=answer,
                             count=count, seed=seed, solver=solver, meaning=meaning))
 
-    least, answer, count = placer.least_width()
+    def timed(what, call):
+        start = time.perf_counter()
+        result = call()
+        print(f"{circuit.name}: {what}: {time.perf_counter() - start:.1f} s", flush=True)
+        return result
+
+    placer = Placer(circuit, template, rules, seed=seed, conflicts=conflicts)
+    least, answer, count = timed("least width", placer.least_width)
     record("placement width", least, "", least, answer, count, CPSAT, f"no placement is narrower than {least} sites")
     if least > 1:
-        placement, answer, count = placer.solve(least - 1, 0)
+        placement, answer, count = timed(f"placement at {least - 1} sites", lambda: placer.solve(least - 1, 0))
         if placement is not None:
             raise LeafError(f"{circuit.name}: CP-SAT placed at {least - 1} sites after proving {least} the least")
         record("placement", least - 1, "", "", answer, count, CPSAT, f"width {least - 1} has no placement")
 
-    for width in range(least, least + EXTRA_SITES + 1):
-        placer.cuts = []
-        for number in range(1, PLACEMENTS + 1):
-            placement, answer, count = placer.solve(width, number)
-            if placement is None:
-                record("placement", width, number, "", answer, count, CPSAT,
-                       f"width {width} has no placement left that is routable")
-                break
-            record("placement", width, number, "", answer, count, CPSAT, f"placement {number}")
-            frame = Frame(placement, circuit, template, rules)
-            router = Router(frame, seed=seed, rlimit=rlimit)
-            routing = router.route()
-            for step, bound, answer, count in router.records:
-                if step == "routing":
-                    meaning = f"placement {number} routable" if answer == "sat" else f"placement {number} unroutable"
-                else:
-                    meaning = f"a routing of cost {bound} or less " + ("exists" if answer == "sat" else "does not exist")
-                record(step, width, number, "" if bound is None else bound, answer, count, Z3, meaning)
-            if routing is None:
-                placer.cut(placement)
-                continue
-            record("result", width, number, routing.cost, "routed", "", "",
-                   f"{width} sites, {width * template['site.width'] * template['height']:.4f} um2, "
-                   f"Metal1 cost {routing.cost}")
-            return draw.leaf(frame, routing)
-        else:
-            raise LeafError(f"{circuit.name}: more than {PLACEMENTS} unroutable placements at {width} sites")
-    raise LeafError(f"{circuit.name}: no routable placement up to {least + EXTRA_SITES} sites")
+    def place(width, number):
+        return timed(f"placement {number} at {width} sites", lambda: placer.solve(width, number))
+
+    def route(placement):
+        frame = Frame(placement, circuit, template, rules)
+        router = Router(frame, seed=seed, rlimit=rlimit)
+        routing = timed(f"routing of placement {placement.number}", router.route)
+        for step, bound, answer, count in router.records:
+            number = placement.number
+            if step == "routing":
+                meaning = f"placement {number} routable" if answer == "sat" else f"placement {number} unroutable"
+            else:
+                cost = step.split()[0]
+                meaning = f"a routing with {cost} cost {bound} or less " + ("exists" if answer == "sat" else "does not exist")
+            record(step, placement.width_sites, number, "" if bound is None else bound, answer, count, Z3, meaning)
+        return (frame, routing) if routing is not None else None
+
+    def new_width(width):
+        nonlocal placer
+        placer = Placer(circuit, template, rules, seed=seed, conflicts=conflicts)
+
+    width, (frame, routing) = width_loop(least, place, route, lambda p: placer.cut(p), new_width, record,
+                                         PLACEMENTS, circuit.name)
+    costs = ", ".join(f"{name} {routing.cost[name]}" for name in COSTS)
+    record("result", width, frame.placement.number, "", "routed", "", "",
+           f"{width} sites, {width * template['site.width'] * template['height']:.4f} um2, cost {costs}")
+    return draw.leaf(frame, routing)
+
+
+def width_loop(least, place, route, cut, new_width, record, limit, name):
+    """Route at the least width whose placements are not all unroutable; every narrower width is proved."""
+    width = least
+    number = 0
+    while True:
+        placement, answer, count = place(width, number + 1)
+        if placement is None:
+            record("placement", width, "", "", answer, count, CPSAT,
+                   f"width {width} has no placement left that might route")
+            width += 1
+            new_width(width)
+            continue
+        number += 1
+        record("placement", width, number, "", answer, count, CPSAT, f"placement {number}")
+        routed = route(placement)
+        if routed is not None:
+            return width, routed
+        if number >= limit:
+            raise LeafError(f"{name}: undecided, {limit} placements were unroutable and width {width} is not "
+                            f"exhausted")
+        cut(placement)
 
 
 def write_record(path, records):

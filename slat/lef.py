@@ -60,13 +60,18 @@ def macro(cell, template, klass="CORE", generator=""):
             if diffusion:
                 pin["diff_area"] = f"{diffusion:.4f}"
         pins.append(pin)
-    inner = db.Region()
-    for rect, net in cell.shapes.get("Metal1.drawing", []):
-        if net not in cell.ports:
-            inner.insert(db.Box(*rect))
+    # OBS: Metal1 of inner nets, and every Via1 and Metal2, the pins' own hops included
+    obstructions = []
+    for layer, every in (("Metal1", False), ("Via1", True), ("Metal2", True)):
+        region = db.Region()
+        for rect, net in cell.shapes.get(f"{layer}.drawing", []):
+            if every or net not in cell.ports:
+                region.insert(db.Box(*rect))
+        if not region.is_empty():
+            obstructions.append({"layer": layer, "rects": rectangles(region)})
     return environment().get_template("lef.j2").render(
         generator=generator, name=cell.name, klass=klass, width=um(cell.width), height=um(cell.height),
-        site=template["site.name"], pins=pins, obstructions=rectangles(inner))
+        site=template["site.name"], pins=pins, obstructions=obstructions)
 
 
 def site(template, generator=""):

@@ -52,4 +52,17 @@ def access_faults(cell, template, rules):
             if not near.is_empty() or not (box & db.Region(db.Box(*rect))).is_empty():
                 faults.append(f"{port}: net {net} lies within M1.b of its landing")
                 break
+        faults += track_faults(cell, port, x, rules)
+    return faults
+
+
+def track_faults(cell, port, x, rules):
+    """In-cell Via1 and Metal2 that come within V1.b or M2.b of a pin's whole Metal2 track."""
+    faults = []
+    metal2 = max(dbu(rules.value("M2.a")) // 2, dbu(rules.value("V1.a")) // 2 + dbu(rules.value("M2.c")))
+    for layer, half, rule in (("Metal2.drawing", metal2, "M2.b"), ("Via1.drawing", dbu(rules.value("V1.a")) // 2, "V1.b")):
+        track = db.Region(db.Box(x - half, 0, x + half, cell.height))
+        shapes = cell.region(layer)
+        if not (shapes & track).is_empty() or not shapes.separation_check(track, dbu(rules.value(rule))).is_empty():
+            faults.append(f"{port}: in-cell {layer.split('.')[0]} lies within {rule} of its Metal2 track at x = {x}")
     return faults

@@ -1,12 +1,15 @@
-"""CP-SAT placement of a leaf: slot order, flips and NMOS/PMOS pairing."""
+"""CP-SAT placement of a leaf: gate columns, their order and the flips of their devices."""
 
+import math
 from dataclasses import dataclass, field
 
+import networkx
 import ortools
 from ortools.sat.python import cp_model
 
 DBU = 1000  # database units per um
 SOLVER = f"ortools {ortools.__version__}"
+KINDS = ("n", "p")
 
 
 class PlaceError(Exception):
@@ -81,7 +84,8 @@ class Placement:
     width_sites: int
     width: int                 # dbu
     slots: list
-    key: tuple                 # (device, slot, flip) of every device, for the no-good cut
+    key: tuple                 # per column from the left, ((name, flipped) or None) for the n and the p row
+    packed: int = 0            # dbu, last gate centre plus the edge margin
 
 
 def shares(slots, index, kind):
@@ -101,6 +105,44 @@ def contact_nets(circuit):
     return {net for net, n in count.items() if n > 2 or net in circuit.ports}
 
 
+def diffusion_graph(devices):
+    """Multigraph of one row: nets as nodes, each device an edge between its drain and source."""
+    graph = networkx.MultiGraph()
+    for device in devices:
+        graph.add_edge(device.drain, device.source, key=device.name)
+    return graph
+
+
+def least_runs(devices):
+    """Fewest diffusion runs a row can have: an Euler trail per pair of odd nets, one per even component."""
+    graph = diffusion_graph(devices)
+    runs = 0
+    for component in networkx.connected_components(graph):
+        odd = sum(1 for net in component if graph.degree(net) % 2)
+        runs += max(odd // 2, 1)
+    return runs
+
+
+def interchangeable(devices):
+    """Classes of devices that route alike when swapped: same kind, model, w, l, gate and channel nets."""
+    classes = {}
+    for device in devices:
+        signature = (device.kind, device.model, device.w, device.l, device.gate,
+                     tuple(sorted((device.drain, device.source))))
+        classes.setdefault(signature, []).append(device)
+    return [members for _, members in sorted(classes.items())]
+
+
+@dataclass
+class Model:
+    """One CP-SAT model of the placer and the variables that a query reads back."""
+
+    model: cp_model.CpModel
+    arc: dict          # (node, node) -> literal, node 0 being the dummy
+    flip: dict         # device name -> literal
+    sites: cp_model.IntVar
+
+
 class Placer:
     """Holds the CP-SAT model of one cell; solve() at a width, cut() a placement."""
 
@@ -114,158 +156,376 @@ class Placer:
         self.conflicts = conflicts
         self.cuts = []
         self.contacted = contact_nets(circuit)
+        self.devices = {d.name: d for d in circuit.devices}
+        self.rows = {kind: [d for d in circuit.devices if d.kind == kind] for kind in KINDS}
+
+        # CANDIDATE COLUMNS
+        columns = [{"n": n, "p": p} for n in self.rows["n"] for p in self.rows["p"] if n.gate == p.gate]
+        columns += [{d.kind: d} for d in circuit.devices]
+        self.columns = columns
+        self.column_index = {self._column_name(column): i + 1 for i, column in enumerate(columns)}
+
+        # SYMMETRY CLASSES
+        self.classes = interchangeable(circuit.devices)
+        self.class_of = {d.name: i for i, members in enumerate(self.classes) for d in members}
+        signatures = sorted({self._signature(column) for column in columns})
+        self.column_key = {i + 1: signatures.index(self._signature(column)) for i, column in enumerate(columns)}
+
+    @staticmethod
+    def _column_name(column):
+        return tuple(column[kind].name if kind in column else None for kind in KINDS)
+
+    def _signature(self, column):
+        return tuple(self.class_of[column[kind].name] if kind in column else -1 for kind in KINDS)
+
+    # MODEL
 
     def _model(self, width_sites=None, minimise=False):
         sp = self.spacing
-        devices = self.circuit.devices
-        rows = {"n": [d for d in devices if d.kind == "n"], "p": [d for d in devices if d.kind == "p"]}
-        nslots = len(devices)
         model = cp_model.CpModel()
+        nodes = range(1, len(self.columns) + 1)   # node 0 is the dummy that closes the circuit
+        column = {c: self.columns[c - 1] for c in nodes}
+        true = model.NewBoolVar("true")
+        model.Add(true == 1)
 
-        # ASSIGNMENT
-        y = {}
-        for d in devices:
-            for s in range(nslots):
-                for f in (0, 1):
-                    y[d.name, s, f] = model.NewBoolVar(f"y_{d.name}_{s}_{f}")
-            model.AddExactlyOne(y[d.name, s, f] for s in range(nslots) for f in (0, 1))
-        used = [model.NewBoolVar(f"used_{s}") for s in range(nslots)]
-        occupied = {}
-        for s in range(nslots):
-            for kind, members in rows.items():
-                occupied[s, kind] = model.NewBoolVar(f"occ_{s}_{kind}")
-                model.Add(sum(y[d.name, s, f] for d in members for f in (0, 1)) == occupied[s, kind])
-            model.AddBoolOr([occupied[s, "n"], occupied[s, "p"]]).OnlyEnforceIf(used[s])
-            model.AddBoolAnd([occupied[s, "n"].Not(), occupied[s, "p"].Not()]).OnlyEnforceIf(used[s].Not())
-        for s in range(nslots - 1):
-            model.AddImplication(used[s + 1], used[s])
+        # PAIRING
+        present = {c: model.NewBoolVar(f"present_{c}") for c in nodes}
+        containing = {name: [] for name in self.devices}
+        for c in nodes:
+            for device in column[c].values():
+                containing[device.name].append(c)
+        for members in containing.values():
+            model.AddExactlyOne(present[c] for c in members)
 
-        # PAIRING: devices stacked in one slot share their poly
-        for s in range(nslots):
-            for dn in rows["n"]:
-                for dp in rows["p"]:
-                    if dn.gate != dp.gate:
-                        model.AddBoolOr([
-                            sum_not(model, [y[dn.name, s, f] for f in (0, 1)]),
-                            sum_not(model, [y[dp.name, s, f] for f in (0, 1)]),
-                        ])
+        # ORDER
+        arc = {}
+        for a in nodes:
+            arc[0, a] = model.NewBoolVar(f"first_{a}")
+            arc[a, 0] = model.NewBoolVar(f"last_{a}")
+            names = {d.name for d in column[a].values()}
+            for b in nodes:
+                if a != b and not names & {d.name for d in column[b].values()}:
+                    arc[a, b] = model.NewBoolVar(f"arc_{a}_{b}")
+        model.AddCircuit([(a, b, literal) for (a, b), literal in arc.items()]
+                         + [(c, c, present[c].Not()) for c in nodes])
+        first = {c: arc[0, c] for c in nodes}
+        model.AddExactlyOne(first.values())
+        for c in nodes:
+            model.Add(first[c] <= present[c])
 
-        # JUNCTIONS
-        def side(s, kind, net, right):
-            terms = []
-            for d in rows[kind]:
-                for f in (0, 1):
-                    left_net, right_net = (d.source, d.drain) if f else (d.drain, d.source)
-                    if (right_net if right else left_net) == net:
-                        terms.append(y[d.name, s, f])
-            return terms
+        # ADJACENT DEVICES
+        adjacent = {}
+        for row in self.rows.values():
+            for left_device in row:
+                for right_device in row:
+                    arcs = [arc[a, b] for a in containing[left_device.name] for b in containing[right_device.name]
+                            if (a, b) in arc]
+                    if arcs:
+                        literal = model.NewBoolVar(f"adjacent_{left_device.name}_{right_device.name}")
+                        model.Add(sum(arcs) == literal)
+                        adjacent[left_device.name, right_device.name] = literal
 
-        nets = sorted({t for d in devices for t in (d.drain, d.source)})
-        pitches = []
-        for s in range(nslots - 1):
-            pitch = model.NewIntVar(0, sp.broken * 2, f"pitch_{s}")
-            model.Add(pitch >= sp.padded).OnlyEnforceIf(used[s + 1])
-            model.Add(pitch == 0).OnlyEnforceIf(used[s + 1].Not())
-            for kind in rows:
-                shared_contacted = []
-                shared_any = []
-                for net in nets:
-                    right = side(s, kind, net, True)
-                    left = side(s + 1, kind, net, False)
-                    if not right or not left:
-                        continue
-                    shared = model.NewBoolVar(f"sh_{s}_{kind}_{net}")
-                    r = model.NewBoolVar("")
-                    l = model.NewBoolVar("")
-                    model.Add(sum(right) == r)
-                    model.Add(sum(left) == l)
-                    model.AddMultiplicationEquality(shared, [r, l])
-                    shared_any.append(shared)
-                    if net in self.contacted:
-                        shared_contacted.append(shared)
-                is_shared = model.NewBoolVar(f"shared_{s}_{kind}")
-                model.Add(sum(shared_any) == is_shared)
-                if shared_contacted:
-                    model.Add(pitch >= sp.contacted).OnlyEnforceIf(shared_contacted)
-                both = model.NewBoolVar(f"both_{s}_{kind}")
-                model.AddMultiplicationEquality(both, [occupied[s, kind], occupied[s + 1, kind]])
-                model.Add(pitch >= sp.broken).OnlyEnforceIf([both, is_shared.Not()])
-            pitches.append(pitch)
+        # FLIPS AND SHARED DIFFUSIONS
+        flip = {name: model.NewBoolVar(f"flip_{name}") for name in self.devices}
 
-        # A diffusion that skips one slot must still keep its space
-        for s in range(nslots - 2):
-            for kind in rows:
-                model.Add(pitches[s] + pitches[s + 1] >= sp.broken).OnlyEnforceIf(
-                    [occupied[s, kind], occupied[s + 1, kind].Not(), occupied[s + 2, kind]])
+        def side(device, net, right):
+            """The literal that puts net on this side of the device."""
+            if device.drain == device.source:
+                return true
+            unflipped = device.source if right else device.drain
+            return flip[device.name].Not() if net == unflipped else flip[device.name]
 
-        cell = 2 * sp.edge + sum(pitches)
-        sites = model.NewIntVar(1, 4 * nslots + 4, "sites")
-        model.Add(cell <= sites * self.site)
+        shared = {}   # (kind, left name, right name, net) -> literal
+        for (left_name, right_name), adjacency in adjacent.items():
+            left_device, right_device = self.devices[left_name], self.devices[right_name]
+            nets = {left_device.drain, left_device.source} & {right_device.drain, right_device.source}
+            for net in sorted(nets):
+                on_left, on_right = side(left_device, net, True), side(right_device, net, False)
+                literal = model.NewBoolVar(f"shared_{left_name}_{right_name}_{net}")
+                model.Add(literal <= adjacency)
+                model.Add(literal <= on_left)
+                model.Add(literal <= on_right)
+                model.Add(literal >= adjacency + on_left + on_right - 2)
+                shared[left_device.kind, left_name, right_name, net] = literal
+
+        joined = {(name, where): [] for name in self.devices for where in ("left", "right")}
+        for (left_name, right_name), adjacency in adjacent.items():
+            joined[left_name, "right"].append(adjacency)
+            joined[right_name, "left"].append(adjacency)
+        sharing = {(name, where, net): [] for name, device in self.devices.items() for where in ("left", "right")
+                   for net in (device.drain, device.source)}
+        for (kind, left_name, right_name, net), literal in shared.items():
+            sharing[left_name, "right", net].append(literal)
+            sharing[right_name, "left", net].append(literal)
+
+        def shares(name, where, contacted=False):
+            device = self.devices[name]
+            return sum(sum(sharing[name, where, net]) for net in sorted({device.drain, device.source})
+                       if not contacted or net in self.contacted)
+
+        for name, device in self.devices.items():
+            for where in ("left", "right"):
+                model.Add(sum(joined[name, where]) <= 1)
+                for net in sorted({device.drain, device.source}):
+                    if sharing[name, where, net]:
+                        model.Add(sum(sharing[name, where, net]) <= side(device, net, where == "right"))
+
+        # PITCHES
+        # pitch[c] runs from the column before c to c and is zero for the first column. Whether the arc into
+        # c is broken or contacted follows from linear rows rather than enforced ones, so that the LP pays.
+        pitch = {c: model.NewIntVar(0, sp.broken, f"pitch_{c}") for c in nodes}
+        broken = {c: model.NewBoolVar(f"broken_{c}") for c in nodes}
+        contacted = {c: model.NewBoolVar(f"contacted_{c}") for c in nodes}
+        extra_broken = sp.broken - sp.padded
+        extra_contacted = max(sp.contacted - sp.padded, 0)
+        for c in nodes:
+            model.Add(broken[c] + contacted[c] <= present[c])
+            model.Add(pitch[c] >= sp.padded * (present[c] - first[c]) + extra_broken * broken[c]
+                      + extra_contacted * contacted[c])
+            for device in column[c].values():
+                gap = sum(joined[device.name, "left"]) - shares(device.name, "left")
+                model.Add(broken[c] >= gap + present[c] - 1)
+                model.Add(broken[c] + contacted[c] >= gap + shares(device.name, "left", True) + present[c] - 1)
+        for name in self.devices:
+            gap = sum(joined[name, "left"]) - shares(name, "left")
+            model.Add(sum(broken[c] for c in containing[name]) >= gap)
+            model.Add(sum(broken[c] + contacted[c] for c in containing[name]) >= gap + shares(name, "left", True))
+
+        # a diffusion that skips a lone column of the other row keeps Act.b across the two pitches
+        for c in nodes:
+            if len(column[c]) == 2:
+                continue
+            (kind,) = [k for k in KINDS if k not in column[c]]
+            others = [n for n in nodes if kind in column[n]]
+            before = sum(arc[a, c] for a in others if (a, c) in arc)
+            after = sum(arc[c, b] for b in others if (c, b) in arc)
+            skip = model.NewBoolVar(f"skip_{c}")
+            model.Add(skip >= before + after - 1)
+            for b in nodes:
+                if (c, b) in arc:
+                    model.Add(pitch[c] + pitch[b] >= sp.broken).OnlyEnforceIf([skip, arc[c, b]])
+
+        # WIDTH
+        width = 2 * sp.edge + sum(pitch.values())
+        for kind, row in self.rows.items():
+            if not row:
+                continue
+            row_shared = [literal for key, literal in shared.items() if key[0] == kind]
+            row_contacted = [literal for key, literal in shared.items() if key[0] == kind and key[3] in self.contacted]
+
+            # G3: the counted cut, and no net shared more often than its ends pair up
+            model.Add(sum(row_shared) <= len(row) - least_runs(row))
+            graph = diffusion_graph(row)
+            for net in graph.nodes:
+                on_net = [literal for key, literal in shared.items() if key[0] == kind and key[3] == net]
+                if on_net:
+                    model.Add(sum(on_net) <= graph.degree(net) // 2)
+
+            # one row alone spans a padded pitch per shared junction, a broken one per gap
+            model.Add(width >= 2 * sp.edge + sp.padded * (len(row) - 1) + extra_broken * (len(row) - 1)
+                      - extra_broken * sum(row_shared) + extra_contacted * sum(row_contacted))
+
+        sites = model.NewIntVar(1, 4 * len(self.columns) + 4, "sites")
+        model.Add(width <= sites * self.site)
         if width_sites is not None:
             model.Add(sites == width_sites)
+
+        # SEARCH
+        # The search tries the least width that the root LP leaves, then fixes the pairing in netlist order,
+        # the first column and the flips, and the LP prunes each choice.
         if minimise:
             model.Minimize(sites)
-        for key in self.cuts:
-            model.AddBoolOr([y[name, s, f].Not() for name, s, f in key])
-        return model, y, sites
+            model.AddDecisionStrategy([sites], cp_model.CHOOSE_FIRST, cp_model.SELECT_MIN_VALUE)
+        model.AddDecisionStrategy(list(present.values()), cp_model.CHOOSE_FIRST, cp_model.SELECT_MAX_VALUE)
+        model.AddDecisionStrategy(list(first.values()), cp_model.CHOOSE_FIRST, cp_model.SELECT_MAX_VALUE)
+        model.AddDecisionStrategy(list(flip.values()), cp_model.CHOOSE_FIRST, cp_model.SELECT_MIN_VALUE)
 
-    def _solve(self, model):
+        self._symmetry(model, arc, present, containing)
+
+        # CUTS
+        for key in self.cuts:
+            model.AddBoolOr([literal.Not() for literal in self._literals(key, arc, flip)])
+        return Model(model, arc, flip, sites)
+
+    def _symmetry(self, model, arc, present, containing):
+        nodes = range(1, len(self.columns) + 1)
+
+        # MIRROR: the first column's key is at most the last one's, and equal keys keep both
+        model.Add(sum(self.column_key[c] * arc[0, c] for c in nodes)
+                  <= sum(self.column_key[c] * arc[c, 0] for c in nodes))
+
+        # SWAPS: interchangeable devices lie left to right in netlist order
+        classes = [members for members in self.classes if len(members) > 1]
+        if not classes:
+            return
+        position = {c: model.NewIntVar(0, len(nodes) - 1, f"position_{c}") for c in nodes}
+        for (a, b), literal in arc.items():
+            if a == 0:
+                model.Add(position[b] == 0).OnlyEnforceIf(literal)
+            elif b != 0:
+                model.Add(position[b] == position[a] + 1).OnlyEnforceIf(literal)
+        for members in classes:
+            places = []
+            for device in members:
+                place = model.NewIntVar(0, len(nodes) - 1, f"place_{device.name}")
+                for c in containing[device.name]:
+                    model.Add(place == position[c]).OnlyEnforceIf(present[c])
+                places.append(place)
+            for before, after in zip(places, places[1:]):
+                model.Add(before < after)
+
+    def _literals(self, key, arc, flip):
+        """The arc and flip literals that are all true in this placement and in no other."""
+        nodes = [0] + [self.column_index[self._key_column(entry)] for entry in key] + [0]
+        literals = [arc[a, b] for a, b in zip(nodes, nodes[1:])]
+        for entry in key:
+            for device in entry:
+                if device:
+                    name, flipped = device
+                    literals.append(flip[name] if flipped else flip[name].Not())
+        return literals
+
+    @staticmethod
+    def _key_column(entry):
+        return tuple(device[0] if device else None for device in entry)
+
+    # QUERIES
+
+    def _solve(self, model, root=False):
         solver = cp_model.CpSolver()
-        solver.parameters.num_workers = 1
-        solver.parameters.random_seed = self.seed
-        solver.parameters.max_number_of_conflicts = self.conflicts
+        parameters = solver.parameters
+        parameters.num_workers = 1
+        parameters.random_seed = self.seed
+        parameters.max_number_of_conflicts = self.conflicts
+        parameters.search_branching = cp_model.FIXED_SEARCH
+        # Every linear row enters the root LP at once, because rows added lazily leave the root bound weak.
+        # Probing the arc literals and vivifying clauses cost most of the time on the mirror adder and
+        # raise no bound that the LP does not.
+        parameters.add_lp_constraints_lazily = False
+        parameters.cp_model_probing_level = 0
+        parameters.use_sat_inprocessing = False
+        if root:
+            # stop_after_root_propagation ends the solve after presolve and the propagation at level zero,
+            # which includes the root LP and its cut rounds, before the first decision
+            parameters.stop_after_root_propagation = True
         status = solver.Solve(model)
-        name = solver.StatusName(status)
+        return solver, solver.StatusName(status)
+
+    def _decided(self, solver, name):
         if name not in ("OPTIMAL", "INFEASIBLE"):
-            raise PlaceError(f"{self.circuit.name}: CP-SAT answered {name} within {self.conflicts} conflicts")
-        return solver, name
+            raise PlaceError(f"{self.circuit.name}: CP-SAT answered {name} within {self.conflicts} conflicts "
+                             f"({solver.NumConflicts()} used)")
+
+    def root_bound(self):
+        """Least width in sites that CP-SAT proves before any search."""
+        built = self._model(minimise=True)
+        solver, name = self._solve(built.model, root=True)
+        if name == "INFEASIBLE":
+            raise PlaceError(f"{self.circuit.name}: no placement at any width")
+        return math.ceil(solver.BestObjectiveBound() - 1e-6)
 
     def least_width(self):
         """Least width in sites over all placements, ignoring routing."""
-        model, _, sites = self._model(minimise=True)
-        solver, name = self._solve(model)
+        built = self._model(minimise=True)
+        solver, name = self._solve(built.model)
+        self._decided(solver, name)
         if name != "OPTIMAL":
             raise PlaceError(f"{self.circuit.name}: no placement at any width")
-        return int(solver.Value(sites)), name, int(solver.NumConflicts())
+        return int(solver.Value(built.sites)), name, int(solver.NumConflicts())
 
     def solve(self, width_sites, number):
         """A placement of this width that no cut excludes, or None (INFEASIBLE)."""
-        model, y, _ = self._model(width_sites=width_sites)
-        solver, name = self._solve(model)
+        built = self._model(width_sites=width_sites)
+        solver, name = self._solve(built.model)
+        self._decided(solver, name)
         conflicts = int(solver.NumConflicts())
         if name == "INFEASIBLE":
             return None, name, conflicts
-        key = tuple(sorted((n, s, f) for (n, s, f), var in y.items() if solver.Value(var)))
-        return self.build(key, width_sites, number), name, conflicts
+        return self.build(self._key(solver, built), width_sites, number), name, conflicts
+
+    def _key(self, solver, built):
+        following = {a: b for (a, b), literal in built.arc.items() if solver.Value(literal)}
+        key = []
+        node = following[0]
+        while node:
+            column = self.columns[node - 1]
+            key.append(tuple((column[kind].name, bool(solver.Value(built.flip[column[kind].name])))
+                             if kind in column else None for kind in KINDS))
+            node = following[node]
+        return tuple(key)
+
+    # CUTS
 
     def cut(self, placement):
-        self.cuts.append(placement.key)
+        """Exclude the placement and every placement that routes exactly alike."""
+        for key in self.members(placement.key):
+            if key not in self.cuts:
+                self.cuts.append(key)
+
+    def members(self, key):
+        """The members of key's orbit (mirror image and swaps) that the symmetry breaking admits."""
+        members = []
+        for image in (key, mirror(key)):
+            image = self.sorted_swap(image)
+            first, last = (self.column_key[self.column_index[self._key_column(image[i])]] for i in (0, -1))
+            if first <= last and image not in members:
+                members.append(image)
+        return members
+
+    def sorted_swap(self, key):
+        """The swap of interchangeable devices that puts each class left to right in netlist order."""
+        rename = {}
+        for members in self.classes:
+            names = [d.name for d in members]
+            placed = [device[0] for entry in key for device in entry if device and device[0] in names]
+            rename.update(zip(placed, names))
+        return self.swap(key, rename)
+
+    def swap(self, key, rename):
+        """key with devices renamed; a device whose drain and source trade places flips."""
+        result = []
+        for entry in key:
+            devices = []
+            for device in entry:
+                if device:
+                    name, flipped = device
+                    new = rename.get(name, name)
+                    devices.append((new, flipped != (self.devices[name].drain != self.devices[new].drain)))
+                else:
+                    devices.append(None)
+            result.append(tuple(devices))
+        return tuple(result)
+
+    # GEOMETRY
 
     def build(self, key, width_sites, number):
         """Gate positions packed from the left edge at the least legal pitches."""
         sp = self.spacing
-        by_name = {d.name: d for d in self.circuit.devices}
-        slots = {}
-        for name, s, f in key:
-            device = by_name[name]
-            slot = slots.setdefault(s, Slot(x=0, gate=device.gate))
-            slot.devices[device.kind] = (device, bool(f))
-        ordered = [slots[s] for s in sorted(slots)]
+        slots = []
+        for entry in key:
+            slot = None
+            for device in entry:
+                if device:
+                    name, flipped = device
+                    slot = slot or Slot(x=0, gate=self.devices[name].gate)
+                    slot.devices[self.devices[name].kind] = (self.devices[name], bool(flipped))
+            slots.append(slot)
         x = sp.edge
-        for index, slot in enumerate(ordered):
+        for index, slot in enumerate(slots):
             if index:
-                x += self.pitch(ordered, index - 1)
+                x += self.pitch(slots, index - 1)
             slot.x = x
         width = width_sites * self.site
-        if ordered[-1].x + sp.edge > width:
+        packed = slots[-1].x + sp.edge
+        if packed > width:
             raise PlaceError(f"{self.circuit.name}: placement {number} does not fit {width_sites} sites")
-        return Placement(number, width_sites, width, ordered, key)
+        return Placement(number, width_sites, width, slots, key, packed)
 
     def pitch(self, slots, index):
         sp = self.spacing
         pitch = sp.padded
         left, right = slots[index], slots[index + 1]
-        for kind in ("n", "p"):
+        for kind in KINDS:
             a, b = left.terminals(kind), right.terminals(kind)
             if a and b:
                 if a[1] != b[0]:
@@ -277,16 +537,15 @@ class Placer:
         # a diffusion that skips this slot
         if index >= 1:
             before = slots[index - 1]
-            for kind in ("n", "p"):
+            for kind in KINDS:
                 if before.terminals(kind) and not left.terminals(kind) and right.terminals(kind):
                     span = left.x - before.x
                     pitch = max(pitch, sp.broken - span)
         return pitch
 
 
-def sum_not(model, literals):
-    """A literal that is true when none of the literals is."""
-    var = model.NewBoolVar("")
-    model.Add(sum(literals) == 0).OnlyEnforceIf(var)
-    model.Add(sum(literals) >= 1).OnlyEnforceIf(var.Not())
-    return var
+def mirror(key):
+    """The placement reversed, every device flipped."""
+    return tuple(tuple((device[0], not device[1]) if device else None for device in entry)
+                 for entry in reversed(key))
+

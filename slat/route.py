@@ -1,5 +1,6 @@
-"""z3 routing of a placed leaf on its coarse Metal1 grid."""
+"""z3 routing of a placed leaf on Metal1, Via1 and Metal2 of its coarse grid."""
 
+import math
 from dataclasses import dataclass, field
 
 import z3
@@ -8,6 +9,9 @@ from slat.pins import landing_half
 from slat.place import Spacing, contact_nets, dbu, shares
 
 SOLVER = f"z3 {z3.get_version_string()}"
+SUPPLIES = ("VDD", "VSS")
+COSTS = ("via", "metal2", "metal1")   # minimised in this order
+WINDOW = 0.96       # um a net may reach past its outermost contact or gate
 
 
 class RouteError(Exception):
@@ -25,17 +29,29 @@ class Junction:
 @dataclass
 class Piece:
     index: int
-    kind: str           # node, h, v, drop, land
-    rect: tuple         # x1, y1, x2, y2 in dbu
-    anchors: tuple      # (column, track) nodes the piece hangs on
+    layer: str          # Metal1, Via1 or Metal2
+    kind: str           # node, h, v, drop, land (Metal1 under a Via1), cut (the Via1 itself)
+    rect: tuple         # x1, y1, x2, y2 in dbu, placement coordinates
+    anchors: tuple      # (column, track) grid points the piece hangs on
     length: int = 0     # wire length for the cost, in grid steps
-    net: str = None     # fixed net of a drop or a pre-assigned node
-    track_x: int = None # landing: the Metal2 track it serves
+    net: str = None     # fixed net of a drop or a contact node
+
+
+@dataclass
+class Access:
+    """One way for a signal pin to offer its Via1 landing on a Metal2 track."""
+
+    net: str
+    track_x: int        # Metal2 track, cell coordinates
+    track: int          # Metal1 track
+    hedges: tuple       # (column, track) of the Metal1 pieces that carry the landing
+    low: int            # offsets for which those pieces hold the whole landing
+    high: int
 
 
 @dataclass
 class Frame:
-    """Columns, tracks, diffusion contacts and candidate Metal1 pieces of one placement."""
+    """Columns, tracks, contacts and candidate pieces of one placement."""
 
     placement: object
     circuit: object
@@ -47,6 +63,7 @@ class Frame:
     fixed: dict = field(default_factory=dict)     # (column, track) -> net
     contact_nodes: set = field(default_factory=set)
     strips: list = field(default_factory=list)    # (column, lower track, net) of each contact strip segment
+    accesses: list = field(default_factory=list)
 
     def __post_init__(self):
         t, r = self.template, self.rules
@@ -61,28 +78,54 @@ class Frame:
         self.contact_half_m1 = self.contact // 2 + dbu(r.value("M1.c1"))
         self.landing_half_x, self.landing_half_y = landing_half(r)
         self.activ_enclosure = dbu(r.value("Cnt.c"))
+        self.via_half = dbu(r.value("V1.a")) // 2
+        self.via_space = dbu(r.value("V1.b"))
+        self.metal2_half = max(dbu(r.value("M2.a")) // 2, self.via_half + dbu(r.value("M2.c")))
+        self.metal2_end = self.via_half + dbu(r.value("M2.c1"))
+        self.metal2_space = dbu(r.value("M2.b"))
         self.width = self.placement.width
+        self.packed = self.placement.slots[-1].x + Spacing.from_rules(t, r).edge
+        self.slack = self.width - self.packed
+        if self.slack < 0:
+            raise RouteError(f"{self.circuit.name}: placement {self.placement.number} needs {self.packed} dbu, "
+                             f"more than the cell's {self.width}")
         self.pin_tracks = range(t["metal1_tracks.pin_first"], t["metal1_tracks.pin_last"] + 1)
+        self.via_tracks = range(t["metal1_tracks.via_first"], t["metal1_tracks.via_last"] + 1)
         self.gate_track = t["gate_contacts.track"]
         self.nband = tuple(dbu(v) for v in t["nmos_band"])
         self.pband = tuple(dbu(v) for v in t["pmos_band"])
         self.routing_tracks = range(1, self.ntracks - 1)
         self.spacing = Spacing.from_rules(t, r)
         self.contacted = contact_nets(self.circuit)
+        self.metal2_tracks = [dbu(x) for x in t.metal2_x(self.width / dbu(1))]
         # rails wider than the M1.e threshold would need the wide-metal space next to them
-        rail_space = self.space
+        self.rail_space = self.space
         if dbu(t["rails.width"]) > dbu(r.value("M1.e.width")):
-            rail_space = dbu(r.value("M1.e"))
+            self.rail_space = dbu(r.value("M1.e"))
         self.half_height = {}
         for k in self.routing_tracks:
-            room = min(k * self.pitch - self.rail_half, self.height - self.rail_half - k * self.pitch) - rail_space
-            self.half_height[k] = max(self.wire_half, min(self.landing_half_y, room))
+            self.half_height[k] = max(self.wire_half, min(self.landing_half_y, self.room(k)))
+        self._check_via_tracks()
         self._junctions()
         self._columns()
         self._pieces()
+        self._accesses()
 
     def y(self, track):
         return track * self.pitch
+
+    def room(self, track):
+        """Half height that Metal1 on this track may take and keep its space from both rails."""
+        y = self.y(track)
+        return min(y - self.rail_half, self.height - self.rail_half - y) - self.rail_space
+
+    def _check_via_tracks(self):
+        # G4: a Via1 landing on track 1 or 7 comes within M1.b of the rail
+        for name, tracks in (("pin", self.pin_tracks), ("via", self.via_tracks)):
+            for k in tracks:
+                if not 0 < k < self.ntracks - 1 or self.room(k) < self.landing_half_y:
+                    raise RouteError(f"{self.circuit.name}: a Via1 landing on {name} track {k} would come within "
+                                     f"M1.b of a rail")
 
     # DIFFUSION CONTACTS
 
@@ -120,22 +163,34 @@ class Frame:
     def _add_junction(self, kind, net, x, devices):
         width = min(dbu(d.w) for d in devices)
         tracks = self.contact_tracks(kind, width, "/".join(d.name for d in devices))
+        # a supply junction keeps only the contact next to its rail, which leaves the track above it free
+        if net == "VSS":
+            tracks = tracks[:1]
+        elif net == "VDD":
+            tracks = tracks[-1:]
         self.junctions.append(Junction(kind, net, x, tracks))
 
     # COLUMNS AND PIECES
 
     def _columns(self):
         xs = {slot.x for slot in self.placement.slots} | {j.x for j in self.junctions}
-        self.track_columns = {}
-        for xt in self.template.metal2_x(self.width / 1000):
-            xt = dbu(xt)
-            near = min(xs, key=lambda x: (abs(x - xt), x))
-            if abs(near - xt) > 2 * self.wire_half:
-                xs.add(xt)
+        # a wide gap gets a column of its own, where a wire keeps M1.b from wires on both sides
+        wide = 2 * (2 * self.wire_half + self.space)
+        for a, b in zip(sorted(xs), sorted(xs)[1:]):
+            if b - a >= wide:
+                xs.add((a + b) // 2 // self.grid * self.grid)
+        # columns in the slack beyond either end, usable at the offsets that keep them inside the cell
+        step = 2 * self.wire_half + self.space
+        keep = self.space // 2
+        x = max(xs) + step
+        while x + self.wire_half <= self.width - keep:
+            xs.add(x)
+            x += step
+        x = min(xs) - step
+        while x - self.wire_half >= keep - self.slack:
+            xs.add(x)
+            x -= step
         self.columns = sorted(xs)
-        for xt in self.template.metal2_x(self.width / 1000):
-            xt = dbu(xt)
-            self.track_columns[xt] = min(range(len(self.columns)), key=lambda c: (abs(self.columns[c] - xt), c))
         index = {x: c for c, x in enumerate(self.columns)}
         for j in self.junctions:
             for k in j.tracks:
@@ -152,25 +207,28 @@ class Frame:
             raise RouteError(f"{self.circuit.name}: nets {self.fixed[column, track]} and {net} meet at one contact")
         self.fixed[column, track] = net
 
-    def _add(self, kind, rect, anchors, **extra):
-        piece = Piece(len(self.pieces), kind, rect, tuple(anchors), **extra)
+    def _add(self, layer, kind, rect, anchors, **extra):
+        piece = Piece(len(self.pieces), layer, kind, rect, tuple(anchors), **extra)
         self.pieces.append(piece)
         return piece
 
+    def node_half(self, column, track):
+        return self.contact_half_m1 if (column, track) in self.contact_nodes else self.wire_half
+
     def _pieces(self):
         xs = self.columns
+        step = self.pitch // self.grid
         self.node = {}
         for c, x in enumerate(xs):
             for k in self.routing_tracks:
-                hx = self.contact_half_m1 if (c, k) in self.contact_nodes else self.wire_half
-                hy = self.half_height[k]
-                self.node[c, k] = self._add("node", (x - hx, self.y(k) - hy, x + hx, self.y(k) + hy), [(c, k)],
-                                            net=self.fixed.get((c, k)))
+                hx, hy = self.node_half(c, k), self.half_height[k]
+                self.node[c, k] = self._add("Metal1", "node", (x - hx, self.y(k) - hy, x + hx, self.y(k) + hy),
+                                            [(c, k)], net=self.fixed.get((c, k)))
         self.hedge = {}
         for c in range(len(xs) - 1):
             for k in self.routing_tracks:
                 hy = self.half_height[k]
-                self.hedge[c, k] = self._add("h", (xs[c], self.y(k) - hy, xs[c + 1], self.y(k) + hy),
+                self.hedge[c, k] = self._add("Metal1", "h", (xs[c], self.y(k) - hy, xs[c + 1], self.y(k) + hy),
                                              [(c, k), (c + 1, k)], length=(xs[c + 1] - xs[c]) // self.grid)
         self.vedge = {}
         w = self.wire_half
@@ -178,32 +236,109 @@ class Frame:
         for c, x in enumerate(xs):
             for k in self.routing_tracks:
                 if k < last:
-                    self.vedge[c, k] = self._add("v", (x - w, self.y(k), x + w, self.y(k + 1)), [(c, k), (c, k + 1)],
-                                                 length=self.pitch // self.grid)
-            self.vedge[c, first - 1] = self._add("drop", (x - w, 0, x + w, self.y(first)), [(c, first)],
-                                                 length=self.pitch // self.grid, net="VSS")
-            self.vedge[c, last] = self._add("drop", (x - w, self.y(last), x + w, self.height), [(c, last)],
-                                            length=self.pitch // self.grid, net="VDD")
-        self.landings = []
-        for xt, c in self.track_columns.items():
-            for k in self.pin_tracks:
-                hx, hy = self.landing_half_x, self.landing_half_y
-                if hy > self.half_height[k]:
-                    continue
-                self.landings.append(self._add("land", (xt - hx, self.y(k) - hy, xt + hx, self.y(k) + hy), [(c, k)],
-                                               track_x=xt))
+                    self.vedge[c, k] = self._add("Metal1", "v", (x - w, self.y(k), x + w, self.y(k + 1)),
+                                                 [(c, k), (c, k + 1)], length=step)
+            self.vedge[c, first - 1] = self._add("Metal1", "drop", (x - w, 0, x + w, self.y(first)), [(c, first)],
+                                                 length=step, net="VSS")
+            self.vedge[c, last] = self._add("Metal1", "drop", (x - w, self.y(last), x + w, self.height),
+                                            [(c, last)], length=step, net="VDD")
+
+        # VIA1 AND METAL2: a cut has its Metal1 landing and its Metal2 landing, both with end caps
+        self.land, self.cut, self.node2, self.land2, self.hedge2, self.vedge2 = {}, {}, {}, {}, {}, {}
+        lx, ly, v = self.landing_half_x, self.landing_half_y, self.via_half
+        m2w, m2e = self.metal2_half, self.metal2_end
+        for c, x in enumerate(xs):
+            for k in self.via_tracks:
+                y = self.y(k)
+                # each landing may take its end caps along x or along y
+                self.land[c, k] = [self._add("Metal1", "land", (x - hx, y - hy, x + hx, y + hy), [(c, k)])
+                                   for hx, hy in ((lx, ly), (ly, lx))]
+                self.cut[c, k] = self._add("Via1", "cut", (x - v, y - v, x + v, y + v), [(c, k)])
+                self.node2[c, k] = self._add("Metal2", "node", (x - m2w, y - m2w, x + m2w, y + m2w), [(c, k)])
+                self.land2[c, k] = [self._add("Metal2", "land", (x - hx, y - hy, x + hx, y + hy), [(c, k)])
+                                    for hx, hy in ((m2e, m2w), (m2w, m2e))]
+                if k < self.via_tracks[-1]:
+                    self.vedge2[c, k] = self._add("Metal2", "v", (x - m2w, y, x + m2w, self.y(k + 1)),
+                                                  [(c, k), (c, k + 1)], length=step)
+                if c + 1 < len(xs):
+                    self.hedge2[c, k] = self._add("Metal2", "h", (x, y - m2w, xs[c + 1], y + m2w),
+                                                  [(c, k), (c + 1, k)], length=(xs[c + 1] - x) // self.grid)
+        self._island_ways()
+
+    def _island_ways(self):
+        """For each cut, the sets of edges whose use alone gives its Metal1 and its Metal2 island the least area
+        (M1.d, M2.d); a cut on a contact strip that meets M1.d by itself needs nothing on Metal1."""
+        least1 = dbu(1) ** 2 * self.rules.value("M1.d")
+        least2 = dbu(1) ** 2 * self.rules.value("M2.d")
+        strip = {(c, k): net for c, k, net in self.strips}
+        self.ways1, self.ways2 = {}, {}
+        for (c, k), cut in self.cut.items():
+            net = self.fixed.get((c, k))
+            rects = [self.node[c, k].rect]
+            for step in (1, -1):
+                j = k
+                while net is not None and strip.get((c, min(j, j + step))) == net:
+                    rects += [self.vedge[c, min(j, j + step)].rect, self.node[c, j + step].rect]
+                    j += step
+            self.ways1[c, k] = []
+            for landing in self.land[c, k]:
+                if net is not None and union_area(rects + [landing.rect]) >= least1:
+                    chains = [[]]
+                else:
+                    chains = self._chains((c, k), landing, self.node, self.hedge, self.vedge, least1)
+                self.ways1[c, k].append((landing, chains))
+            self.ways2[c, k] = [(landing, self._chains((c, k), landing, self.node2, self.hedge2, self.vedge2, least2))
+                                for landing in self.land2[c, k]]
+
+    def _chains(self, start, landing, nodes, hedges, vedges, least):
+        """Straight chains of edges out of a landing, each the shortest in its direction that meets the area."""
+        c, k = start
+        ways = []
+        for dc, dk in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            rects, chain = [landing.rect], []
+            at = (c, k)
+            while True:
+                key = (min(at[0], at[0] + dc), min(at[1], at[1] + dk))
+                edges = hedges if dk == 0 else vedges
+                nxt = (at[0] + dc, at[1] + dk)
+                if key not in edges or nxt not in nodes:
+                    break
+                chain.append(edges[key])
+                rects += [edges[key].rect, nodes[nxt].rect]
+                at = nxt
+                if union_area(rects) >= least:
+                    ways.append([piece.index for piece in chain])
+                    break
+        return ways
+
+    def _accesses(self):
+        """Access crossings: a landing held by one or two hedges of a pin's net, with the offsets that allow it."""
+        hx = self.landing_half_x
+        ports = [n for n in self.circuit.ports if n not in SUPPLIES]
+        for net in ports:
+            for xt in self.metal2_tracks:
+                for k in self.pin_tracks:
+                    for c in range(len(self.columns) - 1):
+                        for span in (1, 2):
+                            end = c + span
+                            if end >= len(self.columns):
+                                continue
+                            left = self.columns[c] - self.node_half(c, k)
+                            right = self.columns[end] + self.node_half(end, k)
+                            # the landing spans xt - offset +- hx in placement coordinates
+                            low = max(0, xt - right + hx)
+                            high = min(self.slack, xt - left - hx)
+                            low = -(-low // self.grid) * self.grid
+                            if low > high:
+                                continue
+                            hedges = tuple((c + i, k) for i in range(span))
+                            self.accesses.append(Access(net, xt, k, hedges, low, high))
 
 
 def rect_distance(a, b):
     dx = max(a[0] - b[2], b[0] - a[2], 0)
     dy = max(a[1] - b[3], b[1] - a[3], 0)
     return (dx * dx + dy * dy) ** 0.5
-
-
-def overlap(a, b):
-    dx = min(a[2], b[2]) - max(a[0], b[0])
-    dy = min(a[3], b[3]) - max(a[1], b[1])
-    return dx * dy if dx > 0 and dy > 0 else 0
 
 
 def union_area(rects):
@@ -217,14 +352,30 @@ def union_area(rects):
     return total
 
 
+def near_pairs(pieces, limit):
+    """Pairs of pieces closer than limit, found by a sweep along x."""
+    ordered = sorted(pieces, key=lambda p: p.rect[0])
+    pairs = []
+    for i, p in enumerate(ordered):
+        for q in ordered[i + 1:]:
+            if q.rect[0] - p.rect[2] >= limit:
+                break
+            d = rect_distance(p.rect, q.rect)
+            if d < limit:
+                pairs.append((p, q, d) if p.index < q.index else (q, p, d))
+    return sorted(pairs, key=lambda pair: (pair[0].index, pair[1].index))
+
+
 @dataclass
 class Routing:
     nets: dict          # piece index -> net for every used piece
-    cost: int
+    offset: int         # placement shift within the cell, dbu
+    access: dict        # pin net -> (Metal2 track x, Metal1 track), cell coordinates
+    cost: dict          # via, metal2 and metal1 cost
 
 
 class Router:
-    """The z3 model of one frame; route() proves the cheapest routing or unroutable."""
+    """The z3 model of one frame; route() proves the cheapest routing, or that there is none."""
 
     def __init__(self, frame, seed=1, rlimit=20_000_000):
         self.frame = frame
@@ -236,223 +387,451 @@ class Router:
         self.spent = 0
         self._build()
 
+    def _false(self):
+        return z3.BoolVal(False, self.ctx)
+
     def _build(self):
         f = self.frame
         circuit = f.circuit
         self.nets = circuit.nets()
-        supplies = {"VDD", "VSS"}
-        self.port_nets = sorted(n for n in circuit.ports if n not in supplies)
+        self.signals = [n for n in self.nets if n not in SUPPLIES]
+        self.port_nets = sorted(n for n in circuit.ports if n not in SUPPLIES)
         constraints = []
-        net_var = {}
-        used = {}
-        for p in f.pieces:
-            used[p.index] = z3.Bool(f"u{p.index}", self.ctx)
-        for key, p in f.node.items():
-            bools = {n: z3.Bool(f"n{p.index}_{n}", self.ctx) for n in self.nets}
-            net_var[key] = bools
-            constraints.append(z3.PbLe([(b, 1) for b in bools.values()], 1))
-            constraints.append(used[p.index] == z3.Or(list(bools.values())))
-            if p.net is not None:
-                if p.net not in bools:
-                    raise RouteError(f"{circuit.name}: net {p.net} is not in the netlist")
-                constraints.append(bools[p.net])
+        used = {p.index: z3.Bool(f"u{p.index}", self.ctx) for p in f.pieces}
+        # everything is Boolean or a bit-vector, so z3 can bit-blast the model onto its SAT core
+        steps = f.slack // f.grid
+        offset = z3.BitVec("offset", max(1, steps.bit_length() + 1), self.ctx)
+        constraints.append(z3.ULE(offset, steps))
 
-        # EDGES: both ends used on one net
+        def shift_at_least(low):
+            """The offset is low dbu or more."""
+            if low <= 0:
+                return z3.BoolVal(True, self.ctx)
+            if low > f.slack:
+                return self._false()
+            return z3.UGE(offset, -(-low // f.grid))
+
+        def shift_at_most(high):
+            if high >= f.slack:
+                return z3.BoolVal(True, self.ctx)
+            if high < 0:
+                return self._false()
+            return z3.ULE(offset, high // f.grid)
+
+        # NETS OF THE GRID POINTS: Metal2 carries signals only, and a net stays within its window
+        window = self._windows()
+        net1, net2 = {}, {}
+        for table, nodes, nets in ((net1, f.node, self.nets), (net2, f.node2, self.signals)):
+            for key, p in nodes.items():
+                x = f.columns[key[0]]
+                bools = {n: z3.Bool(f"n{p.index}_{n}", self.ctx) for n in nets
+                         if window[n][0] <= x <= window[n][1] or p.net == n}
+                table[key] = bools
+                if not bools:
+                    constraints.append(z3.Not(used[p.index]))
+                    continue
+                constraints.append(z3.PbLe([(b, 1) for b in bools.values()], 1))
+                constraints.append(used[p.index] == z3.Or(list(bools.values())))
+                if p.net is not None:
+                    if p.net not in bools:
+                        raise RouteError(f"{circuit.name}: net {p.net} is not in the netlist")
+                    constraints.append(bools[p.net])
+
+        def same(a, b):
+            return z3.And([a.get(n, self._false()) == b.get(n, self._false()) for n in self.nets])
+
+        # EDGES join two used points of one net
         for p in f.pieces:
+            table = net2 if p.layer == "Metal2" else net1
             if p.kind in ("h", "v"):
                 a, b = p.anchors
-                for n in self.nets:
-                    constraints.append(z3.Implies(used[p.index], net_var[a][n] == net_var[b][n]))
-                constraints.append(z3.Implies(used[p.index], used[f.node[a].index]))
+                nodes = f.node2 if p.layer == "Metal2" else f.node
+                constraints.append(z3.Implies(used[p.index], z3.And(used[nodes[a].index], same(table[a], table[b]))))
             elif p.kind == "drop":
                 (a,) = p.anchors
-                if p.net in net_var[a]:
-                    constraints.append(z3.Implies(used[p.index], net_var[a][p.net]))
-                else:
-                    constraints.append(z3.Not(used[p.index]))
-            elif p.kind == "land":
-                (a,) = p.anchors
-                constraints.append(z3.Implies(used[p.index], z3.Or([net_var[a][n] for n in self.port_nets] or [z3.BoolVal(False, self.ctx)])))
+                constraints.append(z3.Implies(used[p.index], net1[a].get(p.net, self._false())))
+        for key, cut in f.cut.items():
+            # a cut joins both layers, with its landings
+            for landing in f.land[key] + f.land2[key]:
+                constraints.append(z3.Implies(used[landing.index], used[cut.index]))
+            constraints.append(z3.Implies(used[cut.index], z3.And(used[f.node2[key].index],
+                                                                  same(net1[key], net2[key]))))
         for c, k, _ in f.strips:
             constraints.append(used[f.vedge[c, k].index])
 
-        # CELL EDGES
-        keep = f.space // 2
+        # METAL2 ENDS on a cut, and every cut with islands of the least area on both metals
+        for (c, k), node in f.node2.items():
+            incident = [edges[key] for edges, key in ((f.hedge2, (c - 1, k)), (f.hedge2, (c, k)),
+                                                      (f.vedge2, (c, k - 1)), (f.vedge2, (c, k))) if key in edges]
+            end = z3.PbLe([(used[p.index], 1) for p in incident], 1)
+            constraints.append(z3.Implies(z3.And(used[node.index], end), used[f.cut[c, k].index]))
+        for key, cut in f.cut.items():
+            for ways in (f.ways1[key], f.ways2[key]):
+                options = []
+                for landing, chains in ways:
+                    held = [z3.And([used[i] for i in chain]) if chain else z3.BoolVal(True, self.ctx) for chain in chains]
+                    if held:
+                        options.append(z3.And(used[landing.index], z3.Or(held)))
+                constraints.append(z3.Implies(used[cut.index], z3.Or(options) if options else self._false()))
+
+        # CELL EDGES: every used piece keeps half the space of its layer from both edges, at the chosen offset
+        keep = {"Metal1": f.space // 2, "Via1": f.via_space // 2, "Metal2": f.metal2_space // 2}
         for p in f.pieces:
             x1, _, x2, _ = p.rect
-            if x1 < keep or x2 > f.width - keep:
-                if p.kind == "node" and p.net is not None:
-                    raise RouteError(f"{circuit.name}: a contact of net {p.net} lies within {keep} dbu of the cell edge")
-                constraints.append(z3.Not(used[p.index]))
-
-        # SPACING between pieces that share no node
-        pieces = f.pieces
-        for i, p in enumerate(pieces):
-            for q in pieces[i + 1:]:
-                if set(p.anchors) & set(q.anchors):
-                    continue
-                d = rect_distance(p.rect, q.rect)
-                if d >= f.space:
-                    continue
-                both = z3.And(used[p.index], used[q.index])
-                if d == 0:
-                    if p.kind == "drop" or q.kind == "drop":
-                        constraints.append(z3.Implies(both, self._same_net(p, q, net_var)))
-                    else:
-                        for n in self.nets:
-                            constraints.append(z3.Implies(both, net_var[p.anchors[0]][n] == net_var[q.anchors[0]][n]))
-                    continue
-                if self._stacked(p, q):
-                    constraints.append(z3.Not(both))
-                    continue
-                bridges = self._bridges(p, q, used)
-                constraints.append(z3.Implies(both, z3.Or(bridges) if bridges else z3.BoolVal(False, self.ctx)))
-
-        # CONNECTIVITY: every used node descends to its net's root
-        level = {key: z3.Int(f"d{f.node[key].index}", self.ctx) for key in f.node}
-        roots = {}
-        for key in sorted(f.fixed):
-            net = f.fixed[key]
-            if net not in supplies:
-                roots.setdefault(net, key)
-        for key, node in f.node.items():
-            constraints.append(level[key] >= 0)
-            if roots.get(node.net) == key:
-                constraints.append(level[key] == 0)
+            low, high = keep[p.layer] - x1, f.width - keep[p.layer] - x2
+            if low <= 0 and high >= f.slack:
                 continue
-            constraints.append(level[key] >= 1)
-            ways = []
-            for p in f.pieces:
-                if key not in p.anchors or p.kind not in ("h", "v", "drop"):
-                    continue
-                if p.kind == "drop":
-                    ways.append(used[p.index])
-                    continue
-                other = p.anchors[1] if p.anchors[0] == key else p.anchors[0]
-                ways.append(z3.And(used[p.index], level[other] < level[key]))
-            constraints.append(z3.Implies(used[node.index], z3.Or(ways) if ways else z3.BoolVal(False, self.ctx)))
-        for net in self.nets:
-            if net not in supplies and net not in roots and net in self.port_nets:
-                raise RouteError(f"{circuit.name}: port {net} reaches no device")
+            rule = z3.And(shift_at_least(low), shift_at_most(high))
+            if p.kind == "node" and p.net is not None:
+                constraints.append(rule)
+            else:
+                constraints.append(z3.Implies(used[p.index], rule))
 
-        # PINS: one Via1 landing per signal port, one port per Metal2 track
+        # SPACING on Metal1, between pieces that share no grid point
+        for p, q, d in near_pairs([p for p in f.pieces if p.layer == "Metal1"], f.space):
+            if set(p.anchors) & set(q.anchors):
+                continue
+            both = z3.And(used[p.index], used[q.index])
+            if d == 0:
+                constraints.append(z3.Implies(both, self._touching(p, q, net1)))
+                continue
+            if self._stacked(p, q):
+                constraints.append(z3.Not(both))
+                continue
+            bridges = self._bridges(p, q, used, f.hedge, 0)
+            constraints.append(z3.Implies(both, z3.Or(bridges) if bridges else self._false()))
+
+        # SPACING on Metal2: a notch is filled along a track or a column, parallel runs never come closer
+        for p, q, d in near_pairs([p for p in f.pieces if p.layer == "Metal2"], f.metal2_space):
+            if set(p.anchors) & set(q.anchors):
+                continue
+            both = z3.And(used[p.index], used[q.index])
+            if self._parallel(p, q):
+                constraints.append(z3.Not(both))
+                continue
+            bridges = self._bridges(p, q, used, f.hedge2, 0) + self._bridges(p, q, used, f.vedge2, 1)
+            constraints.append(z3.Implies(both, z3.Or(bridges) if bridges else self._false()))
+        for p, q, _ in near_pairs([p for p in f.pieces if p.layer == "Via1"], f.via_space):
+            constraints.append(z3.Not(z3.And(used[p.index], used[q.index])))
+
+        # CONNECTIVITY is added lazily: each answer's islands are cut in _islands
+        self.links = []      # (piece index, point, point or None for a rail)
+        for p in f.pieces:
+            if p.kind in ("h", "v"):
+                a, b = ((p.layer, anchor) for anchor in p.anchors)
+                self.links.append((p.index, a, b))
+            elif p.kind == "drop":
+                self.links.append((p.index, ("Metal1", p.anchors[0]), None))
+            elif p.kind == "cut":
+                self.links.append((p.index, ("Metal1", p.anchors[0]), ("Metal2", p.anchors[0])))
         for net in self.port_nets:
-            choices = [z3.And(used[p.index], net_var[p.anchors[0]][net]) for p in f.landings]
-            constraints.append(z3.PbEq([(c, 1) for c in choices], 1))
-        tracks = {}
-        for p in f.landings:
-            tracks.setdefault(p.track_x, []).append(used[p.index])
-        for group in tracks.values():
-            constraints.append(z3.PbLe([(u, 1) for u in group], 1))
+            if net not in f.fixed.values():
+                raise RouteError(f"{circuit.name}: port {net} reaches no device")
+        # a contact of a net with other contacts, or of a rail's net, has a used link of its own
+        count = {}
+        for net in f.fixed.values():
+            count[net] = count.get(net, 0) + 1
+        incident = {}
+        for i, a, b in self.links:
+            incident.setdefault(a, []).append(used[i])
+            if b is not None:
+                incident.setdefault(b, []).append(used[i])
+        for key, net in f.fixed.items():
+            if net in SUPPLIES or count[net] > 1:
+                links = incident.get(("Metal1", key), [])
+                constraints.append(z3.Or(links) if links else self._false())
 
-        # AREA of every signal net whose contacts alone are smaller than M1.d, counted exactly on the
-        # elementary rectangles that the piece edges cut the plane into
-        least = int(dbu(1) ** 2 * f.rules.value("M1.d"))
-        for net in self.nets:
-            if net in supplies:
+        # PIN ACCESS: one crossing per signal pin, on a Metal2 track of its own
+        choose = []
+        by_net, by_track = {}, {}
+        for number, access in enumerate(f.accesses):
+            var = z3.Bool(f"a{number}", self.ctx)
+            choose.append(var)
+            held = [used[f.hedge[key].index] for key in access.hedges]
+            held.append(net1[access.hedges[0]].get(access.net, self._false()))
+            constraints.append(z3.Implies(var, z3.And(held + [shift_at_least(access.low), shift_at_most(access.high)])))
+            by_net.setdefault(access.net, []).append(var)
+            by_track.setdefault(access.track_x, []).append(var)
+        for net in self.port_nets:
+            if not by_net.get(net):
+                raise RouteError(f"{circuit.name}: pin {net} has no access crossing on any Metal2 track")
+            constraints.append(z3.PbEq([(v, 1) for v in by_net[net]], 1))
+        for group in by_track.values():
+            constraints.append(z3.PbLe([(v, 1) for v in group], 1))
+
+        # G1: every in-cell Via1 and Metal2, the pin's own included, keeps clear of a pin's whole Metal2 track
+        clear = {"Metal2": f.metal2_half + f.metal2_space, "Via1": f.via_half + f.via_space}
+        taken = {xt: z3.Or(accesses) for xt, accesses in by_track.items()}
+        for p in f.pieces:
+            if p.layer not in clear:
                 continue
+            x1, _, x2, _ = p.rect
+            for xt in by_track:
+                # the piece lies at x + offset in the cell; it is clear below low or above high
+                low, high = xt - clear[p.layer] - x2, xt + clear[p.layer] - x1
+                if high <= 0 or low >= f.slack:
+                    continue
+                constraints.append(z3.Implies(z3.And(used[p.index], taken[xt]),
+                                              z3.Or(shift_at_most(low), shift_at_least(high))))
+
+        # AREA of every signal net whose contacts alone are smaller than M1.d
+        least = int(dbu(1) ** 2 * f.rules.value("M1.d"))
+        for net in self.signals:
             fixed = [p.rect for p in f.node.values() if p.net == net]
             fixed += [f.vedge[c, k].rect for c, k, strip_net in f.strips if strip_net == net]
             if not fixed or union_area(fixed) >= least:
                 continue
-            constraints.append(self._area(net, net_var, used) >= least)
+            constraints.append(z3.PbGe(self._area(net, net1, used), least))
 
-        self.cost = z3.Sum([z3.If(used[p.index], p.length, 0) for p in pieces if p.length])
+        self.costs = {
+            "via": [(used[p.index], 1) for p in f.pieces if p.kind == "cut"],
+            "metal2": [(used[p.index], p.length) for p in f.pieces if p.layer == "Metal2" and p.length],
+            "metal1": [(used[p.index], p.length) for p in f.pieces if p.layer == "Metal1" and p.length],
+        }
         self.constraints = constraints
+        self.cuts = []
+        self.solver = z3.Solver(ctx=self.ctx)
+        self.solver.set("random_seed", self.seed)
+        self.solver.add(constraints)
         self.used = used
-        self.net_var = net_var
+        self.net1, self.net2 = net1, net2
+        self.offset = offset
+        self.choose = choose
 
-    def _area(self, net, net_var, used):
-        pieces = [p for p in self.frame.pieces if p.kind != "drop"]
-        xs = sorted({v for p in pieces for v in (p.rect[0], p.rect[2])})
-        ys = sorted({v for p in pieces for v in (p.rect[1], p.rect[3])})
+    def _windows(self):
+        """The x range each net may take: its contacts and gates widened by WINDOW on both sides, the rails'
+        nets only their own contact columns, since they reach the rails straight down or up."""
+        f = self.frame
+        spans = {}
+        for (c, k), net in f.fixed.items():
+            x = f.columns[c]
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+        margin = 0 if WINDOW is None else dbu(WINDOW)
+        windows = {}
+        for net in self.nets:
+            low, high = spans.get(net, (0, -1))
+            if WINDOW is None:
+                windows[net] = (-f.width, 2 * f.width)
+            elif net in SUPPLIES:
+                windows[net] = (low, high)
+            else:
+                windows[net] = (low - margin, high + margin)
+        return windows
+
+    def _touching(self, p, q, net1):
+        if p.kind == "drop" and q.kind == "drop":
+            return z3.BoolVal(p.net == q.net, self.ctx)
+        if p.kind == "drop" or q.kind == "drop":
+            drop, other = (p, q) if p.kind == "drop" else (q, p)
+            return net1[other.anchors[0]].get(drop.net, self._false())
+        a, b = net1[p.anchors[0]], net1[q.anchors[0]]
+        return z3.And([a.get(n, self._false()) == b.get(n, self._false()) for n in self.nets])
+
+    def _area(self, net, net1, used):
+        """A lower bound on the net's Metal1 area: nodes clipped at the midpoints between columns, and the parts
+        of edges that lie outside every node, which never overlap one another."""
+        f = self.frame
+        xs = f.columns
         terms = []
-        for x1, x2 in zip(xs, xs[1:]):
-            column = [p for p in pieces if p.rect[0] <= x1 and x2 <= p.rect[2]]
-            if not column:
+        for (c, k), node in f.node.items():
+            x1, y1, x2, y2 = node.rect
+            if c > 0:
+                x1 = max(x1, (xs[c - 1] + xs[c]) // 2)
+            if c + 1 < len(xs):
+                x2 = min(x2, (xs[c] + xs[c + 1]) // 2)
+            terms.append((net1[c, k].get(net, self._false()), (x2 - x1) * (y2 - y1)))
+        for (c, k), edge in f.hedge.items():
+            left = min(f.node[c, k].rect[2], (xs[c] + xs[c + 1]) // 2)
+            right = max(f.node[c + 1, k].rect[0], (xs[c] + xs[c + 1]) // 2)
+            if right > left:
+                on = z3.And(used[edge.index], net1[c, k].get(net, self._false()))
+                terms.append((on, (right - left) * (edge.rect[3] - edge.rect[1])))
+        for (c, k), edge in f.vedge.items():
+            if edge.kind != "v":
                 continue
-            for y1, y2 in zip(ys, ys[1:]):
-                cover = [p for p in column if p.rect[1] <= y1 and y2 <= p.rect[3]]
-                if cover:
-                    on = z3.Or([z3.And(used[p.index], net_var[p.anchors[0]][net]) for p in cover])
-                    terms.append(z3.If(on, (x2 - x1) * (y2 - y1), 0))
-        return z3.Sum(terms)
-
-    def _same_net(self, p, q, net_var):
-        drop, other = (p, q) if p.kind == "drop" else (q, p)
-        if other.kind == "drop":
-            return z3.BoolVal(drop.net == other.net, self.ctx)
-        return net_var[other.anchors[0]].get(drop.net, z3.BoolVal(False, self.ctx))
+            bottom, top = f.node[c, k].rect[3], f.node[c, k + 1].rect[1]
+            if top > bottom:
+                on = z3.And(used[edge.index], net1[c, k].get(net, self._false()))
+                terms.append((on, (top - bottom) * (edge.rect[2] - edge.rect[0])))
+        return terms
 
     @staticmethod
     def _stacked(p, q):
-        """Two vertical pieces side by side: their gap can never be bridged."""
+        """Two vertical Metal1 pieces side by side: their gap can never be bridged."""
         vertical = ("v", "drop")
         if p.kind not in vertical or q.kind not in vertical:
             return False
         return min(p.rect[3], q.rect[3]) > max(p.rect[1], q.rect[1])
 
-    def _bridges(self, p, q, used):
-        f = self.frame
+    @staticmethod
+    def _parallel(p, q):
+        """Two Metal2 runs side by side in the same direction: the gap between them can't be filled."""
+        if p.kind == q.kind == "v":
+            return min(p.rect[3], q.rect[3]) > max(p.rect[1], q.rect[1])
+        if p.kind == q.kind == "h":
+            return min(p.rect[2], q.rect[2]) > max(p.rect[0], q.rect[0])
+        return False
+
+    @staticmethod
+    def _bridges(p, q, used, edges, vary):
+        """Ways to fill the gap between two pieces: a chain of edges between their anchors along a Metal1 track
+        (vary = 0, the column changes) or a Metal2 column (vary = 1, the track changes)."""
         ways = []
         for a in p.anchors:
             for b in q.anchors:
-                if a[1] != b[1]:
+                if a[1 - vary] != b[1 - vary]:
                     continue
-                lo, hi = sorted((a[0], b[0]))
-                chain = [used[f.hedge[c, a[1]].index] for c in range(lo, hi)]
-                ways.append(z3.And(chain) if chain else z3.BoolVal(True, self.ctx))
+                lo, hi = sorted((a[vary], b[vary]))
+                keys = [(i, a[1]) for i in range(lo, hi)] if vary == 0 else [(a[0], i) for i in range(lo, hi)]
+                if any(key not in edges for key in keys):
+                    continue
+                chain = [used[edges[key].index] for key in keys]
+                ways.append(z3.And(chain) if chain else z3.BoolVal(True, used[p.index].ctx))
         return ways
 
-    def _check(self, bound, step):
-        solver = z3.Solver(ctx=self.ctx)
-        solver.set("random_seed", self.seed)
-        solver.set("rlimit", self.rlimit)
-        solver.add(self.constraints)
-        if bound is not None:
-            solver.add(self.cost <= bound)
-        answer = solver.check()
-        stats = solver.statistics()
-        total = 0
-        for key in stats.keys():
-            if key == "rlimit count":
-                total = int(stats.get_key_value(key))
-        # z3 keeps one resource count for the whole process
-        count, self.spent = total - self.spent, total
-        if answer == z3.unknown:
-            raise RouteError(f"{self.frame.circuit.name}: z3 gave no answer for {step} within rlimit {self.rlimit} "
-                             f"({solver.reason_unknown()})")
-        model = solver.model() if answer == z3.sat else None
-        return str(answer), count, model
+    def _check(self, bounds, step):
+        """One query: z3 calls, each answer's islands cut, until a connected routing or unsat. The cuts stay
+        for later queries of this placement, since every connected routing meets them."""
+        solver = self.solver
+        solver.push()
+        for name, bound in bounds.items():
+            solver.add(z3.PbLe(self.costs[name], bound) if self.costs[name] else z3.BoolVal(bound >= 0, self.ctx))
+        count = 0
+        while True:
+            solver.set("rlimit", max(1, self.rlimit - count))
+            answer = solver.check()
+            total = 0
+            stats = solver.statistics()
+            for key in stats.keys():
+                if key == "rlimit count":
+                    total = int(stats.get_key_value(key))
+            # the statistic counts the whole context
+            count += total - self.spent
+            self.spent = total
+            if answer == z3.unknown or count > self.rlimit:
+                solver.pop()
+                raise RouteError(f"{self.frame.circuit.name}: z3 gave no answer for {step} within rlimit {self.rlimit} "
+                                 f"({solver.reason_unknown() if answer == z3.unknown else 'count spent'})")
+            if answer == z3.unsat:
+                solver.pop()
+                return "unsat", count, None
+            model = solver.model()
+            cuts = self._islands(model)
+            if not cuts:
+                solver.pop()
+                return "sat", count, model
+            # a cut holds for every routing, so it goes below the bounds' scope
+            self.cuts += cuts
+            solver.pop()
+            solver.add(cuts)
+            solver.push()
+            for name, bound in bounds.items():
+                solver.add(z3.PbLe(self.costs[name], bound) if self.costs[name] else z3.BoolVal(bound >= 0, self.ctx))
+
+    def _islands(self, model):
+        """Cuts for every island of a net that misses one of its contacts or, on a rail's net, the rail."""
+        f = self.frame
+
+        def true(expression):
+            return z3.is_true(model.eval(expression, model_completion=True))
+
+        net_of = {}
+        for layer, table in (("Metal1", self.net1), ("Metal2", self.net2)):
+            for key, bools in table.items():
+                for n, b in bools.items():
+                    if true(b):
+                        net_of[layer, key] = n
+        parent = {point: point for point in net_of}
+
+        def find(point):
+            while parent[point] != point:
+                parent[point] = parent[parent[point]]
+                point = parent[point]
+            return point
+
+        used_links = [(i, a, b) for i, a, b in self.links if true(self.used[i])]
+        railed = set()
+        for i, a, b in used_links:
+            if b is None:
+                railed.add(a)
+            else:
+                parent[find(a)] = find(b)
+        groups = {}
+        for point in net_of:
+            groups.setdefault(find(point), []).append(point)
+        by_net = {}
+        for members in groups.values():
+            by_net.setdefault(net_of[members[0]], []).append(members)
+        terminals = {}
+        for key, net in f.fixed.items():
+            terminals.setdefault(net, set()).add(("Metal1", key))
+        cuts = []
+        for net, islands in sorted(by_net.items()):
+            supply = net in SUPPLIES
+            for members in islands:
+                inside = set(members)
+                fixed = bool(inside & terminals.get(net, set()))
+                if supply and inside & railed:
+                    continue
+                if not supply and terminals.get(net, set()) <= inside:
+                    continue
+                leaving = [self.used[i] for i, a, b in self.links
+                           if (a in inside) != (b in inside) and b is not None]
+                if supply:
+                    leaving += [self.used[i] for i, a, b in self.links if b is None and a in inside]
+                escape = z3.Or(leaving) if leaving else self._false()
+                if fixed:
+                    cuts.append(escape)
+                else:
+                    held = [(self.net1 if layer == "Metal1" else self.net2)[key][net] for layer, key in members]
+                    cuts.append(z3.Implies(z3.And(held), escape))
+        return cuts
 
     def route(self):
-        """The cheapest routing with every query recorded, or None when unroutable."""
-        answer, count, model = self._check(None, "routing")
+        """The cheapest routing, with every query recorded, or None when the placement is unroutable."""
+        answer, count, model = self._check({}, "routing")
         self.records.append(("routing", None, answer, count))
         if answer == "unsat":
             return None
         best = self._extract(model)
-        low = 0
-        while low < best.cost:
-            middle = (low + best.cost - 1) // 2
-            answer, count, model = self._check(middle, f"cost bound {middle}")
-            self.records.append(("cost bound", middle, answer, count))
-            if answer == "sat":
+        bounds = {}
+        # each cost descends from the best found: every sat query lowers it, and the one unsat proves it least
+        for name in COSTS:
+            while best.cost[name] > 0:
+                bound = best.cost[name] - 1
+                answer, count, model = self._check(dict(bounds, **{name: bound}), f"{name} bound {bound}")
+                self.records.append((f"{name} bound", bound, answer, count))
+                if answer == "unsat":
+                    break
                 best = self._extract(model)
-            else:
-                low = middle + 1
+            bounds[name] = best.cost[name]
         return best
 
     def _extract(self, model):
         f = self.frame
+
+        def true(expression):
+            return z3.is_true(model.eval(expression, model_completion=True))
+
         nets = {}
-        for key, node in f.node.items():
-            for n, b in self.net_var[key].items():
-                if z3.is_true(model.eval(b, model_completion=True)):
-                    nets[node.index] = n
+        for table, nodes in ((self.net1, f.node), (self.net2, f.node2)):
+            for key, node in nodes.items():
+                for n, b in table[key].items():
+                    if true(b):
+                        nets[node.index] = n
         for p in f.pieces:
-            if p.kind == "node" or not z3.is_true(model.eval(self.used[p.index], model_completion=True)):
+            if p.kind == "node" or not true(self.used[p.index]):
                 continue
-            nets[p.index] = p.net if p.kind == "drop" else nets[f.node[p.anchors[0]].index]
-        cost = model.eval(self.cost, model_completion=True).as_long()
-        return Routing(nets, cost)
+            if p.kind == "drop":
+                nets[p.index] = p.net
+            else:
+                table = f.node2 if p.layer == "Metal2" else f.node
+                nets[p.index] = nets[table[p.anchors[0]].index]
+        access = {}
+        for var, choice in zip(self.choose, f.accesses):
+            if true(var):
+                access[choice.net] = (choice.track_x, choice.track)
+        cost = {name: sum(weight for var, weight in terms if true(var)) for name, terms in self.costs.items()}
+        offset = model.eval(self.offset, model_completion=True).as_long() * f.grid
+        return Routing(nets, offset, access, cost)

@@ -40,6 +40,8 @@ TEMPLATE_KEYS = {
     "metal1_tracks.count": "count",
     "metal1_tracks.pin_first": "count",
     "metal1_tracks.pin_last": "count",
+    "metal1_tracks.via_first": "count",
+    "metal1_tracks.via_last": "count",
     "metal2_tracks.offset": "length",
     "metal2_tracks.pitch": "length",
     "rails.layer": "name",

@@ -12,8 +12,8 @@ CASES = Path(__file__).parent / "cases" / "leaf"
 
 # wide device first, then narrow first; each device's flip puts the shared supply between the two gates
 ORDERS = {
-    "wide first": (("MN0", 0, 0), ("MP0", 0, 0), ("MN1", 1, 1), ("MP1", 1, 1)),
-    "narrow first": (("MN1", 0, 0), ("MP1", 0, 0), ("MN0", 1, 1), ("MP0", 1, 1)),
+    "wide first": ((("MN0", 0), ("MP0", 0)), (("MN1", 1), ("MP1", 1))),
+    "narrow first": ((("MN1", 0), ("MP1", 0)), (("MN0", 1), ("MP0", 1))),
 }
 
 
@@ -26,7 +26,7 @@ def tech():
 def test_unequal_widths_share_a_diffusion(order, tech):
     template, rules = tech
     circuit = read_cdl(CASES / "unequal.cdl")
-    placement = Placer(circuit, template, rules).build(tuple(sorted(ORDERS[order])), 6, 1)
+    placement = Placer(circuit, template, rules).build(ORDERS[order], 6, 1)
     frame = Frame(placement, circuit, template, rules)
     shared = {j.kind: j for j in frame.junctions if j.net in ("VSS", "VDD")}
     # the contacts fit the narrower device: 0.40 um NMOS holds track 1 only, 0.50 um PMOS track 7 only
@@ -34,7 +34,7 @@ def test_unequal_widths_share_a_diffusion(order, tech):
     assert shared["p"].tracks == [7]
     assert shared["n"].x == (placement.slots[0].x + placement.slots[1].x) // 2
 
-    cell = draw.leaf(frame, Routing({}, 0))
+    cell = draw.leaf(frame, Routing(nets={}, offset=0, access={}, cost={}))
     wide = {"n": 740, "p": 1100}
     reach = 65 + 230  # half the gate and Act.c
     for kind, height in wide.items():

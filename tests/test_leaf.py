@@ -1,4 +1,5 @@
 import csv
+import re
 from pathlib import Path
 
 import pytest
@@ -6,6 +7,7 @@ import pytest
 from slat import leaf
 from slat.netlist import NetlistError
 from slat.place import PlaceError
+from slat.route import COSTS
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "leaf"
@@ -17,18 +19,79 @@ def rows(path):
         return list(csv.DictReader(handle))
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss slat-miss:generator:r4_case: nand3 routes its first placement")
 def test_unroutable_first_placement_keeps_the_width(tmp_path):
-    """The first placements at the least width can't be routed; a later one at that width can (R4)."""
+    """R4: every narrower width is exhausted, and at the result's width the first placement can't be routed
+    while a later one can."""
     _, records = leaf.generate("nand3", out=tmp_path, cells=CASES)
-    least = next(r for r in records if r["step"] == "placement width")["width_sites"]
-    unroutable = [r for r in records if r["step"] == "routing" and r["answer"] == "unsat"]
-    result = [r for r in records if r["step"] == "result"]
-    assert unroutable and unroutable[0]["width_sites"] == least and unroutable[0]["placement"] == 1
-    assert unroutable[0]["meaning"] == "placement 1 unroutable"
-    assert len(result) == 1 and result[0]["width_sites"] == least
-    assert result[0]["placement"] > 1
-    # an unroutable placement never moves the width: every placement row before the result is at the least width
-    assert all(r["width_sites"] == least for r in records if r["step"] in ("placement", "routing") and r["placement"])
+    least = int(records[0]["width_sites"])
+    result = records[-1]
+    width = int(result["width_sites"])
+    exhausted = {int(r["width_sites"]) for r in records if r["step"] == "placement" and r["answer"] == "INFEASIBLE"}
+    assert exhausted == set(range(least - 1, width))
+    at_width = [r for r in records if r["step"] == "routing" and int(r["width_sites"]) == width]
+    assert at_width[0]["answer"] == "unsat" and at_width[0]["meaning"].endswith("unroutable")
+    assert at_width[-1]["answer"] == "sat" and at_width[-1]["placement"] == result["placement"]
+    assert int(result["placement"]) > int(at_width[0]["placement"])
+
+
+def test_width_grows_only_when_exhausted(tmp_path):
+    """R4: two inverters on one input can't be routed at 4 sites, and the width moves to 5 only after CP-SAT
+    answers INFEASIBLE with both unroutable placements cut."""
+    _, records = leaf.generate("fanout", out=tmp_path, cells=CASES)
+    steps = [(r["step"], int(r["width_sites"]), r["answer"]) for r in records
+             if r["step"] in ("placement", "routing")]
+    assert steps == [("placement", 3, "INFEASIBLE"),
+                     ("placement", 4, "OPTIMAL"), ("routing", 4, "unsat"),
+                     ("placement", 4, "OPTIMAL"), ("routing", 4, "unsat"),
+                     ("placement", 4, "INFEASIBLE"),
+                     ("placement", 5, "OPTIMAL"), ("routing", 5, "sat")]
+    assert records[-1]["meaning"].startswith("5 sites,")
+    assert [r["meaning"] for r in records if r["step"] == "routing"][:2] == ["placement 1 unroutable",
+                                                                             "placement 2 unroutable"]
+
+
+def test_width_loop_routes_a_later_placement_at_the_same_width():
+    """R4 with a stand-in router: the first placement at 5 sites is unroutable and the second routes, so the
+    loop ends at 5 sites with the first one cut and the width never moved."""
+    from types import SimpleNamespace as Placement
+    cut, rows_seen = [], []
+
+    def place(width, number):
+        left = [name for name in ("first", "second") if name not in cut]
+        return Placement(name=left[0], width_sites=width, number=number), "OPTIMAL", 0
+
+    width, routed = leaf.width_loop(5, place, lambda p: p.name if p.name == "second" else None,
+                                    lambda p: cut.append(p.name), lambda width: rows_seen.append(width),
+                                    lambda *row: None, 8, "case")
+    assert (width, routed, cut, rows_seen) == (5, "second", ["first"], [])
+
+
+def test_width_loop_takes_the_least_width_in_either_order():
+    """Two placements of unequal width offered in both orders: the loop ends at the narrower one's width."""
+    from types import SimpleNamespace as Placement
+    for offered in (["narrow", "wide"], ["wide", "narrow"]):
+        widths = {"narrow": 5, "wide": 6}
+        cut = []
+
+        def place(width, number):
+            left = [name for name in offered if name not in cut and widths[name] <= width]
+            if not left:
+                return None, "INFEASIBLE", 0
+            return Placement(name=left[0], width_sites=width, number=number), "OPTIMAL", 0
+
+        records = []
+        width, routed = leaf.width_loop(5, place, lambda p: p.name, lambda p: cut.append(p.name),
+                                        lambda width: None, lambda *row: records.append(row), 8, "case")
+        assert (width, routed) == (5, "narrow")
+
+
+def test_width_loop_stops_undecided_at_its_count():
+    def place(width, number):
+        return type("Placement", (), {"number": number, "width_sites": width})(), "OPTIMAL", 0
+
+    with pytest.raises(leaf.LeafError, match="undecided"):
+        leaf.width_loop(3, place, lambda p: None, lambda p: None, lambda width: None, lambda *row: None, 4, "case")
 
 
 @pytest.mark.parametrize("name", BUILT)
@@ -56,12 +119,18 @@ def test_area_by_hand():
     assert records[-1]["meaning"].startswith("4 sites, 6.4512 um2,")
 
 
-def test_cost_bound_queries_prove_the_cost():
-    records = rows(ROOT / "reports" / "leaves" / "slat_inv_x1.csv")
-    cost = int(records[-1]["bound"])
-    bounds = {int(r["bound"]): r["answer"] for r in records if r["step"] == "cost bound"}
-    assert bounds[cost - 1] == "unsat"
-    assert all(answer == "unsat" for bound, answer in bounds.items() if bound < cost)
+@pytest.mark.parametrize("name", ("slat_inv_x1", "slat_tie"))
+def test_cost_bound_queries_prove_the_cost(name):
+    records = rows(ROOT / "reports" / "leaves" / f"{name}.csv")
+    costs = dict(re.findall(r"(via|metal2|metal1) (\d+)", records[-1]["meaning"]))
+    assert set(costs) == set(COSTS)
+    for cost in COSTS:
+        least = int(costs[cost])
+        bounds = {int(r["bound"]): r["answer"] for r in records if r["step"] == f"{cost} bound"}
+        if least:
+            assert bounds[least - 1] == "unsat"
+        assert all(answer == "unsat" for bound, answer in bounds.items() if bound < least)
+        assert all(answer == "sat" for bound, answer in bounds.items() if bound >= least)
 
 
 def test_placement_conflicts_run_out(tmp_path):
@@ -81,3 +150,19 @@ def test_site_lef(tmp_path):
     text = (tmp_path / "lef" / "slat_site.lef").read_text()
     assert "SITE SlatSite" in text and "SIZE 0.480 BY 3.360 ;" in text and "SYMMETRY Y ;" in text
     assert text == (ROOT / "lef" / "slat_site.lef").read_text()
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss slat-miss:generator:NAME: no routing found for the adders yet")
+@pytest.mark.parametrize("name", ("slat_fa_gdi_x1", "slat_fa_mirror_x1"))
+def test_adder_first_placement_routes(name):
+    """The router carries enough resources that the first placement at the least width routes."""
+    from slat.place import Placer
+    from slat.route import Frame, Router
+    from slat.tech import load_rules, load_template
+    from slat.netlist import read_cdl
+    template, rules = load_template(), load_rules()
+    circuit = read_cdl(CASES / f"{name}.cdl")
+    placer = Placer(circuit, template, rules)
+    least, _, _ = placer.least_width()
+    placement, _, _ = placer.solve(least, 1)
+    assert Router(Frame(placement, circuit, template, rules), rlimit=leaf.RLIMIT).route() is not None

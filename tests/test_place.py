@@ -1,9 +1,10 @@
+import itertools
 from pathlib import Path
 
 import pytest
 
 from slat.netlist import read_cdl
-from slat.place import PlaceError, Placer, Spacing, contact_nets
+from slat.place import PlaceError, Placer, Spacing, contact_nets, diffusion_graph, least_runs
 from slat.tech import load_rules, load_template
 
 CASES = Path(__file__).parent / "cases" / "leaf"
@@ -14,6 +15,99 @@ CELLS = Path(__file__).parent.parent / "cells"
 def tech():
     return load_template(), load_rules()
 
+
+class Enumerating(Placer):
+    """Excludes one placement at a time, so that repeated solves list every placement."""
+
+    def exclude(self, placement):
+        self.cuts.append(placement.key)
+
+
+class Unbroken(Enumerating):
+    """The same model without symmetry breaking."""
+
+    def _symmetry(self, *args):
+        pass
+
+
+def every_placement(placer, width):
+    keys = set()
+    while True:
+        placement, answer, _ = placer.solve(width, len(keys) + 1)
+        if placement is None:
+            assert answer == "INFEASIBLE"
+            return keys
+        assert placement.key not in keys
+        keys.add(placement.key)
+        placer.exclude(placement)
+
+
+def orbit(circuit, key):
+    """Mirror image and swaps of identical devices, computed apart from the placer."""
+    devices = {d.name: d for d in circuit.devices}
+    classes = {}
+    for d in circuit.devices:
+        classes.setdefault((d.kind, d.model, d.w, d.l, d.gate, frozenset((d.drain, d.source))), []).append(d.name)
+    renames = [{}]
+    for names in classes.values():
+        renames = [dict(rename, **dict(zip(names, order)))
+                   for rename in renames for order in itertools.permutations(names)]
+    mirrored = tuple(tuple((d[0], not d[1]) if d else None for d in column) for column in reversed(key))
+    members = set()
+    for image in (key, mirrored):
+        for rename in renames:
+            members.add(tuple(
+                tuple((rename[d[0]], d[1] != (devices[d[0]].drain != devices[rename[d[0]]].drain)) if d else None
+                      for d in column)
+                for column in image))
+    return members
+
+
+def every_fit(placer, width):
+    """Every pairing, order and flip whose packed width fits, by brute force."""
+    rows = {kind: [d for d in placer.circuit.devices if d.kind == kind] for kind in "np"}
+
+    def pairings(nmos, pmos):
+        if not nmos:
+            yield [(None, p) for p in pmos]
+            return
+        first, rest = nmos[0], nmos[1:]
+        for columns in pairings(rest, pmos):
+            yield [(first, None)] + columns
+        for p in pmos:
+            if p.gate == first.gate:
+                for columns in pairings(rest, [q for q in pmos if q is not p]):
+                    yield [(first, p)] + columns
+
+    keys = set()
+    for columns in pairings(rows["n"], rows["p"]):
+        for order in itertools.permutations(columns):
+            names = [d.name for column in order for d in column if d]
+            for flips in itertools.product((False, True), repeat=len(names)):
+                flipped = dict(zip(names, flips))
+                key = tuple(tuple((d.name, flipped[d.name]) if d else None for d in column) for column in order)
+                try:
+                    placer.build(key, width, 0)
+                except PlaceError:
+                    continue
+                keys.add(key)
+    return keys
+
+
+@pytest.fixture(scope="module")
+def fingers(tech):
+    """Placements of the two-finger inverter at its least width and one site more, with and without
+    symmetry breaking."""
+    circuit = read_cdl(CASES / "fingers.cdl")
+    least, _, _ = Placer(circuit, *tech).least_width()
+    placements = {}
+    for width in (least, least + 1):
+        placements[width] = (every_placement(Enumerating(circuit, *tech), width),
+                             every_placement(Unbroken(circuit, *tech), width))
+    return circuit, least, placements
+
+
+# SPACING
 
 def test_pitches_by_hand(tech):
     spacing = Spacing.from_rules(*tech)
@@ -44,6 +138,54 @@ def test_series_stack_keeps_padded_pitch(tech):
     assert "n1" not in inner and "n2" not in inner
     # the PMOS row shares VDD and Y, both contacted, so one pitch may be 0.51
     assert sorted(pitches) in ([480, 510], [510, 510])
+    assert placement.packed == xs[-1] + placer.spacing.edge <= placement.width
+
+
+# LEAST WIDTH
+
+@pytest.mark.parametrize("name, sites", [
+    ("slat_inv_x1", 3),
+    ("slat_tie", 4),
+    ("slat_fa_gdi_x1", 14),
+    ("slat_fa_mirror_x1", 17),
+])
+def test_root_bound_is_the_least_width(tech, name, sites):
+    placer = Placer(read_cdl((CASES if (CASES / f"{name}.cdl").is_file() else CELLS) / f"{name}.cdl"), *tech)
+    assert placer.root_bound() == sites
+    least, answer, _ = placer.least_width()
+    assert (least, answer) == (sites, "OPTIMAL")
+    placement, answer, conflicts = placer.solve(sites - 1, 0)
+    assert placement is None and answer == "INFEASIBLE"
+    # refuted by the root LP, before any search
+    assert conflicts == 0
+    placement, answer, _ = placer.solve(sites, 1)
+    assert answer == "OPTIMAL"
+    assert (sites - 1) * placer.site < placement.packed <= placement.width == sites * placer.site
+
+
+@pytest.mark.parametrize("name", ["slat_fa_gdi_x1", "slat_fa_mirror_x1"])
+def test_adder_cases_are_the_cells(name):
+    """The adders' cases under tests/cases/ keep the proved widths above tied to the library's netlists."""
+    assert (CASES / f"{name}.cdl").read_text() == (CELLS / f"{name}.cdl").read_text()
+
+
+def test_counted_cut_by_hand(tech):
+    gdi = read_cdl(CELLS / "slat_fa_gdi_x1.cdl")
+    pmos = [d for d in gdi.devices if d.kind == "p"]
+    graph = diffusion_graph(pmos)
+    # VDD ends five channels, ci_n two, and the nine other nets one each
+    odd = {net for net in graph.nodes if graph.degree(net) % 2}
+    assert odd == {"VDD", "a_n", "A", "x", "xb", "CI", "s_n", "co_n", "S", "CO"}
+    # five runs at least, so four gaps
+    assert least_runs(pmos) == 5
+
+    # VSS ends nine channels, n2 three, S and CO one each
+    mirror = read_cdl(CELLS / "slat_fa_mirror_x1.cdl")
+    assert least_runs([d for d in mirror.devices if d.kind == "n"]) == 2
+
+    # two fingers in parallel close a loop with no odd net, which still takes one run
+    fingers = read_cdl(CASES / "fingers.cdl")
+    assert least_runs([d for d in fingers.devices if d.kind == "n"]) == 1
 
 
 def test_no_narrower_placement(tech):
@@ -52,6 +194,47 @@ def test_no_narrower_placement(tech):
     assert least == 3
     placement, answer, _ = placer.solve(least - 1, 0)
     assert placement is None and answer == "INFEASIBLE"
+
+
+def test_model_admits_exactly_the_placements_that_fit(tech, fingers):
+    circuit, least, placements = fingers
+    for width, (_, every) in placements.items():
+        assert every == every_fit(Unbroken(circuit, *tech), width)
+    for name in ("unequal.cdl", "slat_tie.cdl"):
+        circuit = read_cdl((CELLS if name.startswith("slat") else CASES) / name)
+        least, _, _ = Placer(circuit, *tech).least_width()
+        for width in (least, least + 1):
+            assert every_placement(Unbroken(circuit, *tech), width) == every_fit(Unbroken(circuit, *tech), width)
+
+
+# SYMMETRY AND CUTS
+
+def test_symmetry_breaking_keeps_an_orbit_member(tech, fingers):
+    circuit, least, placements = fingers
+    assert least == 4
+    for width, (kept, every) in placements.items():
+        assert kept <= every
+        for key in every:
+            assert orbit(circuit, key) & kept, key
+    # at 4 sites each of the 4 kept placements stands for 4 more
+    assert (len(placements[4][0]), len(placements[4][1])) == (4, 16)
+    assert len(placements[5][0]) < len(placements[5][1])
+
+
+def test_cut_removes_exactly_the_orbit(tech, fingers):
+    circuit, least, placements = fingers
+    kept = placements[least + 1][0]
+    chosen = {}
+    for key in sorted(kept, key=repr):
+        chosen.setdefault(len(orbit(circuit, key) & kept), key)
+    # orbits with one kept member and with two (equal end keys keep the mirror image)
+    assert set(chosen) == {1, 2}
+    for key in chosen.values():
+        placer = Enumerating(circuit, *tech)
+        placer.cut(placer.build(key, least + 1, 1))
+        left = every_placement(placer, least + 1)
+        assert left == kept - orbit(circuit, key)
+        assert len(kept) - len(left) == len(orbit(circuit, key) & kept)
 
 
 def test_cut_excludes_placement(tech):
@@ -64,11 +247,22 @@ def test_cut_excludes_placement(tech):
         assert placement.key not in seen
         seen.add(placement.key)
         placer.cut(placement)
-    # one slot, two flips of each device, and the flips must agree to share the output column or not
-    assert 1 < len(seen) <= 4
+    # one column with four flips, each placement cut together with its mirror image
+    assert len(seen) == 2
 
+
+# UNDECIDED
 
 def test_conflict_limit_is_undecided(tech):
     placer = Placer(read_cdl(CASES / "nand3.cdl"), *tech, conflicts=0)
     with pytest.raises(PlaceError, match="conflicts"):
         placer.solve(5, 1)
+
+
+def test_query_just_past_its_limit_is_undecided(tech):
+    circuit = read_cdl(CELLS / "slat_fa_gdi_x1.cdl")
+    least, answer, needed = Placer(circuit, *tech).least_width()
+    assert answer == "OPTIMAL" and needed > 0
+    assert Placer(circuit, *tech, conflicts=needed + 1).least_width() == (least, answer, needed)
+    with pytest.raises(PlaceError, match=f"UNKNOWN within {needed} conflicts"):
+        Placer(circuit, *tech, conflicts=needed).least_width()

@@ -4,10 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from slat import leaf, pins
+from slat import draw, leaf, pins
 from slat.draw import Cell
-from slat.route import RouteError, rect_distance, union_area
-from slat.tech import load_rules, load_template
+from slat.place import dbu
+from slat.route import Frame, RouteError, Router, rect_distance, union_area
+from slat.tech import Template, load_rules, load_template
 
 ROOT = Path(__file__).parent.parent
 
@@ -33,6 +34,24 @@ def test_rect_distance_by_hand():
 def test_union_area_counts_overlap_once():
     assert union_area([(0, 0, 100, 100), (50, 0, 150, 100)]) == 15000
     assert union_area([(0, 0, 100, 100), (200, 0, 300, 100)]) == 20000
+
+
+def test_query_just_past_its_rlimit_is_undecided(tech):
+    """z3 checks its resource limit in steps, so the least limit that decides the first query is found by
+    bisection; one less must fail as undecided."""
+    circuit, placement = placed(tech)
+    frame = Frame(placement, circuit, *tech)
+    low, high = 1, 10 ** 9
+    while low < high:
+        middle = (low + high) // 2
+        try:
+            Router(frame, rlimit=middle)._check({}, "routing")
+            high = middle
+        except RouteError:
+            low = middle + 1
+    assert Router(frame, rlimit=low)._check({}, "routing")[0] == "sat"
+    with pytest.raises(RouteError, match="no answer for routing within rlimit"):
+        Router(frame, rlimit=low - 1)._check({}, "routing")
 
 
 def test_exhausted_rlimit_stops_the_generator(tmp_path):
@@ -89,3 +108,113 @@ def test_label_off_the_track_crossing_is_a_fault(tech, inverter):
     labels = [(text, layer, x + 5 if text == "A" else x, y) for text, layer, x, y in inverter.labels]
     faults = pins.access_faults(moved(inverter, labels=labels), *tech)
     assert any("A: label" in f for f in faults)
+
+
+# METAL2 AND PIN TRACKS
+
+def placed(tech, name="slat_inv_x1", width=None, cells=ROOT / "cells"):
+    from slat.netlist import read_cdl
+    from slat.place import Placer
+    circuit = read_cdl(cells / f"{name}.cdl")
+    placer = Placer(circuit, *tech)
+    least, _, _ = placer.least_width()
+    placement, _, _ = placer.solve(least, 1)
+    if width:
+        placement = placer.build(placement.key, width, 1)
+    return circuit, placement
+
+
+def mirrored(placement):
+    """The same placement reversed, every device flipped, packed from the left again."""
+    from copy import copy
+    from slat.place import Slot
+    last = placement.slots[-1].x
+    first = placement.slots[0].x
+    slots = [Slot(last + first - slot.x, slot.gate, {kind: (device, not flipped)
+                                                      for kind, (device, flipped) in slot.devices.items()})
+             for slot in reversed(placement.slots)]
+    copy_ = copy(placement)
+    copy_.slots = slots
+    return copy_
+
+
+def routable_offsets(frame):
+    router = Router(frame)
+    found = []
+    for offset in range(0, frame.slack + 1, frame.grid):
+        router.solver.push()
+        router.solver.add(router.offset == offset // frame.grid)
+        if router._check({}, f"routing at offset {offset}")[0] == "sat":
+            found.append(offset)
+        router.solver.pop()
+    return found
+
+
+def test_landing_on_track_1_is_refused(tech):
+    """G4: a Via1 landing on track 1 is 0.165 um from the VSS rail, under M1.b."""
+    template, rules = tech
+    circuit, placement = placed(tech)
+    for key in ("metal1_tracks.pin_first", "metal1_tracks.via_first"):
+        changed = Template(dict(template.values, **{key: 1}), template.path)
+        with pytest.raises(RouteError, match="track 1 would come within M1.b of a rail"):
+            Frame(placement, circuit, changed, rules)
+    Frame(placement, circuit, template, rules)
+
+
+def test_offset_is_chosen_by_the_router(tech):
+    """G2: the inverter at 3 sites routes at neither end of its slack, and its mirror routes at the mirrored
+    offsets, so a left-packed placement and its mirror are routed alike."""
+    template, rules = tech
+    circuit, placement = placed(tech)
+    frame = Frame(placement, circuit, template, rules)
+    offsets = routable_offsets(frame)
+    assert offsets and 0 not in offsets and frame.slack not in offsets
+    mirror = Frame(mirrored(placement), circuit, template, rules)
+    assert routable_offsets(mirror) == sorted(frame.slack - offset for offset in offsets)
+    assert Router(frame).route() is not None and Router(mirror).route() is not None
+
+
+def test_pin_keeps_its_track_clear_of_a_hop(tech):
+    """G1: with a Metal2 hop forced onto the output's drain column of the inverter in a cell one site wider,
+    every pin track keeps M2.b and V1.b from it."""
+    import z3
+    template, rules = tech
+    circuit, placement = placed(tech, width=4)
+    frame = Frame(placement, circuit, template, rules)
+    column = next(c for c, x in enumerate(frame.columns) if (c, 2) in frame.fixed and frame.fixed[c, 2] == "Y")
+    router = Router(frame)
+    router.solver.add(router.used[frame.cut[column, 3].index])
+    routing = router.route()
+    assert routing is not None
+    hop = frame.columns[column] + routing.offset
+    clear = dbu(rules.value("M2.a")) // 2 + dbu(rules.value("M2.b")) + dbu(rules.value("M2.a")) // 2
+    for track_x, _ in routing.access.values():
+        assert abs(track_x - hop) >= clear
+    cell = draw.leaf(frame, routing)
+    assert cell.region("Via1.drawing").count() >= 2
+    assert pins.access_faults(cell, *tech) == []
+
+
+def test_buffer_hops_clear_of_its_pin_tracks(tech, tmp_path):
+    """G1: the two-inverter chain hops its inner net on Metal2 beside the pins, and every pin's Metal2 track
+    keeps M2.b and V1.b from that hop."""
+    cell, records = leaf.generate("buf2", out=tmp_path, cells=ROOT / "tests" / "cases" / "leaf")
+    assert "via 2," in records[-1]["meaning"]
+    hops = [rect for rect, _ in cell.shapes["Metal2.drawing"]]
+    assert hops
+    clear = dbu(tech[1].value("M2.a")) // 2 + dbu(tech[1].value("M2.b"))
+    for x, _ in (label_of(cell, port) for port in ("A", "Y")):
+        assert all(rect[0] >= x + clear or rect[2] <= x - clear for rect in hops)
+    assert pins.access_faults(cell, *tech) == []
+
+
+def test_metal2_just_inside_a_pin_track_is_a_fault(tech, inverter):
+    x, _ = label_of(inverter, "A")
+    half = dbu(tech[1].value("M2.a")) // 2
+    space = dbu(tech[1].value("M2.b"))
+    for gap, faulty in ((space - 5, True), (space, False)):
+        cell = moved(inverter)
+        left = x + half + gap
+        cell.shapes["Metal2.drawing"] = [((left, 1000, left + 2 * half, 2000), "Z")]
+        faults = [f for f in pins.access_faults(cell, *tech) if "Metal2 track" in f]
+        assert bool(faults) is faulty, gap

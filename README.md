@@ -8,7 +8,7 @@ The library is built up to three larger pieces:
 - an OpenROAD block that uses every row cell
 - a measurement study of the static mirror and modified GDI full adders, compared with the kit's cells on extracted netlists
 
-This release builds `slat_inv_x1`, `slat_tap` and `slat_tie`. Every other cell, view and bench is already named in the sign-off configuration, and what is not built yet is listed in `signoff/pending` with its reason.
+This release builds `slat_inv_x1`, `slat_tap` and `slat_tie`. The two full adders have their netlists and transition benches, which pass from the schematic at both corners, but the generator can't lay them out yet (`make adders` stops undecided on both, see doc/generator.md). Every other cell, view and bench is already named in the sign-off configuration, and what is not built yet is listed in `signoff/pending` with its reason.
 
 ## Building and testing
 
@@ -17,6 +17,7 @@ From a fresh clone:
 ```
 make          # GDS, LEF and proof record of every leaf, and the site LEF, under build/
 make test     # pytest, then signoff run signoff/slat.toml, then signoff/pending
+make adders   # the generator on both full adders, which stops undecided on each for now
 ```
 
 `make` creates the Python environment `.venv` from `requirements.txt` on its first run, and again whenever that file changes, so these two commands are all the set-up there is. The environment needs a `python3` of 3.11 or newer on PATH (set `SYSTEM_PYTHON` to use another). `make -j` is safe, and a change to one cell's netlist rebuilds only that cell. After a change to the generator, `make views` copies the rebuilt LEF files and proof records over the committed copies in `lef/` and `reports/leaves/`, which the tests compare with a rebuild. `make clean` removes `build/`.

@@ -1,10 +1,10 @@
 # Leaf generator
 
-`python -m slat.leaf NAME` turns `cells/NAME.cdl` into a GDS, a LEF and a proof record. Every length it draws comes from `tech/template.yaml` or `tech/rules.yaml`, and the generator holds no rule value of its own.
+`python -m slat.leaf NAME` turns `cells/NAME.cdl` into a GDS, a LEF and a proof record. Every length it draws comes from `tech/template.yaml` or `tech/rules.yaml`, and the generator holds no rule value of its own. CP-SAT places gate columns, z3 routes the placement on Metal1, Via1 and Metal2, and klayout.db draws the result.
 
 ## Placement
 
-CP-SAT puts every device in a slot and chooses its flip. An NMOS and a PMOS may share a slot only when they have the same gate net, and then they share one vertical poly. Every gate carries a contact pad on track 4, so neighbouring gates are at least 0.48 um apart (pad plus Gat.b). The pitch grows with the diffusion between two gates:
+A gate column holds an NMOS and a PMOS of the same gate net, which share one vertical poly, or one device alone. The candidate columns are every same-gate NMOS and PMOS pair and every device by itself, and an exact cover picks the pairing. The left-to-right order is one AddCircuit over the candidate columns and a dummy node, in which an absent column takes its self-loop. Each device has a flip literal, and the devices that meet at an arc decide its pitch:
 
 | Diffusion between the gates | Pitch | From |
 |---|---|---|
@@ -12,40 +12,76 @@ CP-SAT puts every device in a slot and chooses its flip. An NMOS and a PMOS may 
 | shared, contacted | 0.51 um | Cnt.f + Cnt.a + Cnt.f + gate length |
 | broken | 1.02 um | two contacted ends (0.405 um each) + Act.b |
 
-A shared diffusion needs a contact when its net is a port or reaches more than the two devices that meet there. An end device keeps 0.51 um from its gate to the cell edge, which leaves half of Act.b to the neighbour. The objective is the cell width in whole sites. Gates are packed from the left edge at these pitches, and any width left over stays at the right, where the router can use it.
+Every gate carries its contact pad on track 4, so no two gates come closer than 0.48 um. A shared diffusion needs a contact when its net is a port or reaches more than the two devices that meet there. A row whose diffusion skips a lone column of the other row needs 1.02 um across the two pitches. An end device keeps 0.51 um from its gate to the cell edge. Gates are packed from the left at these pitches. The router, not the placer, decides where the slack goes.
 
-Where two devices of unequal width share a diffusion, its contacts are placed on the tracks that the narrower one covers, and the wider one keeps Act.c of diffusion past its gate.
+The width is written as 2 x 0.51 um + 0.48 um per arc + 0.54 um per broken arc + 0.03 um per contacted arc, with the broken and contacted literals bound to the junctions by linear rows. With fractional flips every diffusion would be half shared, so each row also carries a counted cut: its shared junctions are at most its devices less the least number of diffusion runs. That least number is the sum over the row's diffusion graph (networkx, nets as nodes, devices as edges) of max(odd nets / 2, 1) per component. With these cuts the root bound is the least width on every cell we build:
+
+| Cell | Root bound | Least width | Conflicts | One site narrower |
+|---|---|---|---|---|
+| slat_inv_x1 | 3 | 3 | 0 | INFEASIBLE, 0 conflicts |
+| slat_tie | 4 | 4 | 0 | INFEASIBLE, 0 conflicts |
+| slat_fa_gdi_x1 | 14 | 14 | 735 | INFEASIBLE, 0 conflicts |
+| slat_fa_mirror_x1 | 17 | 17 | 129 | INFEASIBLE, 0 conflicts |
+
+These are the figures of `tests/test_place.py` on the committed netlists, one worker, seed 1.
+
+The mirror image is removed by ordering a swap-invariant key of the first and last columns, and interchangeable devices (same kind, model, w, l, gate and channel nets) are ordered by position. Where the two keys are equal the mirror stays in the model, which is sound. `tests/test_place.py` enumerates a small case with and without these constraints and checks that every placement keeps a member of its orbit.
 
 ## Routing
 
-z3 routes on Metal1 over a coarse grid. The columns are the gates, the diffusion contacts and the Metal2 tracks of the template that fall clear of both, and the rows are Metal1 tracks 1 to 7. Each grid point, each wire between neighbouring points and each drop to a rail is a rectangle computed from the rule table. Two rectangles that come closer than M1.b may both be used only when they are one net and the wire along the track between them is drawn, so the gap is filled. Two vertical wires side by side can never be filled, so they never run together. Rectangles that touch must be on one net.
+z3 routes on a coarse grid. The columns are the gates, the diffusion contacts, a middle column in any gap of 0.68 um or more, and columns at the Metal1 pitch (0.34 um) in the slack beyond either end of the placement. The rows are Metal1 tracks 1 to 7, and Via1 and Metal2 use tracks 2 to 6 only, since a Via1 landing on track 1 or 7 would come 0.165 um from the rail.
 
-Every signal pin gets exactly one Via1 landing (0.29 by 0.21 um, from V1.a, V1.c and V1.c1) centred on a Metal2 track crossing of tracks 2 to 6, and no two pins share a Metal2 track. Since the cell draws no Metal2, each pin's Metal2 track is free over the whole cell height. A net whose contacts alone are smaller than M1.d must reach that area, counted exactly on the union of its rectangles. Tracks 1 and 7 carry 0.18 um wires, so that they keep M1.b from the 0.30 um rails.
+- Every grid point, every wire between neighbouring points, every drop to a rail, each Via1 and each landing is a rectangle computed from the rule table.
+- Landings take their end caps along x or along y, on Metal1 (0.29 by 0.21 um) and on Metal2 (0.29 by 0.20 um), and z3 picks the one that fits.
+- Two rectangles on one layer that come closer than its space (M1.b, M2.b) may both be used only when they are one net and the wire between their grid points is drawn, so the gap is filled. Two wires side by side in the same direction can never be filled. Two Via1 closer than V1.b are never both used.
+- Connectivity is added lazily. Each answer is split into islands, and an island that holds some but not all of its net's contacts, or on a rail's net no drop to the rail, is cut: one of the wires that leave it must be used. An island with no contact is cut only while all of its points keep that net. Every connected routing meets these cuts, so they stay for the later queries of the placement. A contact of a net with other contacts, or of a rail's net, needs a used link of its own.
+- A net whose contacts alone are smaller than M1.d must reach that area, counted as a lower bound that never counts an overlap twice. Each Via1 needs a straight run of wire on both metals that by itself gives its island M1.d and M2.d.
+- A net stays within 0.96 um of its outermost contact or gate, and the rails' nets within their own contact columns. This restricts the model, and the proof record claims nothing outside it.
 
-The cost is the total length of Metal1 wire. It is minimised by a bisection of bounded queries, each answered sat or unsat, so the last unsat proves that no cheaper routing of that placement exists. In-cell Via1 and Metal2 are not in the model yet, and this is listed in `signoff/pending`.
+The offset of the placement within the cell, from 0 to the slack in 0.005 um steps, is a bit-vector of the model, and every other variable is Boolean, so z3 can bit-blast the model. The pins' Metal2 tracks are fixed in the cell, so a placement and its mirror route alike.
+
+Each signal pin picks one access crossing on a Metal2 track of its own and a pin track (2 to 6). One or two Metal1 wires of the pin's net along that track must hold the whole Via1 landing at the chosen offset. Every in-cell Via1 and Metal2, the pin's own included, keeps V1.b and M2.b from that whole Metal2 track, so the block router can land and escape anywhere on it. `slat.pins` checks the drawn cell for the same things.
+
+The cost is minimised in the order Via1 count, Metal2 length, Metal1 length, with the earlier costs held at their least. Each cost descends from the best routing found: a query asks for one less, every sat answer lowers it, and the one unsat proves that no cheaper routing of that placement exists at any offset. A query is one or more z3 calls, until the answer has no island left or is unsat, and its resource count is the sum over those calls.
+
+A junction on VSS or VDD keeps only the contact next to its rail, so the track above it (2 or 6) is free for wires along the diffusion. Signal junctions keep a contact on every track that fits.
 
 ## Width loop
 
-The least width of any placement is found first, and the width one site narrower is shown INFEASIBLE. At each width, a placement that z3 cannot route is cut from the CP-SAT model and the next placement is tried. The width grows only when CP-SAT answers INFEASIBLE with every cut in place. Any other answer, or a query that runs out of its count, stops the generator with an error.
+The least width of any placement is found first and the width one site narrower is shown INFEASIBLE. At a width W the loop takes placements from CP-SAT in turn. A placement that z3 shows unroutable is cut from the model, together with the placements that route exactly alike: its mirror image and the swaps of interchangeable devices. The width grows to W + 1 only when CP-SAT answers INFEASIBLE with every cut in place, and the cuts start afresh there. The loop stops with an error, and the build fails, when it has routed its count of placements without a routing.
 
 | Limit | Value |
 |---|---|
 | CP-SAT conflicts per query | 200,000, one worker, seed 1 |
-| z3 resource count per query | 20,000,000, seed 1, a z3 context per placement |
-| placements tried at one width | 64 |
-| widths tried past the least | 4 |
+| z3 resource count per query | 200,000,000, seed 1, a z3 context per placement |
+| placements routed in all | 64 |
+
+The generator prints the wall time of every call. The proof record leaves it out, so that a rebuild reproduces the record exactly.
 
 ## Proof record
 
-`reports/leaves/NAME.csv` has one row per solver call, with the step, the width in sites, the placement number, the bound asked for, the answer, the conflict or resource count, the seed, the solver version and a sentence that says what the row proves. A rebuild must reproduce it exactly, and `tests/test_leaf.py` checks that.
+`reports/leaves/NAME.csv` has one row per solver call, with the step, the width in sites, the placement number, the bound asked for, the answer, the conflict or resource count, the seed, the solver version and a sentence that says what the row proves. A routing unsat reads "placement k unroutable" and is never a width proof.
 
-| Cell | Sites | Area | Placements tried | Metal1 cost |
+| Cell | Sites | Area | Placements routed | Via1, Metal2, Metal1 cost |
 |---|---|---|---|---|
-| slat_inv_x1 | 3 | 4.8384 um2 | 1 | 1065 |
-| slat_tie | 4 | 6.4512 um2 | 1 | 942 |
+| slat_inv_x1 | 3 | 4.8384 um2 | 1 | 0, 0, 859 |
+| slat_tie | 4 | 6.4512 um2 | 1 | 0, 0, 1095 |
 | slat_tap | 3 | 4.8384 um2 | drawn from the rule table | none |
 
-These figures are the last rows of the committed proof records, which `python -m slat.leaf NAME` wrote and `tests/test_leaf.py` reproduces on every CI run.
+These are the last rows of the committed proof records, which `python -m slat.leaf NAME` wrote and `tests/test_leaf.py` reproduces on every CI run.
+
+## Cells the generator can't lay out yet
+
+Neither full adder has a layout. `make adders` runs the generator on both, and the width loop stops undecided on each when it has routed its 64 placements:
+
+- slat_fa_gdi_x1: 64 placements at 14 sites, each shown unroutable by z3.
+- slat_fa_mirror_x1: MIRROR_RESULT
+
+Smaller cells route. The inverter, the tie and the cases nand3, stack3, fingers and buf2 under tests/cases/leaf route on their first placement at the least width, and so did aoi21, oai21 and nor2 netlists tried once outside the repository. A transmission-gate multiplexer of 6 devices, also tried outside the repository, stopped undecided at 7 sites after 64 unroutable placements, because its two data nets cross each other and the output between the rows.
+
+We expect the cause to be horizontal capacity, which these runs do not prove. A long net can run across the cell on Metal1 tracks 3 and 5 only, since track 4 holds the gate pads and tracks 1, 2, 6 and 7 meet contacts at most junctions. In-cell Metal2 can't cross a pin's Metal2 track, so it serves short hops only. A query tried once outside the repository found no placement of the GDI adder at 14 sites with fewer than four signal nets across every column boundary (CP-SAT INFEASIBLE after 337,404 conflicts). Both misses are listed in `signoff/pending`, and `tests/test_leaf.py` keeps the case as an expected failure.
+
+The two-inverter buffer is the one case that needs a hop: its inner net crosses the band on Metal2 beside both pins. A run of `signoff` on that cell and the tap, with a configuration of its own in a copy of the repository, passed drc, lvs, lef, pex and abutment.
 
 ## Tap
 

@@ -72,10 +72,10 @@ These are the last rows of the committed proof records, which `python -m slat.le
 
 ## Cells the generator can't lay out yet
 
-Neither full adder has a layout. `make adders` runs the generator on both, and the width loop stops undecided on each when it has routed its 64 placements:
+Neither full adder has a layout. `make adders` runs the generator on both, and it stops undecided on each. These are runs of `python -m slat.leaf` with the generator and netlists of commit e5ccba6:
 
-- slat_fa_gdi_x1: 64 placements at 14 sites, each shown unroutable by z3.
-- slat_fa_mirror_x1: MIRROR_RESULT
+- slat_fa_gdi_x1: 64 placements at 14 sites, each shown unroutable by z3 in under 2 s, so the loop reached its count.
+- slat_fa_mirror_x1: 63 placements at 17 sites shown unroutable, in 1 to 56 s each, and then a routing query with no answer within 200,000,000 resource units.
 
 Smaller cells route. The inverter, the tie and the cases nand3, stack3, fingers and buf2 under tests/cases/leaf route on their first placement at the least width, and so did aoi21, oai21 and nor2 netlists tried once outside the repository. A transmission-gate multiplexer of 6 devices, also tried outside the repository, stopped undecided at 7 sites after 64 unroutable placements, because its two data nets cross each other and the output between the rows.
 

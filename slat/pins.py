@@ -11,6 +11,11 @@ def landing_half(rules):
     return via + dbu(rules.value("V1.c1")), via + dbu(rules.value("V1.c"))
 
 
+def metal2_half(rules):
+    """Half width of Metal2 that encloses a Via1, and of a block router's wire on a pin track."""
+    return max(dbu(rules.value("M2.a")) // 2, dbu(rules.value("V1.a")) // 2 + dbu(rules.value("M2.c")))
+
+
 def landing(x, y, rules):
     half_x, half_y = landing_half(rules)
     return db.Box(x - half_x, y - half_y, x + half_x, y + half_y)
@@ -59,7 +64,7 @@ def access_faults(cell, template, rules):
 def track_faults(cell, port, x, rules):
     """In-cell Via1 and Metal2 that come within V1.b or M2.b of a pin's whole Metal2 track."""
     faults = []
-    metal2 = max(dbu(rules.value("M2.a")) // 2, dbu(rules.value("V1.a")) // 2 + dbu(rules.value("M2.c")))
+    metal2 = metal2_half(rules)
     for layer, half, rule in (("Metal2.drawing", metal2, "M2.b"), ("Via1.drawing", dbu(rules.value("V1.a")) // 2, "V1.b")):
         track = db.Region(db.Box(x - half, 0, x + half, cell.height))
         shapes = cell.region(layer)

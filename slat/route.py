@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import z3
 
-from slat.pins import landing_half
+from slat.pins import landing_half, metal2_half
 from slat.place import Spacing, contact_nets, dbu, shares
 
 SOLVER = f"z3 {z3.get_version_string()}"
@@ -80,7 +80,7 @@ class Frame:
         self.activ_enclosure = dbu(r.value("Cnt.c"))
         self.via_half = dbu(r.value("V1.a")) // 2
         self.via_space = dbu(r.value("V1.b"))
-        self.metal2_half = max(dbu(r.value("M2.a")) // 2, self.via_half + dbu(r.value("M2.c")))
+        self.metal2_half = metal2_half(r)
         self.metal2_end = self.via_half + dbu(r.value("M2.c1"))
         self.metal2_space = dbu(r.value("M2.b"))
         self.width = self.placement.width
@@ -437,16 +437,14 @@ class Router:
                         raise RouteError(f"{circuit.name}: net {p.net} is not in the netlist")
                     constraints.append(bools[p.net])
 
-        def same(a, b):
-            return z3.And([a.get(n, self._false()) == b.get(n, self._false()) for n in self.nets])
-
         # EDGES join two used points of one net
         for p in f.pieces:
             table = net2 if p.layer == "Metal2" else net1
             if p.kind in ("h", "v"):
                 a, b = p.anchors
                 nodes = f.node2 if p.layer == "Metal2" else f.node
-                constraints.append(z3.Implies(used[p.index], z3.And(used[nodes[a].index], same(table[a], table[b]))))
+                joined = z3.And(used[nodes[a].index], self._same(table[a], table[b]))
+                constraints.append(z3.Implies(used[p.index], joined))
             elif p.kind == "drop":
                 (a,) = p.anchors
                 constraints.append(z3.Implies(used[p.index], net1[a].get(p.net, self._false())))
@@ -455,7 +453,7 @@ class Router:
             for landing in f.land[key] + f.land2[key]:
                 constraints.append(z3.Implies(used[landing.index], used[cut.index]))
             constraints.append(z3.Implies(used[cut.index], z3.And(used[f.node2[key].index],
-                                                                  same(net1[key], net2[key]))))
+                                                                  self._same(net1[key], net2[key]))))
         for c, k, _ in f.strips:
             constraints.append(used[f.vedge[c, k].index])
 
@@ -625,7 +623,10 @@ class Router:
         if p.kind == "drop" or q.kind == "drop":
             drop, other = (p, q) if p.kind == "drop" else (q, p)
             return net1[other.anchors[0]].get(drop.net, self._false())
-        a, b = net1[p.anchors[0]], net1[q.anchors[0]]
+        return self._same(net1[p.anchors[0]], net1[q.anchors[0]])
+
+    def _same(self, a, b):
+        """Two grid points carry the same net, or both none."""
         return z3.And([a.get(n, self._false()) == b.get(n, self._false()) for n in self.nets])
 
     def _area(self, net, net1, used):

@@ -16,7 +16,7 @@ MACRO slat_inv_x1
     ANTENNAGATEAREA 0.2392 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.435 1.575 0.900 1.785 ;
+        RECT 0.435 1.550 1.105 1.810 ;
     END
   END A
   PIN Y
@@ -26,14 +26,10 @@ MACRO slat_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 0.385 0.330 0.645 0.510 ;
-        RECT 0.435 0.510 0.595 0.735 ;
-        RECT 0.095 0.735 0.645 0.945 ;
-        RECT 0.095 0.945 0.255 1.995 ;
-        RECT 0.095 1.995 0.435 2.205 ;
-        RECT 0.435 1.995 0.595 2.415 ;
-        RECT 0.385 2.415 0.645 2.625 ;
-        RECT 0.435 2.625 0.595 2.850 ;
-        RECT 0.385 2.850 0.645 3.030 ;
+        RECT 0.095 1.155 0.435 1.365 ;
+        RECT 0.435 0.510 0.595 1.365 ;
+        RECT 0.095 1.365 0.255 2.850 ;
+        RECT 0.095 2.850 0.645 3.030 ;
     END
   END Y
   PIN VDD

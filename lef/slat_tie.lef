@@ -16,9 +16,9 @@ MACRO slat_tie
     ANTENNADIFFAREA 0.2516 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.200 2.415 0.920 2.625 ;
-        RECT 0.250 2.625 0.410 2.850 ;
-        RECT 0.200 2.850 0.460 3.030 ;
+        RECT 0.615 2.415 0.870 2.625 ;
+        RECT 0.455 2.415 0.615 2.850 ;
+        RECT 0.405 2.850 0.665 3.030 ;
     END
   END HI
   PIN LO
@@ -27,9 +27,9 @@ MACRO slat_tie
     ANTENNADIFFAREA 0.1700 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.220 0.330 1.480 0.510 ;
-        RECT 1.015 0.735 1.270 0.945 ;
-        RECT 1.270 0.510 1.430 0.945 ;
+        RECT 1.425 0.330 1.685 0.510 ;
+        RECT 0.965 0.735 1.475 0.945 ;
+        RECT 1.475 0.510 1.635 0.945 ;
     END
   END LO
   PIN VDD
@@ -38,8 +38,8 @@ MACRO slat_tie
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.710 2.850 0.970 3.030 ;
-        RECT 0.760 3.030 0.920 3.210 ;
+        RECT 0.915 2.850 1.175 3.030 ;
+        RECT 0.965 3.030 1.125 3.210 ;
         RECT 0.000 3.210 1.920 3.510 ;
     END
   END VDD
@@ -50,20 +50,20 @@ MACRO slat_tie
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.150 1.920 0.150 ;
-        RECT 0.760 0.150 0.920 0.330 ;
-        RECT 0.710 0.330 0.970 0.510 ;
+        RECT 0.965 0.150 1.125 0.330 ;
+        RECT 0.915 0.330 1.175 0.510 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.200 0.330 0.460 0.510 ;
-      RECT 0.250 0.510 0.410 1.155 ;
-      RECT 0.250 1.155 0.665 1.365 ;
-      RECT 0.505 1.365 0.665 1.575 ;
-      RECT 0.455 1.575 0.715 1.785 ;
-      RECT 0.965 1.575 1.430 1.785 ;
-      RECT 1.270 1.785 1.430 2.850 ;
-      RECT 1.220 2.850 1.480 3.030 ;
+      RECT 0.405 0.330 0.665 0.510 ;
+      RECT 0.455 0.510 0.615 1.155 ;
+      RECT 0.455 1.155 0.870 1.365 ;
+      RECT 0.710 1.365 0.870 1.810 ;
+      RECT 1.220 1.550 1.380 1.995 ;
+      RECT 1.220 1.995 1.635 2.205 ;
+      RECT 1.475 2.205 1.635 2.850 ;
+      RECT 1.425 2.850 1.685 3.030 ;
   END
 END slat_tie
 

@@ -76,6 +76,10 @@ class Frame:
         self.wire_half = dbu(r.value("M1.a")) // 2
         self.contact = dbu(r.value("Cnt.a"))
         self.contact_half_m1 = self.contact // 2 + dbu(r.value("M1.c1"))
+        # a gate pad's Metal1 takes its end caps along y, so it is no wider than a wire
+        self.pad_half = (max(self.wire_half, self.contact // 2 + dbu(r.value("M1.c"))), self.contact_half_m1)
+        # a strap crossing the gate band keeps M1.b from the pads of other nets
+        self.strap = self.pad_half[0] + self.space + self.wire_half
         self.landing_half_x, self.landing_half_y = landing_half(r)
         self.activ_enclosure = dbu(r.value("Cnt.c"))
         self.via_half = dbu(r.value("V1.a")) // 2
@@ -105,6 +109,8 @@ class Frame:
         self.half_height = {}
         for k in self.routing_tracks:
             self.half_height[k] = max(self.wire_half, min(self.landing_half_y, self.room(k)))
+        # wires on the gate track are as tall as a pad, so a wire that meets a pad leaves no notch beside it
+        self.half_height[self.gate_track] = max(self.half_height[self.gate_track], self.pad_half[1])
         self._check_via_tracks()
         self._junctions()
         self._columns()
@@ -163,11 +169,9 @@ class Frame:
     def _add_junction(self, kind, net, x, devices):
         width = min(dbu(d.w) for d in devices)
         tracks = self.contact_tracks(kind, width, "/".join(d.name for d in devices))
-        # a supply junction keeps only the contact next to its rail, which leaves the track above it free
-        if net == "VSS":
-            tracks = tracks[:1]
-        elif net == "VDD":
-            tracks = tracks[-1:]
+        # every junction keeps only the contact next to its row's rail, which leaves the tracks between the
+        # rows free for wires along the cell
+        tracks = tracks[:1] if kind == "n" else tracks[-1:]
         self.junctions.append(Junction(kind, net, x, tracks))
 
     # COLUMNS AND PIECES
@@ -178,6 +182,11 @@ class Frame:
         wide = 2 * (2 * self.wire_half + self.space)
         for a, b in zip(sorted(xs), sorted(xs)[1:]):
             if b - a >= wide:
+                xs.add((a + b) // 2 // self.grid * self.grid)
+        # a strap column midway between two gates far enough apart for a strap to cross the gate band there
+        gates = sorted(slot.x for slot in self.placement.slots)
+        for a, b in zip(gates, gates[1:]):
+            if b - a >= 2 * self.strap:
                 xs.add((a + b) // 2 // self.grid * self.grid)
         # columns in the slack beyond either end, usable at the offsets that keep them inside the cell
         step = 2 * self.wire_half + self.space
@@ -213,7 +222,12 @@ class Frame:
         return piece
 
     def node_half(self, column, track):
-        return self.contact_half_m1 if (column, track) in self.contact_nodes else self.wire_half
+        """Half sizes in x and y of the Metal1 at a grid point."""
+        if (column, track) not in self.contact_nodes:
+            return self.wire_half, self.half_height[track]
+        if track == self.gate_track:
+            return self.pad_half
+        return self.contact_half_m1, self.half_height[track]
 
     def _pieces(self):
         xs = self.columns
@@ -221,7 +235,7 @@ class Frame:
         self.node = {}
         for c, x in enumerate(xs):
             for k in self.routing_tracks:
-                hx, hy = self.node_half(c, k), self.half_height[k]
+                hx, hy = self.node_half(c, k)
                 self.node[c, k] = self._add("Metal1", "node", (x - hx, self.y(k) - hy, x + hx, self.y(k) + hy),
                                             [(c, k)], net=self.fixed.get((c, k)))
         self.hedge = {}
@@ -323,8 +337,8 @@ class Frame:
                             end = c + span
                             if end >= len(self.columns):
                                 continue
-                            left = self.columns[c] - self.node_half(c, k)
-                            right = self.columns[end] + self.node_half(end, k)
+                            left = self.columns[c] - self.node_half(c, k)[0]
+                            right = self.columns[end] + self.node_half(end, k)[0]
                             # the landing spans xt - offset +- hx in placement coordinates
                             low = max(0, xt - right + hx)
                             high = min(self.slack, xt - left - hx)
@@ -588,9 +602,16 @@ class Router:
         }
         self.constraints = constraints
         self.cuts = []
+        # Two solvers of one context hold the same model. The finite-domain solver, which bit-blasts onto z3's
+        # SAT core, answers whether the placement routes; the SMT solver, whose theory of pseudo-Booleans
+        # handles the weighted lengths far better, answers the cost bounds.
+        self.finder = z3.SolverFor("QF_FD", ctx=self.ctx)
+        self.finder.set("random_seed", self.seed)
+        self.finder.set("sat.random_seed", self.seed)
         self.solver = z3.Solver(ctx=self.ctx)
         self.solver.set("random_seed", self.seed)
-        self.solver.add(constraints)
+        for solver in (self.finder, self.solver):
+            solver.add(constraints)
         self.used = used
         self.net1, self.net2 = net1, net2
         self.offset = offset
@@ -691,10 +712,16 @@ class Router:
                 ways.append(z3.And(chain) if chain else z3.BoolVal(True, used[p.index].ctx))
         return ways
 
+    def require(self, constraint):
+        """Add a constraint to both solvers, as a test does to steer the routing."""
+        for solver in (self.finder, self.solver):
+            solver.add(constraint)
+
     def _check(self, bounds, step):
         """One query: z3 calls, each answer's islands cut, until a connected routing or unsat. The cuts stay
-        for later queries of this placement, since every connected routing meets them."""
-        solver = self.solver
+        for later queries of this placement, since every connected routing meets them. The query without
+        bounds goes to the finite-domain solver, a bounded one to the SMT solver."""
+        solver = self.solver if bounds else self.finder
         solver.push()
         for name, bound in bounds.items():
             solver.add(z3.PbLe(self.costs[name], bound) if self.costs[name] else z3.BoolVal(bound >= 0, self.ctx))
@@ -722,10 +749,11 @@ class Router:
             if not cuts:
                 solver.pop()
                 return "sat", count, model
-            # a cut holds for every routing, so it goes below the bounds' scope
+            # a cut holds for every routing, so it goes below the bounds' scope, and into both solvers
             self.cuts += cuts
             solver.pop()
-            solver.add(cuts)
+            for each in (self.finder, self.solver):
+                each.add(cuts)
             solver.push()
             for name, bound in bounds.items():
                 solver.add(z3.PbLe(self.costs[name], bound) if self.costs[name] else z3.BoolVal(bound >= 0, self.ctx))

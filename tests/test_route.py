@@ -142,11 +142,12 @@ def routable_offsets(frame):
     router = Router(frame)
     found = []
     for offset in range(0, frame.slack + 1, frame.grid):
-        router.solver.push()
-        router.solver.add(router.offset == offset // frame.grid)
+        # the query without cost bounds goes to the finite-domain solver
+        router.finder.push()
+        router.finder.add(router.offset == offset // frame.grid)
         if router._check({}, f"routing at offset {offset}")[0] == "sat":
             found.append(offset)
-        router.solver.pop()
+        router.finder.pop()
     return found
 
 
@@ -181,9 +182,9 @@ def test_pin_keeps_its_track_clear_of_a_hop(tech):
     template, rules = tech
     circuit, placement = placed(tech, width=4)
     frame = Frame(placement, circuit, template, rules)
-    column = next(c for c, x in enumerate(frame.columns) if (c, 2) in frame.fixed and frame.fixed[c, 2] == "Y")
+    column = next(c for c, x in enumerate(frame.columns) if frame.fixed.get((c, 1)) == "Y")
     router = Router(frame)
-    router.solver.add(router.used[frame.cut[column, 3].index])
+    router.require(router.used[frame.cut[column, 3].index])
     routing = router.route()
     assert routing is not None
     hop = frame.columns[column] + routing.offset
@@ -195,15 +196,15 @@ def test_pin_keeps_its_track_clear_of_a_hop(tech):
     assert pins.access_faults(cell, *tech) == []
 
 
-def test_buffer_hops_clear_of_its_pin_tracks(tech, tmp_path):
-    """G1: the two-inverter chain hops its inner net on Metal2 beside the pins, and every pin's Metal2 track
-    keeps M2.b and V1.b from that hop."""
-    cell, records = leaf.generate("buf2", out=tmp_path, cells=ROOT / "tests" / "cases" / "leaf")
+def test_hop_keeps_clear_of_the_pin_tracks(tech, tmp_path):
+    """G1: the fanout case (two inverters on one input) hops on Metal2 beside its pins at 5 sites, and every
+    pin's Metal2 track keeps M2.b and V1.b from that hop."""
+    cell, records = leaf.generate("fanout", out=tmp_path, cells=ROOT / "tests" / "cases" / "leaf")
     assert "via 2," in records[-1]["meaning"]
     hops = [rect for rect, _ in cell.shapes["Metal2.drawing"]]
     assert hops
     clear = dbu(tech[1].value("M2.a")) // 2 + dbu(tech[1].value("M2.b"))
-    for x, _ in (label_of(cell, port) for port in ("A", "Y")):
+    for x, _ in (label_of(cell, port) for port in ("A", "Y", "Z")):
         assert all(rect[0] >= x + clear or rect[2] <= x - clear for rect in hops)
     assert pins.access_faults(cell, *tech) == []
 
@@ -218,3 +219,63 @@ def test_metal2_just_inside_a_pin_track_is_a_fault(tech, inverter):
         cell.shapes["Metal2.drawing"] = [((left, 1000, left + 2 * half, 2000), "Z")]
         faults = [f for f in pins.access_faults(cell, *tech) if "Metal2 track" in f]
         assert bool(faults) is faulty, gap
+
+
+# GATE PADS, STRAPS AND CONTACTS
+
+def test_pad_takes_its_end_caps_along_y(tech):
+    """A gate pad's Metal1 is the contact with M1.c at its sides and M1.c1 at its ends, and every wire on the
+    gate track is as tall as the pad, so a wire that meets it leaves no notch."""
+    template, rules = tech
+    circuit, placement = placed(tech)
+    frame = Frame(placement, circuit, template, rules)
+    slot = placement.slots[0]
+    column = frame.columns.index(slot.x)
+    x1, y1, x2, y2 = frame.node[column, frame.gate_track].rect
+    contact = dbu(rules.value("Cnt.a"))
+    assert x2 - x1 == max(dbu(rules.value("M1.a")), contact + 2 * dbu(rules.value("M1.c")))
+    assert y2 - y1 == contact + 2 * dbu(rules.value("M1.c1"))
+    for (c, k), edge in frame.hedge.items():
+        if k == frame.gate_track:
+            assert (edge.rect[1], edge.rect[3]) == (y1, y2)
+
+
+def test_strap_column_between_gates_just_far_enough_apart(tech):
+    """Two gates 0.68 um apart get a strap column midway, whose wire across the gate band keeps exactly M1.b
+    from both pads; 5 nm closer and there is none."""
+    from slat.place import Placer
+    from slat.route import near_pairs
+    template, rules = tech
+    circuit, placement = placed(tech, name="buf2", cells=ROOT / "tests" / "cases" / "leaf")
+    frame = Frame(placement, circuit, template, rules)
+    strap = 2 * frame.strap
+    assert strap == 680
+    for pitch, present in ((strap, True), (strap - 5, False)):
+        original = Placer.pitch
+        Placer.pitch = lambda self, slots, index: pitch
+        try:
+            moved_placement = Placer(circuit, template, rules).build(placement.key, 6, 1)
+        finally:
+            Placer.pitch = original
+        frame = Frame(moved_placement, circuit, template, rules)
+        left, right = (slot.x for slot in moved_placement.slots)
+        middle = (left + right) // 2 // frame.grid * frame.grid
+        assert (middle in frame.columns) is present, pitch
+        if present:
+            c = frame.columns.index(middle)
+            wire = frame.vedge[c, frame.gate_track - 1]
+            pads = [frame.node[frame.columns.index(x), frame.gate_track] for x in (left, right)]
+            assert all(rect_distance(wire.rect, pad.rect) == dbu(rules.value("M1.b")) for pad in pads)
+            assert not [pair for pair in near_pairs([wire] + pads, dbu(rules.value("M1.b")))]
+
+
+def test_junction_keeps_the_contact_next_to_its_rail(tech):
+    template, rules = tech
+    circuit, placement = placed(tech)
+    frame = Frame(placement, circuit, template, rules)
+    width = {device.kind: dbu(device.w) for device in circuit.devices}
+    assert len(frame.junctions) == 4
+    for junction in frame.junctions:
+        fits = frame.contact_tracks(junction.kind, width[junction.kind], junction.net)
+        assert len(fits) == 2
+        assert junction.tracks == (fits[:1] if junction.kind == "n" else fits[-1:])

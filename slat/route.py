@@ -62,7 +62,6 @@ class Frame:
     pieces: list = field(default_factory=list)
     fixed: dict = field(default_factory=dict)     # (column, track) -> net
     contact_nodes: set = field(default_factory=set)
-    strips: list = field(default_factory=list)    # (column, lower track, net) of each contact strip segment
     accesses: list = field(default_factory=list)
 
     def __post_init__(self):
@@ -205,8 +204,6 @@ class Frame:
             for k in j.tracks:
                 self._fix(index[j.x], k, j.net)
                 self.contact_nodes.add((index[j.x], k))
-            for k in j.tracks[:-1]:
-                self.strips.append((index[j.x], k, j.net))
         for slot in self.placement.slots:
             self._fix(index[slot.x], self.gate_track, slot.gate)
             self.contact_nodes.add((index[slot.x], self.gate_track))
@@ -281,19 +278,13 @@ class Frame:
 
     def _island_ways(self):
         """For each cut, the sets of edges whose use alone gives its Metal1 and its Metal2 island the least area
-        (M1.d, M2.d); a cut on a contact strip that meets M1.d by itself needs nothing on Metal1."""
+        (M1.d, M2.d); a cut on a contact whose landing meets M1.d by itself needs nothing on Metal1."""
         least1 = dbu(1) ** 2 * self.rules.value("M1.d")
         least2 = dbu(1) ** 2 * self.rules.value("M2.d")
-        strip = {(c, k): net for c, k, net in self.strips}
         self.ways1, self.ways2 = {}, {}
         for (c, k), cut in self.cut.items():
             net = self.fixed.get((c, k))
             rects = [self.node[c, k].rect]
-            for step in (1, -1):
-                j = k
-                while net is not None and strip.get((c, min(j, j + step))) == net:
-                    rects += [self.vedge[c, min(j, j + step)].rect, self.node[c, j + step].rect]
-                    j += step
             self.ways1[c, k] = []
             for landing in self.land[c, k]:
                 if net is not None and union_area(rects + [landing.rect]) >= least1:
@@ -468,8 +459,6 @@ class Router:
                 constraints.append(z3.Implies(used[landing.index], used[cut.index]))
             constraints.append(z3.Implies(used[cut.index], z3.And(used[f.node2[key].index],
                                                                   self._same(net1[key], net2[key]))))
-        for c, k, _ in f.strips:
-            constraints.append(used[f.vedge[c, k].index])
 
         # METAL2 ENDS on a cut, and every cut with islands of the least area on both metals
         for (c, k), node in f.node2.items():
@@ -590,7 +579,6 @@ class Router:
         least = int(dbu(1) ** 2 * f.rules.value("M1.d"))
         for net in self.signals:
             fixed = [p.rect for p in f.node.values() if p.net == net]
-            fixed += [f.vedge[c, k].rect for c, k, strip_net in f.strips if strip_net == net]
             if not fixed or union_area(fixed) >= least:
                 continue
             constraints.append(z3.PbGe(self._area(net, net1, used), least))

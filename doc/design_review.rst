@@ -25,8 +25,8 @@ The architecture was examined by a design review before any layout existed, and 
    * - R3. Placement ignores the gate band, so series stacks cannot be drawn.
      - Two padded gates at 0.31 um put their contact pads 0.01 um apart on track 4, against Gat.b of 0.18 um.
      - blocker
-     - Every gate carries a pad, so gates are at least 0.48 um apart, and 0.51 um across a contacted diffusion. A Metal1 strap beside a pad is judged by the router's explicit spacing constraints, and a net that can't cross the band on Metal1 takes a Via1 and Metal2 hop.
-     - tests/test_place.py (pitch of a three-high series stack). The ``drc`` of slat_fa_mirror_x1 and slat_maj3_x1 can't run yet, since neither cell has a layout.
+     - Every gate carries a pad, so gates are at least 0.48 um apart, and 0.51 um across a contacted diffusion. A pad's Metal1 takes its end caps along y and is 0.16 um wide, so a Metal1 strap needs 0.34 um from another net's pad centre and 0.68 um between two pads, and the router has a strap column midway between gates that far apart. A strap beside a pad is judged by the router's explicit spacing constraints, and a net that can't cross the band on Metal1 takes a Via1 and Metal2 hop. The placement model does not yet widen a pitch to 0.68 um for a strap, so the placer never offers one on its own.
+     - tests/test_place.py (pitch of a three-high series stack); tests/test_route.py (the pad's Metal1 from M1.c and M1.c1, and a strap column at 0.68 um between gates that keeps exactly M1.b from both pads, none at 0.675 um). The ``drc`` of slat_fa_mirror_x1 and slat_maj3_x1 can't run yet, since neither cell has a layout.
    * - R4. A routing unsat was counted as a width proof.
      - z3 finds the first placement at width W unroutable and the width moves to W + 1, although another placement at W may route.
      - major
@@ -81,7 +81,7 @@ The architecture was examined by a design review before any layout existed, and 
      - An in-cell Metal2 hop 0.015 um from a pin's Metal2 track leaves the block router no Via1 landing on that track.
      - blocker
      - Each signal pin picks one access crossing on a Metal2 track of its own, and every in-cell Via1 and Metal2, the pin's own included, keeps V1.b and M2.b from that whole track. The drawn-cell check in slat.pins looks for the same.
-     - tests/test_route.py (a hop forced onto the inverter's output column keeps both pin tracks clear, and Metal2 5 nm inside M2.b of a pin track is a fault). The OpenROAD pin-access run comes with the block.
+     - tests/test_route.py (a hop forced onto the inverter's output column keeps both pin tracks clear, the fanout case hops on Metal2 at 5 sites clear of its three pin tracks, and Metal2 5 nm inside M2.b of a pin track is a fault). The OpenROAD pin-access run comes with the block.
    * - G2. The width proof depended on where the slack went.
      - A placement routes only when the slack sits on one side, so a left-packed mirror is unroutable and its cut removes the routable original.
      - major
@@ -110,8 +110,8 @@ The architecture was examined by a design review before any layout existed, and 
    * - P2. The strap rule of R3 was never put into placement or routing.
      - Nets with diffusion in both rows and no gate of their own (a_n, ci_n, S and CO in the GDI adder) found no column to cross the band on Metal1.
      - blocker
-     - The router draws in-cell Via1 and Metal2 on tracks 2 to 6 and hops such a net over the band. The full adders are still unroutable for other reasons, listed as slat-miss rows.
-     - tests/test_route.py (a forced hop on the inverter is drawn and kept clear of the pin tracks). The adders' miss is tests/test_leaf.py::test_adder_first_placement_routes.
+     - The router draws in-cell Via1 and Metal2 on tracks 2 to 6 and hops such a net over the band, and it has a Metal1 strap column wherever two gates are 0.68 um apart. The placer still never widens a pitch for a strap. The full adders are still unroutable, listed as slat-miss rows.
+     - tests/test_route.py (a forced hop on the inverter is drawn and kept clear of the pin tracks; the strap column). The adders' miss is tests/test_leaf.py::test_adder_first_placement_routes.
    * - P3. A no-good cut removed one assignment only.
      - A cut of one exact device, slot and flip assignment let the 64 placements tried at one width be copies of each other, so no width was ever used up.
      - major

@@ -29,9 +29,10 @@ The mirror image is removed by ordering a swap-invariant key of the first and la
 
 ## Routing
 
-z3 routes on a coarse grid. The columns are the gates, the diffusion contacts, a middle column in any gap of 0.68 um or more, and columns at the Metal1 pitch (0.34 um) in the slack beyond either end of the placement. The rows are Metal1 tracks 1 to 7, and Via1 and Metal2 use tracks 2 to 6 only, since a Via1 landing on track 1 or 7 would come 0.165 um from the rail.
+z3 routes on a coarse grid. The columns are the gates, the diffusion contacts, a middle column in any gap of 0.68 um or more, a strap column midway between two gates that are at least 0.68 um apart, and columns at the Metal1 pitch (0.34 um) in the slack beyond either end of the placement. The rows are Metal1 tracks 1 to 7, and Via1 and Metal2 use tracks 2 to 6 only, since a Via1 landing on track 1 or 7 would come 0.165 um from the rail.
 
 - Every grid point, every wire between neighbouring points, every drop to a rail, each Via1 and each landing is a rectangle computed from the rule table.
+- A gate pad's Metal1 takes its end caps (M1.c1) along y and is 0.16 um wide (M1.c is 0), so a strap crossing the gate band needs 0.34 um from the centre of another net's pad (pad half, M1.b, wire half), 0.68 um between two such pads.
 - Landings take their end caps along x or along y, on Metal1 (0.29 by 0.21 um) and on Metal2 (0.29 by 0.20 um), and z3 picks the one that fits.
 - Two rectangles on one layer that come closer than its space (M1.b, M2.b) may both be used only when they are one net and the wire between their grid points is drawn, so the gap is filled. Two wires side by side in the same direction can never be filled. Two Via1 closer than V1.b are never both used.
 - Connectivity is added lazily. Each answer is split into islands, and an island that holds some but not all of its net's contacts, or on a rail's net no drop to the rail, is cut: one of the wires that leave it must be used. An island with no contact is cut only while all of its points keep that net. Every connected routing meets these cuts, so they stay for the later queries of the placement. A contact of a net with other contacts, or of a rail's net, needs a used link of its own.
@@ -44,7 +45,9 @@ Each signal pin picks one access crossing on a Metal2 track of its own and a pin
 
 The cost is minimised in the order Via1 count, Metal2 length, Metal1 length, with the earlier costs held at their least. Each cost descends from the best routing found: a query asks for one less, every sat answer lowers it, and the one unsat proves that no cheaper routing of that placement exists at any offset. A query is one or more z3 calls, until the answer has no island left or is unsat, and its resource count is the sum over those calls.
 
-A junction on VSS or VDD keeps only the contact next to its rail, so the track above it (2 or 6) is free for wires along the diffusion. Signal junctions keep a contact on every track that fits.
+Two z3 solvers in one context hold the same model and the same island cuts. The first query, whether the placement routes at all, goes to the finite-domain solver (`SolverFor("QF_FD")`), which bit-blasts onto z3's SAT core; the cost bounds go to the SMT solver, whose pseudo-Boolean theory handles the weighted lengths. In runs tried during this change with one model on both, the three-inverter case of the next section at 7 sites had its first two placements shown unroutable by the finite-domain solver at about 5,000,000 resource units each, where the SMT solver gave no answer within 50,000,000; the first two placements of the mirror adder took 6 and 10 s against 28 and 29 s; but the inverter's cost bounds took 217 s against 8 s. Both solvers take seed 1 (`random_seed`, and `sat.random_seed` for the finite-domain one).
+
+Every junction keeps one contact, the one next to its row's rail: track 1 in the NMOS row and track 7 in the PMOS row. Tracks 2, 3, 5 and 6 are then free for wires along the cell at every junction, where with a contact on every track that fits only tracks 3 and 5 were. A 0.74 um NMOS or a 1.10 um PMOS then has one contact at each end of its channel.
 
 ## Width loop
 
@@ -64,7 +67,7 @@ The generator prints the wall time of every call. The proof record leaves it out
 
 | Cell | Sites | Area | Placements routed | Via1, Metal2, Metal1 cost |
 |---|---|---|---|---|
-| slat_inv_x1 | 3 | 4.8384 um2 | 1 | 0, 0, 859 |
+| slat_inv_x1 | 3 | 4.8384 um2 | 1 | 0, 0, 910 |
 | slat_tie | 4 | 6.4512 um2 | 1 | 0, 0, 1095 |
 | slat_tap | 3 | 4.8384 um2 | drawn from the rule table | none |
 
@@ -72,16 +75,22 @@ These are the last rows of the committed proof records, which `python -m slat.le
 
 ## Cells the generator can't lay out yet
 
-Neither full adder has a layout. `make adders` runs the generator on both, and it stops undecided on each. These are runs of `python -m slat.leaf` with the generator and netlists of commit e5ccba6:
+Neither full adder has a layout. `make adders` runs the generator on both, and it stops undecided on each. These are runs of `python -m slat.leaf` with the generator of commit 1aeca8f:
 
-- slat_fa_gdi_x1: 64 placements at 14 sites, each shown unroutable by z3 in under 2 s, so the loop reached its count.
-- slat_fa_mirror_x1: 63 placements at 17 sites shown unroutable, in 1 to 56 s each, and then a routing query with no answer within 200,000,000 resource units.
+- slat_fa_gdi_x1: 64 placements at 14 sites, each shown unroutable by z3 in 0.6 to 2.2 s, so the loop reached its count.
+- slat_fa_mirror_x1: 64 placements at 17 sites, each shown unroutable by z3 in 1.5 to 55 s, so the loop reached its count. With the generator of commit e5ccba6 the 64th routing query had no answer within 200,000,000.
 
-Smaller cells route. The inverter, the tie and the cases nand3, stack3, fingers and buf2 under tests/cases/leaf route on their first placement at the least width, and so did aoi21, oai21 and nor2 netlists tried once outside the repository. A transmission-gate multiplexer of 6 devices, also tried outside the repository, stopped undecided at 7 sites after 64 unroutable placements, because its two data nets cross each other and the output between the rows.
+Smaller cells route. The inverter and the tie route their first placement at the least width, buf2 and fingers under tests/cases/leaf route at 4 sites, and the fanout case routes at 5 sites once both of its placements at 4 are shown unroutable (tests/test_leaf.py). Two netlists tried outside the repository show what the single contacts and the finite-domain solver bought: the first placement of two separate inverters (4 pins) routes at 6 sites as before, and that of three separate inverters (6 pins) at 8 sites, where the generator of commit e5ccba6 left the first three placements at 8 sites undecided at 50,000,000 and routed the first at 9. A strap column beside each outer gate, tried in an earlier version of this change, brought these to 5 and 7 sites, but with it the tie's last Metal1 bound took 371,396,116 resource units (200 s), so it is not in the router.
 
-We expect the cause to be horizontal capacity, which these runs do not prove. A long net can run across the cell on Metal1 tracks 3 and 5 only, since track 4 holds the gate pads and tracks 1, 2, 6 and 7 meet contacts at most junctions. In-cell Metal2 can't cross a pin's Metal2 track, so it serves short hops only. A query tried once outside the repository found no placement of the GDI adder at 14 sites with fewer than four signal nets across every column boundary (CP-SAT INFEASIBLE after 337,404 conflicts). Both misses are listed in `signoff/pending`, and `tests/test_leaf.py` keeps the case as an expected failure.
+On the first placement of the GDI adder at 14 sites, what stops the routing is the in-cell wiring itself, not the pins. These runs were tried outside the repository on that placement, with the finite-domain solver:
 
-The two-inverter buffer is the one case that needs a hop: its inner net crosses the band on Metal2 beside both pins. A run of `signoff` on that cell and the tap, with a configuration of its own in a copy of the repository, passed drc, lvs, lef, pex and abutment.
+- With the pins' access crossings and G1 left out, z3 still answered unsat, after 36 rounds of island cuts (204 s).
+- Routing only some nets, added one at a time (VDD, VSS, x, xb, a_n, ci_n), stayed routable, but a_n alone took 2,897 rounds of island cuts (316 s): z3 offers one disconnected fragment after another, and each round cuts only that one.
+- Eager connectivity, where every used grid point but one per net steps down a bit-vector level to a used neighbour, needed no island cuts and routed the three-inverter case in 1.3 s against 4.7 s, but took 19 to 74 s to show the first three GDI placements at 14 sites unroutable and gave no answer within 200,000,000 for the same placement with every gate pitch widened to 0.68 or 1.02 um (16 and 20 sites).
+
+So the next step for the adders is a connectivity model that decides a placement with long nets in one query, and a placement model that offers straps (R3) and short nets; both misses are listed in `signoff/pending`, and `tests/test_leaf.py` keeps the adders' case as an expected failure.
+
+The fanout case (two inverters on one input) is the one case that needs a hop: at 5 sites its input crosses on Metal2 beside its three pins. The two-inverter buffer, which hopped with the generator of commit e5ccba6, now routes on Metal1 alone.
 
 ## Tap
 

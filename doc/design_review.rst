@@ -110,7 +110,7 @@ The architecture was examined by a design review before any layout existed, and 
    * - P2. The strap rule of R3 was never put into placement or routing.
      - Nets with diffusion in both rows and no gate of their own (a_n, ci_n, S and CO in the GDI adder) found no column to cross the band on Metal1.
      - blocker
-     - The router draws in-cell Via1 and Metal2 on tracks 2 to 6 and hops such a net over the band, and it has a Metal1 strap column wherever two gates are 0.68 um apart. The placer still never widens a pitch for a strap. The full adders are still unroutable, listed as slat-miss rows.
+     - The router draws in-cell Via1 and Metal2 on tracks 2 to 6 and hops such a net over the band, and it has a Metal1 strap column wherever two gates are 0.68 um apart. The placer still never widens a pitch for a strap (listed as slat-miss:generator:r3_strap_pitch). The full adders are still unroutable, listed as slat-miss rows.
      - tests/test_route.py (a forced hop on the inverter is drawn and kept clear of the pin tracks; the strap column). The adders' miss is tests/test_leaf.py::test_adder_first_placement_routes.
    * - P3. A no-good cut removed one assignment only.
      - A cut of one exact device, slot and flip assignment let the 64 placements tried at one width be copies of each other, so no width was ever used up.

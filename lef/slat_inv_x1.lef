@@ -16,7 +16,7 @@ MACRO slat_inv_x1
     ANTENNAGATEAREA 0.2392 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.435 1.550 1.105 1.810 ;
+        RECT 0.340 1.550 1.010 1.810 ;
     END
   END A
   PIN Y
@@ -25,11 +25,13 @@ MACRO slat_inv_x1
     ANTENNADIFFAREA 0.6256 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.385 0.330 0.645 0.510 ;
-        RECT 0.095 1.155 0.435 1.365 ;
-        RECT 0.435 0.510 0.595 1.365 ;
-        RECT 0.095 1.365 0.255 2.850 ;
-        RECT 0.095 2.850 0.645 3.030 ;
+        RECT 0.290 0.330 0.550 0.510 ;
+        RECT 0.340 0.510 0.500 0.945 ;
+        RECT 0.500 0.735 1.190 0.945 ;
+        RECT 1.190 0.735 1.350 1.995 ;
+        RECT 0.500 1.995 1.350 2.205 ;
+        RECT 0.340 1.995 0.500 2.850 ;
+        RECT 0.290 2.850 0.550 3.030 ;
     END
   END Y
   PIN VDD
@@ -38,8 +40,8 @@ MACRO slat_inv_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.895 2.850 1.155 3.030 ;
-        RECT 0.945 3.030 1.105 3.210 ;
+        RECT 0.800 2.850 1.060 3.030 ;
+        RECT 0.850 3.030 1.010 3.210 ;
         RECT 0.000 3.210 1.440 3.510 ;
     END
   END VDD
@@ -50,8 +52,8 @@ MACRO slat_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.150 1.440 0.150 ;
-        RECT 0.945 0.150 1.105 0.330 ;
-        RECT 0.895 0.330 1.155 0.510 ;
+        RECT 0.850 0.150 1.010 0.330 ;
+        RECT 0.800 0.330 1.060 0.510 ;
     END
   END VSS
 END slat_inv_x1

@@ -16,9 +16,9 @@ MACRO slat_tie
     ANTENNADIFFAREA 0.2516 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.615 2.415 0.870 2.625 ;
-        RECT 0.455 2.415 0.615 2.850 ;
-        RECT 0.405 2.850 0.665 3.030 ;
+        RECT 0.090 2.415 0.590 2.625 ;
+        RECT 0.430 2.625 0.590 2.850 ;
+        RECT 0.380 2.850 0.640 3.030 ;
     END
   END HI
   PIN LO
@@ -27,9 +27,9 @@ MACRO slat_tie
     ANTENNADIFFAREA 0.1700 ;
     PORT
       LAYER Metal1 ;
-        RECT 1.425 0.330 1.685 0.510 ;
-        RECT 0.965 0.735 1.475 0.945 ;
-        RECT 1.475 0.510 1.635 0.945 ;
+        RECT 1.400 0.330 1.660 0.510 ;
+        RECT 0.940 0.735 1.450 0.945 ;
+        RECT 1.450 0.510 1.610 0.945 ;
     END
   END LO
   PIN VDD
@@ -38,8 +38,8 @@ MACRO slat_tie
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.915 2.850 1.175 3.030 ;
-        RECT 0.965 3.030 1.125 3.210 ;
+        RECT 0.890 2.850 1.150 3.030 ;
+        RECT 0.940 3.030 1.100 3.210 ;
         RECT 0.000 3.210 1.920 3.510 ;
     END
   END VDD
@@ -50,20 +50,19 @@ MACRO slat_tie
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.150 1.920 0.150 ;
-        RECT 0.965 0.150 1.125 0.330 ;
-        RECT 0.915 0.330 1.175 0.510 ;
+        RECT 0.940 0.150 1.100 0.330 ;
+        RECT 0.890 0.330 1.150 0.510 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.405 0.330 0.665 0.510 ;
-      RECT 0.455 0.510 0.615 1.155 ;
-      RECT 0.455 1.155 0.870 1.365 ;
-      RECT 0.710 1.365 0.870 1.810 ;
-      RECT 1.220 1.550 1.380 1.995 ;
-      RECT 1.220 1.995 1.635 2.205 ;
-      RECT 1.475 2.205 1.635 2.850 ;
-      RECT 1.425 2.850 1.685 3.030 ;
+      RECT 0.380 0.330 0.640 0.510 ;
+      RECT 0.430 0.510 0.590 1.550 ;
+      RECT 0.430 1.550 0.845 1.810 ;
+      RECT 1.195 1.550 1.355 1.995 ;
+      RECT 1.195 1.995 1.610 2.205 ;
+      RECT 1.450 2.205 1.610 2.850 ;
+      RECT 1.400 2.850 1.660 3.030 ;
   END
 END slat_tie
 

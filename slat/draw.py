@@ -49,6 +49,7 @@ class Cell:
     directions: dict = field(default_factory=dict)
     ports: list = field(default_factory=list)
     gate_area: dict = field(default_factory=dict)   # net -> um2 of gate it drives
+    stretches: dict = field(default_factory=dict)   # pin -> Metal2 rect reserved for the block router's Via1
 
     def add(self, layer, rect, net=None):
         x1, y1, x2, y2 = rect
@@ -182,6 +183,7 @@ def leaf(frame, routing):
     # LABELS: each pin at its access crossing, each inner net on one of its contacts
     for net, (track_x, track) in sorted(routing.access.items()):
         cell.labels.append((net, "Metal1.text", track_x, frame.y(track)))
+    cell.stretches = dict(routing.stretches)
     inner = {}
     for (column, track), net in sorted(frame.fixed.items()):
         if net not in circuit.ports:

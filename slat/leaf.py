@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+import yaml
+
 from slat import draw, lef
 from slat.netlist import NetlistError, read_cdl
 from slat.place import SOLVER as CPSAT, PlaceError, Placer
@@ -14,7 +16,7 @@ from slat.tech import ROOT, TechError, load_rules, load_template
 
 SEED = 1
 CONFLICTS = 200_000     # CP-SAT conflicts for one placement query
-RLIMIT = 200_000_000    # z3 resource count for one routing query
+RLIMIT = 1_000_000_000  # z3 resource count for one routing query
 PLACEMENTS = 64         # placements routed in all, over every width
 FIELDS = ("step", "width_sites", "placement", "bound", "answer", "count", "seed", "solver", "meaning")
 
@@ -23,7 +25,7 @@ class LeafError(Exception):
     pass
 
 
-def generate(name, root=ROOT, out=None, cells=None, seed=None, rlimit=None, conflicts=None):
+def generate(name, root=ROOT, out=None, cells=None, seed=None, rlimit=None, conflicts=None, forced=None):
     seed = SEED if seed is None else seed
     rlimit = RLIMIT if rlimit is None else rlimit
     conflicts = CONFLICTS if conflicts is None else conflicts
@@ -33,6 +35,8 @@ def generate(name, root=ROOT, out=None, cells=None, seed=None, rlimit=None, conf
     rules = load_rules(root / "tech" / "rules.yaml")
     circuit = read_cdl(Path(cells or root / "cells") / f"{name}.cdl")
     generator = f"Written by slat.leaf from cells/{name}.cdl; do not edit."
+    if forced:
+        generator = f"Written by slat.leaf --case {forced['path'].name}; do not edit."
     records = []
 
     if not circuit.devices:
@@ -44,7 +48,7 @@ def generate(name, root=ROOT, out=None, cells=None, seed=None, rlimit=None, conf
                             placement="", bound="", answer="fixed", count=0, seed="", solver="",
                             meaning="tap drawn from the rule table, no solver"))
     else:
-        cell = place_and_route(circuit, template, rules, records, seed, rlimit, conflicts)
+        cell = place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, forced)
         klass = "CORE"
 
     gds = out / "gds" / f"{name}.gds"
@@ -55,7 +59,23 @@ def generate(name, root=ROOT, out=None, cells=None, seed=None, rlimit=None, conf
     return cell, records
 
 
-def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts):
+def read_case(path):
+    """A leaf case that forces the placement: the netlist's name, the width in sites, the gate columns from
+    left to right and the devices that are flipped."""
+    path = Path(path)
+    try:
+        case = yaml.safe_load(path.read_text())
+    except (OSError, yaml.YAMLError) as error:
+        raise LeafError(f"{path}: {error}") from error
+    keys = {"netlist", "width", "order", "flipped"}
+    if not isinstance(case, dict) or set(case) != keys:
+        raise LeafError(f"{path}: a case has exactly the keys {', '.join(sorted(keys))}")
+    if not isinstance(case["width"], int) or not all(isinstance(v, str) for v in case["order"] + case["flipped"]):
+        raise LeafError(f"{path}: width is a whole number of sites, order and flipped are lists of names")
+    return dict(case, path=path)
+
+
+def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, forced=None):
     def record(step, width, number, bound, answer, count, solver, meaning):
         records.append(dict(step=step, width_sites=width, placement=number, bound=bound, answer=answer,
                             count=count, seed=seed, solver=solver, meaning=meaning))
@@ -66,10 +86,18 @@ def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts):
         print(f"{circuit.name}: {what}: {time.perf_counter() - start:.1f} s", flush=True)
         return result
 
-    placer = Placer(circuit, template, rules, seed=seed, conflicts=conflicts)
-    least, answer, count = timed("least width", placer.least_width)
-    record("placement width", least, "", least, answer, count, CPSAT, f"no placement is narrower than {least} sites")
-    if least > 1:
+    order = dict(order=forced["order"], flipped=forced["flipped"]) if forced else {}
+    placer = Placer(circuit, template, rules, seed=seed, conflicts=conflicts, **order)
+    if forced:
+        least = top = forced["width"]
+        record("placement order", least, "", "", "forced", 0, "", f"columns and flips forced by {forced['path'].name}, "
+               f"so no width is proved")
+    else:
+        least, answer, count = timed("least width", placer.least_width)
+        top = None
+        record("placement width", least, "", least, answer, count, CPSAT,
+               f"no placement is narrower than {least} sites")
+    if least > 1 and not forced:
         placement, answer, count = timed(f"placement at {least - 1} sites", lambda: placer.solve(least - 1, 0))
         if placement is not None:
             raise LeafError(f"{circuit.name}: CP-SAT placed at {least - 1} sites after proving {least} the least")
@@ -79,32 +107,29 @@ def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts):
         return timed(f"placement {number} at {width} sites", lambda: placer.solve(width, number))
 
     def route(placement):
+        number = placement.number
         frame = Frame(placement, circuit, template, rules)
-        router = Router(frame, seed=seed, rlimit=rlimit)
-        routing = timed(f"routing of placement {placement.number}", router.route)
-        for step, bound, answer, count in router.records:
-            number = placement.number
-            if step == "routing":
-                meaning = f"placement {number} routable" if answer == "sat" else f"placement {number} unroutable"
-            else:
-                cost = step.split()[0]
-                meaning = f"a routing with {cost} cost {bound} or less " + ("exists" if answer == "sat" else "does not exist")
-            record(step, placement.width_sites, number, "" if bound is None else bound, answer, count, Z3, meaning)
+        router = timed(f"model of placement {number}", lambda: Router(frame, seed=seed, rlimit=rlimit))
+        routing = timed(f"queries of placement {number}", router.route)
+        print(f"{circuit.name}: placement {number}: model {router.build_seconds:.1f} s, "
+              f"solver {router.solve_seconds:.1f} s", flush=True)
+        for step, bound, answer, count, meaning in router.records:
+            record(step, placement.width_sites, number, bound, answer, count, Z3 if count != "" else "", meaning)
         return (frame, routing) if routing is not None else None
 
     def new_width(width):
         nonlocal placer
-        placer = Placer(circuit, template, rules, seed=seed, conflicts=conflicts)
+        placer = Placer(circuit, template, rules, seed=seed, conflicts=conflicts, **order)
 
     width, (frame, routing) = width_loop(least, place, route, lambda p: placer.cut(p), new_width, record,
-                                         PLACEMENTS, circuit.name)
+                                         PLACEMENTS, circuit.name, top)
     costs = ", ".join(f"{name} {routing.cost[name]}" for name in COSTS)
     record("result", width, frame.placement.number, "", "routed", "", "",
            f"{width} sites, {width * template['site.width'] * template['height']:.4f} um2, cost {costs}")
     return draw.leaf(frame, routing)
 
 
-def width_loop(least, place, route, cut, new_width, record, limit, name):
+def width_loop(least, place, route, cut, new_width, record, limit, name, top=None):
     """Route at the least width whose placements are not all unroutable; every narrower width is proved."""
     width = least
     number = 0
@@ -113,6 +138,8 @@ def width_loop(least, place, route, cut, new_width, record, limit, name):
         if placement is None:
             record("placement", width, "", "", answer, count, CPSAT,
                    f"width {width} has no placement left that might route")
+            if top is not None and width >= top:
+                raise LeafError(f"{name}: undecided, no placement routes at the top width of {top} sites")
             width += 1
             new_width(width)
             continue
@@ -139,6 +166,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m slat.leaf")
     parser.add_argument("name", nargs="?")
     parser.add_argument("--site", action="store_true", help="write the site LEF")
+    parser.add_argument("--case", default=None, help="a leaf case YAML that forces the placement")
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
     try:
@@ -149,9 +177,13 @@ def main(argv=None):
             text = lef.site(template, "Written by slat.leaf --site from tech/template.yaml; do not edit.")
             (out / "lef" / "slat_site.lef").write_text(text)
             return 0
-        if not args.name:
-            parser.error("a cell name or --site")
-        cell, records = generate(args.name, out=args.out)
+        if args.case:
+            case = read_case(args.case)
+            cell, records = generate(case["netlist"], out=args.out, cells=case["path"].parent, forced=case)
+        elif not args.name:
+            parser.error("a cell name, --case or --site")
+        else:
+            cell, records = generate(args.name, out=args.out)
     except (LeafError, NetlistError, PlaceError, RouteError, TechError, draw.DrawError, lef.LefError) as error:
         print(f"slat.leaf: {error}", file=sys.stderr)
         return 1

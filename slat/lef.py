@@ -5,6 +5,7 @@ from pathlib import Path
 import jinja2
 import klayout.db as db
 
+from slat.pins import pin_metal2
 from slat.place import dbu
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
@@ -48,25 +49,32 @@ def macro(cell, template, klass="CORE", generator=""):
             "direction": DIRECTIONS[direction],
             "use": USES.get(name, "SIGNAL"),
             "shape": "ABUTMENT" if name in USES else "",
-            "layer": "Metal1",
-            "rects": rectangles(region),
+            "ports": [{"layer": "Metal1", "rects": rectangles(region)}],
             "gate_area": "",
             "diff_area": "",
         }
         if name not in USES:
+            metal2 = pin_metal2(cell, name)
+            if not metal2.is_empty():
+                pin["ports"].append({"layer": "Metal2", "rects": rectangles(metal2)})
             if cell.gate_area.get(name):
                 pin["gate_area"] = f"{cell.gate_area[name]:.4f}"
             diffusion = cell.diffusion_area(name)
             if diffusion:
                 pin["diff_area"] = f"{diffusion:.4f}"
         pins.append(pin)
-    # OBS: Metal1 of inner nets, and every Via1 and Metal2, the pins' own hops included
+    # OBS: Metal1 of inner nets, every Via1, and all Metal2 but what a pin's stretch holds
     obstructions = []
+    pinned = db.Region()
+    for name in cell.ports:
+        pinned += pin_metal2(cell, name)
     for layer, every in (("Metal1", False), ("Via1", True), ("Metal2", True)):
         region = db.Region()
         for rect, net in cell.shapes.get(f"{layer}.drawing", []):
             if every or net not in cell.ports:
                 region.insert(db.Box(*rect))
+        if layer == "Metal2":
+            region -= pinned
         if not region.is_empty():
             obstructions.append({"layer": layer, "rects": rectangles(region)})
     return environment().get_template("lef.j2").render(

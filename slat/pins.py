@@ -16,6 +16,42 @@ def metal2_half(rules):
     return max(dbu(rules.value("M2.a")) // 2, dbu(rules.value("V1.a")) // 2 + dbu(rules.value("M2.c")))
 
 
+def stretch_size(template, rules):
+    """Width and length of the Metal2 that a block router's Via1 on a pin needs around it: wide enough to hold
+    the Via1 and a stacked Via2, and long enough for M2.d."""
+    width = max(dbu(rules.value("M2.a")), dbu(rules.value("V1.a")) + 2 * dbu(rules.value("M2.c")),
+                dbu(rules.value("V2.a")) + 2 * dbu(rules.value("V2.c")))
+    area = dbu(1) ** 2 * rules.value("M2.d")
+    length = -(-round(area) // width)
+    grid = dbu(template.grid)
+    length = -(-length // grid) * grid
+    ends = dbu(rules.value("V1.a")) + 2 * dbu(rules.value("M2.c1"))
+    stacked = dbu(rules.value("V2.a")) + 2 * dbu(rules.value("V2.c1"))
+    return width, max(length, ends, stacked)
+
+
+def stretch_band(template, rules):
+    """The y range a stretch keeps within: M2.b from Metal2 as wide as the rails on the rail lines, where the
+    block's power-via stacks land."""
+    half = dbu(template["rails.width"]) // 2
+    space = dbu(rules.value("M2.b"))
+    return half + space, dbu(template["height"]) - half - space
+
+
+def stretches(x, y, template, rules):
+    """The stretches of the Metal2 track at x that hold a Via1 landing at y: centred on it, or with the landing
+    at either end, each inside the band."""
+    width, length = stretch_size(template, rules)
+    end = dbu(rules.value("V1.a")) // 2 + dbu(rules.value("M2.c1"))
+    low, high = stretch_band(template, rules)
+    found = []
+    for bottom in (y - length // 2, y - end, y + end - length):
+        rect = (x - width // 2, bottom, x + width // 2, bottom + length)
+        if low <= rect[1] and rect[3] <= high:
+            found.append(rect)
+    return found
+
+
 def landing(x, y, rules):
     half_x, half_y = landing_half(rules)
     return db.Box(x - half_x, y - half_y, x + half_x, y + half_y)
@@ -57,17 +93,56 @@ def access_faults(cell, template, rules):
             if not near.is_empty() or not (box & db.Region(db.Box(*rect))).is_empty():
                 faults.append(f"{port}: net {net} lies within M1.b of its landing")
                 break
-        faults += track_faults(cell, port, x, rules)
+        faults += stretch_faults(cell, port, x, y, template, rules)
     return faults
 
 
-def track_faults(cell, port, x, rules):
-    """In-cell Via1 and Metal2 that come within V1.b or M2.b of a pin's whole Metal2 track."""
+def stretch_faults(cell, port, x, y, template, rules):
+    """Faults of the Metal2 stretch that the pin reserves for the block router's Via1 at (x, y)."""
+    stretch = cell.stretches.get(port)
+    if stretch is None:
+        return [f"{port}: no Metal2 stretch is reserved"]
     faults = []
-    metal2 = metal2_half(rules)
-    for layer, half, rule in (("Metal2.drawing", metal2, "M2.b"), ("Via1.drawing", dbu(rules.value("V1.a")) // 2, "V1.b")):
-        track = db.Region(db.Box(x - half, 0, x + half, cell.height))
-        shapes = cell.region(layer)
-        if not (shapes & track).is_empty() or not shapes.separation_check(track, dbu(rules.value(rule))).is_empty():
-            faults.append(f"{port}: in-cell {layer.split('.')[0]} lies within {rule} of its Metal2 track at x = {x}")
+    width, _ = stretch_size(template, rules)
+    half = width // 2
+    x1, y1, x2, y2 = stretch
+    end = dbu(rules.value("V1.a")) // 2 + dbu(rules.value("M2.c1"))
+    low, high = stretch_band(template, rules)
+    if (x1, x2) != (x - half, x + half):
+        faults.append(f"{port}: its stretch does not lie on the Metal2 track at x = {x}")
+    if (x2 - x1) * (y2 - y1) < dbu(1) ** 2 * rules.value("M2.d"):
+        faults.append(f"{port}: its stretch is smaller than M2.d")
+    if y1 > y - end or y2 < y + end:
+        faults.append(f"{port}: its stretch does not hold the Via1 landing at ({x}, {y})")
+    if y1 < low or y2 > high:
+        faults.append(f"{port}: its stretch comes within M2.b of Metal2 on a rail line")
+    region = db.Region(db.Box(*stretch))
+    via_half = dbu(rules.value("V1.a")) // 2
+    via = db.Region(db.Box(x - via_half, y - via_half, x + via_half, y + via_half))
+    metal2_space = dbu(rules.value("M2.b"))
+    others = db.Region()
+    for rect, net in cell.shapes.get("Metal2.drawing", []):
+        if net != port:
+            others.insert(db.Box(*rect))
+    if not (others & region).is_empty() or not others.separation_check(region, metal2_space).is_empty():
+        faults.append(f"{port}: another net's Metal2 lies within M2.b of its stretch")
+    own = cell.region("Metal2.drawing", port)
+    if not (own + region).merged().space_check(metal2_space).is_empty():
+        faults.append(f"{port}: its own Metal2 leaves a gap under M2.b beside its stretch")
+    via_space = dbu(rules.value("V1.b"))
+    for rect, net in cell.shapes.get("Via1.drawing", []):
+        if net == port and db.Box(*rect) == via.bbox():
+            continue
+        cut = db.Region(db.Box(*rect))
+        if not (cut & via).is_empty() or not cut.separation_check(via, via_space).is_empty():
+            faults.append(f"{port}: a Via1 of net {net} lies within V1.b of its Via1 landing")
+            break
     return faults
+
+
+def pin_metal2(cell, port):
+    """The pin net's own Metal2 that touches its stretch, which the LEF writes as part of the pin."""
+    stretch = cell.stretches.get(port)
+    if stretch is None:
+        return db.Region()
+    return cell.region("Metal2.drawing", port).interacting(db.Region(db.Box(*stretch)))

@@ -146,7 +146,7 @@ class Model:
 class Placer:
     """Holds the CP-SAT model of one cell; solve() at a width, cut() a placement."""
 
-    def __init__(self, circuit, template, rules, seed=1, conflicts=200000):
+    def __init__(self, circuit, template, rules, seed=1, conflicts=200000, order=None, flipped=None):
         if not circuit.devices:
             raise PlaceError(f"{circuit.name}: no devices to place")
         self.circuit = circuit
@@ -170,6 +170,31 @@ class Placer:
         self.class_of = {d.name: i for i, members in enumerate(self.classes) for d in members}
         signatures = sorted({self._signature(column) for column in columns})
         self.column_key = {i + 1: signatures.index(self._signature(column)) for i, column in enumerate(columns)}
+        self.order = self._order(order) if order else None
+        self.flipped = None
+        if flipped is not None:
+            unknown = sorted(set(flipped) - set(self.devices))
+            if unknown:
+                raise PlaceError(f"{circuit.name}: the forced flips name {', '.join(unknown)}, which are not devices")
+            self.flipped = set(flipped)
+
+    def _order(self, order):
+        """Column nodes of a forced order, each written as NMOS/PMOS, or one device alone."""
+        nodes = []
+        for entry in order:
+            names = entry.split("/")
+            column = [None, None]
+            for name in names:
+                if name not in self.devices:
+                    raise PlaceError(f"{self.circuit.name}: the forced order names {name}, which is not a device")
+                column[KINDS.index(self.devices[name].kind)] = name
+            if tuple(column) not in self.column_index:
+                raise PlaceError(f"{self.circuit.name}: {entry} is not a gate column")
+            nodes.append(self.column_index[tuple(column)])
+        placed = [name for node in nodes for name in self._column_name(self.columns[node - 1]) if name]
+        if sorted(placed) != sorted(self.devices):
+            raise PlaceError(f"{self.circuit.name}: the forced order does not place every device exactly once")
+        return nodes
 
     @staticmethod
     def _column_name(column):
@@ -340,7 +365,15 @@ class Placer:
         model.AddDecisionStrategy(list(first.values()), cp_model.CHOOSE_FIRST, cp_model.SELECT_MAX_VALUE)
         model.AddDecisionStrategy(list(flip.values()), cp_model.CHOOSE_FIRST, cp_model.SELECT_MIN_VALUE)
 
-        self._symmetry(model, arc, present, containing)
+        # a forced order fixes the columns and their sequence, and leaves the flips to the model
+        if self.order:
+            for a, b in zip([0] + self.order, self.order + [0]):
+                model.Add(arc[a, b] == 1)
+            if self.flipped is not None:
+                for name, literal in flip.items():
+                    model.Add(literal == int(name in self.flipped))
+        else:
+            self._symmetry(model, arc, present, containing)
 
         # CUTS
         for key in self.cuts:

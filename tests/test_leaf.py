@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from slat import leaf
-from slat.netlist import NetlistError
+from slat.netlist import NetlistError, read_cdl
 from slat.place import PlaceError
 from slat.route import COSTS
 
@@ -35,20 +35,18 @@ def test_unroutable_first_placement_keeps_the_width(tmp_path):
     assert int(result["placement"]) > int(at_width[0]["placement"])
 
 
-def test_width_grows_only_when_exhausted(tmp_path):
-    """R4: two inverters on one input can't be routed at 4 sites, and the width moves to 5 only after CP-SAT
-    answers INFEASIBLE with both unroutable placements cut."""
+def test_fanout_routes_its_second_placement(tmp_path):
+    """R4: two inverters on one input: the first placement at 4 sites is unroutable and the second routes, so
+    the cell comes out at 4 sites with the width never moved."""
     _, records = leaf.generate("fanout", out=tmp_path, cells=CASES)
     steps = [(r["step"], int(r["width_sites"]), r["answer"]) for r in records
              if r["step"] in ("placement", "routing")]
     assert steps == [("placement", 3, "INFEASIBLE"),
                      ("placement", 4, "OPTIMAL"), ("routing", 4, "unsat"),
-                     ("placement", 4, "OPTIMAL"), ("routing", 4, "unsat"),
-                     ("placement", 4, "INFEASIBLE"),
-                     ("placement", 5, "OPTIMAL"), ("routing", 5, "sat")]
-    assert records[-1]["meaning"].startswith("5 sites,")
-    assert [r["meaning"] for r in records if r["step"] == "routing"][:2] == ["placement 1 unroutable",
-                                                                             "placement 2 unroutable"]
+                     ("placement", 4, "OPTIMAL"), ("routing", 4, "sat")]
+    assert records[-1]["meaning"].startswith("4 sites,")
+    meanings = [r["meaning"] for r in records if r["step"] == "routing"]
+    assert meanings[0] == "placement 1 unroutable" and meanings[1].startswith("placement 2 routable")
 
 
 def test_width_loop_routes_a_later_placement_at_the_same_width():
@@ -107,7 +105,7 @@ def test_record_proves_the_least_width(name):
     least = int(records[0]["width_sites"])
     assert records[0]["step"] == "placement width" and records[0]["answer"] == "OPTIMAL"
     assert records[1] == {**records[1], "step": "placement", "width_sites": str(least - 1), "answer": "INFEASIBLE"}
-    assert all(r["answer"] in ("OPTIMAL", "INFEASIBLE", "sat", "unsat", "routed") for r in records)
+    assert all(r["answer"] in ("OPTIMAL", "INFEASIBLE", "sat", "unsat", "settled", "routed") for r in records)
     assert records[-1]["step"] == "result"
 
 
@@ -120,17 +118,18 @@ def test_area_by_hand():
 
 
 @pytest.mark.parametrize("name", ("slat_inv_x1", "slat_tie"))
-def test_cost_bound_queries_prove_the_cost(name):
+def test_last_pass_reroutes_no_net(name):
+    """The record's claim: in the last pass every net was rerouted with the others fixed and none got cheaper,
+    each reroute query decided unsat."""
     records = rows(ROOT / "reports" / "leaves" / f"{name}.csv")
-    costs = dict(re.findall(r"(via|metal2|metal1) (\d+)", records[-1]["meaning"]))
-    assert set(costs) == set(COSTS)
-    for cost in COSTS:
-        least = int(costs[cost])
-        bounds = {int(r["bound"]): r["answer"] for r in records if r["step"] == f"{cost} bound"}
-        if least:
-            assert bounds[least - 1] == "unsat"
-        assert all(answer == "unsat" for bound, answer in bounds.items() if bound < least)
-        assert all(answer == "sat" for bound, answer in bounds.items() if bound >= least)
+    assert set(dict(re.findall(r"(via|metal2|metal1) (\d+)", records[-1]["meaning"]))) == set(COSTS)
+    assert records[-2]["step"] == "improvement" and records[-2]["answer"] == "settled"
+    reroutes = [r for r in records if r["step"] == "reroute"]
+    last_sat = max((i for i, r in enumerate(reroutes) if r["answer"] == "sat"), default=-1)
+    final = reroutes[last_sat + 1:]
+    assert final and all(r["answer"] == "unsat" for r in final)
+    nets = read_cdl(ROOT / "cells" / f"{name}.cdl").nets()
+    assert {r["bound"].split()[0] for r in final} == set(nets)
 
 
 def test_placement_conflicts_run_out(tmp_path):
@@ -152,6 +151,31 @@ def test_site_lef(tmp_path):
     assert text == (ROOT / "lef" / "slat_site.lef").read_text()
 
 
+def test_gdi_adder_routes_in_its_forced_order(tmp_path):
+    """The GDI adder in the order of tests/cases/leaf/gdi_order17.yaml routes at 17 sites, and net-by-net
+    improvement leaves no more Via1 than the first routing."""
+    case = leaf.read_case(CASES / "gdi_order17.yaml")
+    cell, records = leaf.generate(case["netlist"], out=tmp_path, cells=CASES, forced=case)
+    routing = [r for r in records if r["step"] == "routing"]
+    assert [r["answer"] for r in routing] == ["sat"]
+    first = int(re.search(r"first routing cost via (\d+)", routing[0]["meaning"])[1])
+    final = int(re.search(r"cost via (\d+)", records[-1]["meaning"])[1])
+    assert final <= first
+    assert records[-1]["meaning"].startswith("17 sites,")
+    assert cell.width == 17 * 480 and set(cell.stretches) == {"A", "B", "CI", "S", "CO"}
+
+
+def test_forced_case_naming_a_missing_device_fails(tmp_path):
+    (tmp_path / "case.yaml").write_text("netlist: slat_fa_gdi_x1\nwidth: 17\norder: [MN1/MP9]\nflipped: []\n")
+    (tmp_path / "slat_fa_gdi_x1.cdl").write_text((CASES / "slat_fa_gdi_x1.cdl").read_text())
+    case = leaf.read_case(tmp_path / "case.yaml")
+    with pytest.raises(PlaceError, match="MP9, which is not a device"):
+        leaf.generate(case["netlist"], out=tmp_path, cells=tmp_path, forced=case)
+    (tmp_path / "bad.yaml").write_text("netlist: slat_fa_gdi_x1\nwidth: 17\n")
+    with pytest.raises(leaf.LeafError, match="exactly the keys"):
+        leaf.read_case(tmp_path / "bad.yaml")
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss slat-miss:generator:NAME: no routing found for the adders yet")
 @pytest.mark.parametrize("name", ("slat_fa_gdi_x1", "slat_fa_mirror_x1"))
 def test_adder_first_placement_routes(name):
@@ -159,7 +183,6 @@ def test_adder_first_placement_routes(name):
     from slat.place import Placer
     from slat.route import Frame, Router
     from slat.tech import load_rules, load_template
-    from slat.netlist import read_cdl
     template, rules = load_template(), load_rules()
     circuit = read_cdl(CASES / f"{name}.cdl")
     placer = Placer(circuit, template, rules)

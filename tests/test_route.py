@@ -1,10 +1,12 @@
+import json
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+import z3
 
-from slat import draw, leaf, pins
+from slat import draw, leaf, lef, pins, route
 from slat.draw import Cell
 from slat.place import dbu
 from slat.route import Frame, RouteError, Router, rect_distance, union_area
@@ -45,13 +47,26 @@ def test_query_just_past_its_rlimit_is_undecided(tech):
     while low < high:
         middle = (low + high) // 2
         try:
-            Router(frame, rlimit=middle)._check({}, "routing")
+            Router(frame, rlimit=middle)._check([], "routing")
             high = middle
         except RouteError:
             low = middle + 1
-    assert Router(frame, rlimit=low)._check({}, "routing")[0] == "sat"
+    assert Router(frame, rlimit=low)._check([], "routing")[0] == "sat"
     with pytest.raises(RouteError, match="no answer for routing within rlimit"):
-        Router(frame, rlimit=low - 1)._check({}, "routing")
+        Router(frame, rlimit=low - 1)._check([], "routing")
+
+
+def test_query_just_past_its_round_count_is_undecided(tech):
+    """The tie's routing query needs some rounds of island cuts; with one fewer it is undecided."""
+    circuit, placement = placed(tech, name="slat_tie")
+    frame = Frame(placement, circuit, *tech)
+    router = Router(frame)
+    assert router._check([], "routing")[0] == "sat"
+    rounds = router.last_rounds
+    assert rounds >= 1
+    assert Router(frame, rounds=rounds)._check([], "routing")[0] == "sat"
+    with pytest.raises(RouteError, match=f"no answer for routing within {rounds - 1} island rounds"):
+        Router(frame, rounds=rounds - 1)._check([], "routing")
 
 
 def test_exhausted_rlimit_stops_the_generator(tmp_path):
@@ -72,7 +87,8 @@ def test_built_cells_have_clean_pin_access(tech, tmp_path):
 
 def moved(cell, **changes):
     copy = Cell(cell.name, cell.width, cell.height, {k: list(v) for k, v in cell.shapes.items()},
-                list(cell.labels), dict(cell.directions), list(cell.ports))
+                list(cell.labels), dict(cell.directions), list(cell.ports), dict(cell.gate_area),
+                dict(cell.stretches))
     for key, value in changes.items():
         setattr(copy, key, value)
     return copy
@@ -142,12 +158,8 @@ def routable_offsets(frame):
     router = Router(frame)
     found = []
     for offset in range(0, frame.slack + 1, frame.grid):
-        # the query without cost bounds goes to the finite-domain solver
-        router.finder.push()
-        router.finder.add(router.offset == offset // frame.grid)
-        if router._check({}, f"routing at offset {offset}")[0] == "sat":
+        if router._check([router.offset == offset // frame.grid], f"routing at offset {offset}")[0] == "sat":
             found.append(offset)
-        router.finder.pop()
     return found
 
 
@@ -175,10 +187,23 @@ def test_offset_is_chosen_by_the_router(tech):
     assert Router(frame).route() is not None and Router(mirror).route() is not None
 
 
-def test_pin_keeps_its_track_clear_of_a_hop(tech):
-    """G1: with a Metal2 hop forced onto the output's drain column of the inverter in a cell one site wider,
-    every pin track keeps M2.b and V1.b from it."""
-    import z3
+def clear_of_other_stretches(cell, rules):
+    """Every Metal2 and Via1 of a net keeps M2.b and V1.b from the stretches and Via1 landings of other pins."""
+    for port, stretch in cell.stretches.items():
+        x, y = label_of(cell, port)
+        half = dbu(rules.value("V1.a")) // 2
+        for layer, target, space in (("Metal2.drawing", stretch, dbu(rules.value("M2.b"))),
+                                     ("Via1.drawing", (x - half, y - half, x + half, y + half),
+                                      dbu(rules.value("V1.b")))):
+            for rect, net in cell.shapes.get(layer, []):
+                if net != port and rect_distance(rect, target) < space:
+                    return False
+    return True
+
+
+def test_hop_keeps_clear_of_the_pin_stretches(tech):
+    """V3: with a Metal2 hop forced onto the output's drain column of the inverter in a cell one site wider,
+    every other net's Metal2 and Via1 keep M2.b and V1.b from each pin's stretch and landing."""
     template, rules = tech
     circuit, placement = placed(tech, width=4)
     frame = Frame(placement, circuit, template, rules)
@@ -187,38 +212,214 @@ def test_pin_keeps_its_track_clear_of_a_hop(tech):
     router.require(router.used[frame.cut[column, 3].index])
     routing = router.route()
     assert routing is not None
-    hop = frame.columns[column] + routing.offset
-    clear = dbu(rules.value("M2.a")) // 2 + dbu(rules.value("M2.b")) + dbu(rules.value("M2.a")) // 2
-    for track_x, _ in routing.access.values():
-        assert abs(track_x - hop) >= clear
     cell = draw.leaf(frame, routing)
     assert cell.region("Via1.drawing").count() >= 2
+    assert set(cell.stretches) == {"A", "Y"}
+    assert clear_of_other_stretches(cell, rules)
     assert pins.access_faults(cell, *tech) == []
 
 
-def test_hop_keeps_clear_of_the_pin_tracks(tech, tmp_path):
-    """G1: the fanout case (two inverters on one input) hops on Metal2 beside its pins at 5 sites, and every
-    pin's Metal2 track keeps M2.b and V1.b from that hop."""
+def test_fanout_hops_beside_its_pins(tech, tmp_path):
+    """The fanout case (two inverters on one input) hops on Metal2 beside its three pins, clear of their
+    stretches."""
     cell, records = leaf.generate("fanout", out=tmp_path, cells=ROOT / "tests" / "cases" / "leaf")
     assert "via 2," in records[-1]["meaning"]
-    hops = [rect for rect, _ in cell.shapes["Metal2.drawing"]]
-    assert hops
-    clear = dbu(tech[1].value("M2.a")) // 2 + dbu(tech[1].value("M2.b"))
-    for x, _ in (label_of(cell, port) for port in ("A", "Y", "Z")):
-        assert all(rect[0] >= x + clear or rect[2] <= x - clear for rect in hops)
+    assert cell.region("Metal2.drawing").count() > 0
+    assert set(cell.stretches) == {"A", "Y", "Z"}
+    assert clear_of_other_stretches(cell, tech[1])
     assert pins.access_faults(cell, *tech) == []
 
 
-def test_metal2_just_inside_a_pin_track_is_a_fault(tech, inverter):
-    x, _ = label_of(inverter, "A")
-    half = dbu(tech[1].value("M2.a")) // 2
-    space = dbu(tech[1].value("M2.b"))
+def with_metal2(cell, rect, net):
+    copy = moved(cell)
+    copy.shapes["Metal2.drawing"] = list(cell.shapes.get("Metal2.drawing", [])) + [(rect, net)]
+    return copy
+
+
+def test_metal2_just_inside_a_stretch_is_a_fault(tech, inverter):
+    """Another net's Metal2 5 nm inside M2.b of a pin's stretch is a fault, exactly at M2.b it is not."""
+    rules = tech[1]
+    x1, y1, x2, y2 = inverter.stretches["A"]
+    width = dbu(rules.value("M2.a"))
+    space = dbu(rules.value("M2.b"))
+    for gap, faulty in ((space - 5, True), (space, False)):
+        cell = with_metal2(inverter, (x2 + gap, y1, x2 + gap + width, y2), "Z")
+        faults = [f for f in pins.access_faults(cell, *tech) if f.startswith("A:") and "M2.b of its stretch" in f]
+        assert bool(faults) is faulty, gap
+
+
+def test_via1_just_inside_a_landing_is_a_fault(tech, inverter):
+    rules = tech[1]
+    x, y = label_of(inverter, "A")
+    via = dbu(rules.value("V1.a"))
+    space = dbu(rules.value("V1.b"))
     for gap, faulty in ((space - 5, True), (space, False)):
         cell = moved(inverter)
-        left = x + half + gap
-        cell.shapes["Metal2.drawing"] = [((left, 1000, left + 2 * half, 2000), "Z")]
-        faults = [f for f in pins.access_faults(cell, *tech) if "Metal2 track" in f]
+        left = x + via // 2 + gap
+        cell.shapes["Via1.drawing"] = [((left, y - via // 2, left + via, y + via // 2), "Z")]
+        faults = [f for f in pins.access_faults(cell, *tech) if "within V1.b" in f]
         assert bool(faults) is faulty, gap
+
+
+def test_stretch_holds_m2d_at_m2a(tech, inverter):
+    """By hand: 0.144 um2 of Metal2 at 0.20 um is 0.72 um of track, and a stretch 5 nm short of it is refused."""
+    template, rules = tech
+    assert pins.stretch_size(template, rules) == (200, 720)
+    cell = inverter
+    x1, y1, x2, y2 = cell.stretches["A"]
+    assert (x2 - x1, y2 - y1) == (200, 720)
+    assert [f for f in pins.access_faults(cell, *tech) if "M2.d" in f] == []
+    short = moved(cell, stretches=dict(cell.stretches, A=(x1, y1, x2, y2 - 5)))
+    assert any("A: its stretch is smaller than M2.d" == f for f in pins.access_faults(short, *tech))
+
+
+def test_stretches_keep_off_the_rail_lines(tech):
+    """On pin track 2 a stretch with the landing at its top end would reach 0.265 um, within M2.b of Metal2 of
+    the rail's width on the VSS line, so only the other two are offered."""
+    template, rules = tech
+    y = 2 * dbu(template["metal1_tracks.pitch"])
+    bottoms = [rect[1] for rect in pins.stretches(240, y, template, rules)]
+    assert bottoms == [y - 360, y - 145]
+    low, high = pins.stretch_band(template, rules)
+    assert (low, high) == (150 + 210, 3360 - 150 - 210)
+
+
+def test_missing_stretch_is_a_fault(tech, inverter):
+    cell = moved(inverter, stretches={"Y": inverter.stretches["Y"]})
+    assert "A: no Metal2 stretch is reserved" in pins.access_faults(cell, *tech)
+
+
+def test_own_metal2_in_the_stretch_is_part_of_the_pin(tech, inverter):
+    """The pin net's own Metal2 inside its stretch is accepted and the LEF writes it as a pin shape, not an
+    obstruction; the same Metal2 of another net is a fault."""
+    template, rules = tech
+    x1, y1, x2, y2 = inverter.stretches["A"]
+    rect = (x1, y1, x2, y1 + 400)
+    cell = with_metal2(inverter, rect, "A")
+    assert pins.access_faults(cell, *tech) == []
+    text = lef.macro(cell, template)
+    pin = text[text.index("PIN A"):text.index("END A")]
+    assert "LAYER Metal2 ;" in pin
+    assert f"RECT {x1 / 1000:.3f} {y1 / 1000:.3f} {x2 / 1000:.3f} {(y1 + 400) / 1000:.3f} ;" in pin
+    obstructions = text[text.index("OBS"):] if "OBS" in text else ""
+    assert "LAYER Metal2" not in obstructions
+    other = with_metal2(inverter, rect, "Y")
+    assert any("another net's Metal2" in f for f in pins.access_faults(other, *tech))
+
+
+def test_own_metal2_beside_the_stretch_leaves_a_notch(tech, inverter):
+    """The pin net's own Metal2 0.10 um beside its stretch would leave a gap under M2.b next to the block
+    router's Metal2, so it is a fault; touching the stretch it is not."""
+    x1, y1, x2, y2 = inverter.stretches["A"]
+    for gap, faulty in ((100, True), (0, False)):
+        cell = with_metal2(inverter, (x2 + gap, y1, x2 + gap + 200, y2), "A")
+        faults = [f for f in pins.access_faults(cell, *tech) if f.startswith("A:") and "gap under M2.b" in f]
+        assert bool(faults) is faulty, gap
+
+
+# COMMODITY CONNECTIVITY
+
+ROUTINGS = sorted((ROOT / "tests" / "cases" / "route").glob("*.json"))
+
+
+@pytest.mark.parametrize("path", ROUTINGS, ids=[path.stem for path in ROUTINGS])
+def test_earlier_routing_is_accepted(tech, path):
+    """The routing that the router of commit 8dfca93 (island cuts, whole-track pin clearance) returned is a
+    routing of the commodity model with every piece and the offset fixed."""
+    from slat.netlist import read_cdl
+    from slat.place import Placer
+    case = json.loads(path.read_text())
+    circuit = read_cdl(ROOT / case["cells"] / f"{case['cell']}.cdl")
+    key = tuple(tuple(tuple(device) if device else None for device in entry) for entry in case["key"])
+    placement = Placer(circuit, *tech).build(key, case["width_sites"], 1)
+    frame = Frame(placement, circuit, *tech)
+    router = Router(frame)
+    model = router.model
+    where = {(p.layer, p.kind, tuple(p.rect)): p for p in frame.pieces}
+    held = {where[layer, kind, tuple(rect)].index: net for layer, kind, rect, net in case["pieces"]}
+    for p in frame.pieces:
+        if p.index not in held:
+            router.require(z3.Not(router.used[p.index]))
+            continue
+        router.require(router.used[p.index])
+        if p.kind == "node":
+            router.require((model.net2 if p.layer == "Metal2" else model.net1)[p.anchors[0]][held[p.index]])
+    router.require(router.offset == case["offset"] // frame.grid)
+    assert router._check([], "fixed routing")[0] == "sat"
+
+
+def test_earlier_routing_with_a_piece_missing_is_refused(tech):
+    """The same check on the inverter's earlier routing less one Metal1 wire of its output."""
+    from slat.netlist import read_cdl
+    from slat.place import Placer
+    case = json.loads((ROOT / "tests" / "cases" / "route" / "slat_inv_x1.json").read_text())
+    circuit = read_cdl(ROOT / "cells" / "slat_inv_x1.cdl")
+    key = tuple(tuple(tuple(device) if device else None for device in entry) for entry in case["key"])
+    frame = Frame(Placer(circuit, *tech).build(key, case["width_sites"], 1), circuit, *tech)
+    router = Router(frame)
+    where = {(p.layer, p.kind, tuple(p.rect)): p for p in frame.pieces}
+    pieces = case["pieces"]
+    dropped = next(entry for entry in pieces if entry[1] == "v" and entry[3] == "Y")
+    held = {where[layer, kind, tuple(rect)].index for layer, kind, rect, net in pieces
+            if [layer, kind, rect, net] != dropped}
+    for p in frame.pieces:
+        router.require(router.used[p.index] if p.index in held else z3.Not(router.used[p.index]))
+    router.require(router.offset == case["offset"] // frame.grid)
+    assert router._check([], "fixed routing")[0] == "unsat"
+
+
+def test_bridge_must_cover_the_whole_gap():
+    """A wire along track 6 that joins a landing with its end caps along y to a vertical wire beside it leaves
+    a 0.07 by 0.04 um notch above the wire (the kit's DRC found it at (0.79, 2.728) in an early GDI adder
+    routing), so it is no bridge; a wire as tall as the landing is."""
+    from slat.model import covers, gap_box
+    landing, wire = (545, 2375, 755, 2665), (825, 2520, 985, 2940)
+    gap = gap_box(landing, wire)
+    assert gap == (755, 2520, 825, 2665)
+    nodes = [(570, 2415, 730, 2625), (825, 2415, 985, 2625)]
+    assert not covers([(650, 2415, 905, 2625)] + nodes, gap)
+    assert covers([(650, 2375, 905, 2665)] + nodes, gap)
+    assert gap_box(wire, landing) == gap
+
+
+# NET-BY-NET IMPROVEMENT
+
+def test_improvement_is_no_worse_and_settles(tech):
+    """On the fanout case at 5 sites the improved cost is no worse than the first routing's in each term, and
+    one more pass changes nothing."""
+    circuit, placement = placed(tech, name="fanout", width=5, cells=ROOT / "tests" / "cases" / "leaf")
+    router = Router(Frame(placement, circuit, *tech))
+    routing = router.route()
+    assert router.settled
+    assert all(routing.cost[name] <= router.first.cost[name] for name in route.COSTS)
+    router.records.clear()
+    again = router.improve(routing)
+    assert again is routing and router.settled
+    assert router.records[-1][:3] == ("improvement", 1, "settled")
+    assert all(answer == "unsat" for step, _, answer, _, _ in router.records if step == "reroute")
+
+
+def test_improvement_order_of_unequal_gains():
+    """Two nets whose reroutes gain 3 and 1 give the same final cost whichever comes first."""
+    gains = {"p": 3, "q": 1}
+    for nets in (["p", "q"], ["q", "p"]):
+        def reroute(routing, net):
+            if net in routing["done"]:
+                return None
+            return {"cost": routing["cost"] - gains[net], "done": routing["done"] | {net}}
+        rows = []
+        final, settled = route.improve({"cost": 10, "done": frozenset()}, nets, reroute, 4, rows.append)
+        assert (final["cost"], settled) == (6, True)
+        assert rows[-1][:3] == ("improvement", 2, "settled")
+
+
+def test_improvement_stops_at_its_pass_count():
+    """A reroute that always gains still stops at the pass count, and the record says the claim is not made."""
+    rows = []
+    final, settled = route.improve(0, ["p"], lambda routing, net: routing - 1, 3, rows.append)
+    assert (final, settled) == (-3, False)
+    assert rows == [("improvement", 3, "passes spent", "", "pass 3 still changed a net, so a cheaper reroute of "
+                                                           "one net is not ruled out")]
 
 
 # GATE PADS, STRAPS AND CONTACTS

@@ -1,6 +1,6 @@
 # SLAT
 
-SLAT is a small standard-cell library for IHP SG13G2 at 1.2 V. Its rows are 8 Metal1 tracks tall (3.36 um) on a site of our own, `SlatSite`, so they are shorter than the kit's 9-track rows and never abut sg13g2_stdcell. Every leaf layout is found by solvers from the cell's transistor netlist. CP-SAT chooses the placement and z3 the routing. The proof record of each cell shows two things: the least width of any placement in the generator's placement model, and the least routing cost for the placement that was routed. It makes no claim that no narrower layout exists outside that model. The project's own code writes the GDS, the LEF and the other views from that layout.
+SLAT is a small standard-cell library for IHP SG13G2 at 1.2 V. Its rows are 8 Metal1 tracks tall (3.36 um) on a site of our own, `SlatSite`, so they are shorter than the kit's 9-track rows and never abut sg13g2_stdcell. Every leaf layout is found by solvers from the cell's transistor netlist. CP-SAT chooses the placement and z3 the routing. The proof record of each cell shows two things: the least width of any placement in the generator's placement model, and that no single net of the routed placement can be rerouted more cheaply with the other nets fixed. It makes no claim that no narrower layout exists outside that model, nor that the routing as a whole is the cheapest. The project's own code writes the GDS, the LEF and the other views from that layout.
 
 The library is built up to three larger pieces:
 
@@ -8,7 +8,7 @@ The library is built up to three larger pieces:
 - an OpenROAD block that uses every row cell
 - a measurement study of the static mirror and modified GDI full adders, compared with the kit's cells on extracted netlists
 
-This release builds `slat_inv_x1`, `slat_tap` and `slat_tie`. The two full adders have their netlists and transition benches, which pass from the schematic at both corners, but the generator can't lay them out yet (`make adders` stops undecided on both, see doc/generator.md). Every other cell, view and bench is already named in the sign-off configuration, and what is not built yet is listed in `signoff/pending` with its reason.
+This release builds `slat_inv_x1`, `slat_tap` and `slat_tie`. The two full adders have their netlists and transition benches, which pass from the schematic at both corners, but the generator can't lay them out yet (`make adders` stops undecided on both, see doc/generator.md). The GDI adder does route in one forced order at 17 sites, which `python -m slat.leaf --case tests/cases/leaf/gdi_order17.yaml --out DIR` builds for tests and pin-access runs. Every other cell, view and bench is already named in the sign-off configuration, and what is not built yet is listed in `signoff/pending` with its reason.
 
 ## Building and testing
 

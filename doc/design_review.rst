@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The review of the generator change added G1 to G5 (Review of the generator change, sections G1 to G5), and the rows P1 to P3 are the three causes for which the first generator could not lay out either full adder. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
+The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The review of the generator change added G1 to G5 (Review of the generator change, sections G1 to G5), and the rows P1 to P3 are the three causes for which the first generator could not lay out either full adder. The review of the routing and width-loop change added V1 to V5 (Review of the routing and width-loop change, sections V1 to V5), of which the router change has taken V2 and V3, and D1 is a fault that the kit's DRC found in a routing of that change. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -31,11 +31,11 @@ The architecture was examined by a design review before any layout existed, and 
      - z3 finds the first placement at width W unroutable and the width moves to W + 1, although another placement at W may route.
      - major
      - An unroutable placement is cut with the placements that route exactly alike. The width grows only when CP-SAT answers INFEASIBLE with every cut in place, and the record names the placement as unroutable.
-     - tests/test_leaf.py (the fanout case: two placements at 4 sites are unroutable, and the width moves to 5 only after CP-SAT answers INFEASIBLE with both cut; the width loop with a stand-in router). No case has yet been found whose first placement at its routed width is unroutable while a later one routes, so that test is a listed miss. The committed proof records reports/leaves/\*.csv.
+     - tests/test_leaf.py (the fanout case: its first placement at 4 sites is unroutable and the second routes, so the width never moves; the width loop with a stand-in router, which also grows the width only after INFEASIBLE). The test written for nand3, whose first placement routes, stays an expected failure and a listed miss. The committed proof records reports/leaves/\*.csv.
    * - R5. The fine-grid routing model is too large to decide.
      - A 0.005 um grid gives the mirror adder about 472,000 node-net variables and 5.7e8 clauses, more than memory holds and more than any count limit decides.
      - blocker
-     - Routing runs on the coarse grid of contact and gate columns by Metal1 tracks 1 to 7, with explicit spacing constraints between neighbouring points. The cost is minimised by a descent of decided queries.
+     - Routing runs on the coarse grid of contact and gate columns by Metal1 tracks 1 to 7, with explicit spacing constraints between neighbouring points. The routing is improved net by net by small decided queries (V2).
      - Generation of every leaf in CI within its fixed counts, with every query of the proof record answered. tests/test_route.py (an exhausted rlimit makes the generator fail).
    * - R6. The copied platform draws 0.44 um followpins over 0.30 um rails.
      - A wire on Metal1 track 1 lies 0.12 um from the followpin, against M1.b of 0.18 um.
@@ -70,8 +70,8 @@ The architecture was examined by a design review before any layout existed, and 
    * - C3. Pins cannot always be reached.
      - A pin meets the template rule yet lies under in-cell Metal2, or two pins block each other's Via1 landings.
      - major
-     - The router gives every signal pin a Via1 landing on a Metal2 track of its own, clear of other nets, of the other pins and of every in-cell Via1 and Metal2 (G1).
-     - tests/test_route.py (pin landings).
+     - The router gives every signal pin a Via1 landing on a Metal2 track of its own, clear of other nets and of the other pins, and a reserved stretch of that track clear of other nets' Via1 and Metal2 (V3).
+     - tests/test_route.py (pin landings and stretches).
    * - C4. The LEF has no antenna data.
      - The LEF gives no gate or diffusion area, so OpenROAD cannot check antenna ratios on the block's long wires.
      - minor
@@ -80,8 +80,8 @@ The architecture was examined by a design review before any layout existed, and 
    * - G1. In-cell Metal2 blocked pin access.
      - An in-cell Metal2 hop 0.015 um from a pin's Metal2 track leaves the block router no Via1 landing on that track.
      - blocker
-     - Each signal pin picks one access crossing on a Metal2 track of its own, and every in-cell Via1 and Metal2, the pin's own included, keeps V1.b and M2.b from that whole track. The drawn-cell check in slat.pins looks for the same.
-     - tests/test_route.py (a hop forced onto the inverter's output column keeps both pin tracks clear, the fanout case hops on Metal2 at 5 sites clear of its three pin tracks, and Metal2 5 nm inside M2.b of a pin track is a fault). The OpenROAD pin-access run comes with the block.
+     - Each signal pin picks one access crossing on a Metal2 track of its own. The first fix kept every in-cell Via1 and Metal2 clear of that whole track, which left the adders unroutable; the reserved stretch of V3 replaced it.
+     - tests/test_route.py (a hop forced onto the inverter's output column keeps M2.b and V1.b from both pins' stretches and landings, the fanout case hops beside its three pins clear of their stretches). The OpenROAD pin-access run comes with the next issue.
    * - G2. The width proof depended on where the slack went.
      - A placement routes only when the slack sits on one side, so a left-packed mirror is unroutable and its cut removes the routable original.
      - major
@@ -117,4 +117,18 @@ The architecture was examined by a design review before any layout existed, and 
      - major
      - The cut removes the placement's whole orbit (its mirror and the swaps of interchangeable devices) and nothing else, on a model whose symmetry breaking keeps one member of each orbit.
      - tests/test_place.py (after a cut, exactly the orbit's feasible members are gone).
-
+   * - V2. The cost descent asked queries that stay undecided.
+     - On the GDI adder's routable order at 17 sites, Via1 bounds of 21 and 19 were undecided at 200,000,000, so a descent from the 22 Via1 found would stop the generator.
+     - blocker
+     - The answer of the routability query is improved net by net: each net in turn is rerouted with every other net, every other pin's crossing and the offset fixed, by small bounded queries, until a pass changes no net or the pass count is reached. The record claims exactly that, and no least cost of the whole cell.
+     - tests/test_route.py (on the fanout case at 5 sites the improved cost is no worse than the first in each term and one more pass changes nothing, gains of 3 and 1 offered in both orders end at the same cost, the pass count ends the loop with the claim not made); tests/test_leaf.py (the last pass of the inverter's and the tie's records reroutes every net unsat; the GDI adder's forced order routes and keeps no more Via1 than its first routing).
+   * - V3. The reserved pin landing could not hold the block router's exit.
+     - A crossing with other nets' Metal2 0.255 um either side leaves only the 0.29 by 0.21 um landing, 0.061 um2 against M2.d of 0.144 um2.
+     - major
+     - Each crossing reserves its Via1 and a 0.20 by 0.72 um stretch of its Metal2 track that holds the landing (centred, or with the landing at either end, inside the band clear of the rail lines), and other nets' Metal2 and Via1 keep M2.b and V1.b from them. The pin's own Metal2 touching its stretch is a pin shape in the LEF. V2.a, V2.c and V2.c1 join the rule table for the stacked Via2.
+     - tests/test_route.py (another net's Metal2 5 nm inside M2.b of a stretch is a fault and exactly at M2.b is not, the same for Via1 and V1.b, a stretch 5 nm short of M2.d is refused, the stretch is 0.72 um by hand, the pin's own Metal2 in its stretch is accepted and written as a Metal2 pin shape, its own Metal2 0.10 um beside the stretch is a fault); tests/test_rules.py (the new rows against the kit). The OpenROAD pin-access run in all four orientations comes with the next issue.
+   * - D1. A bridged Metal1 gap left a notch beside a landing.
+     - A Metal1 wire on track 6 joined a landing with its end caps along y (0.29 um tall) to a vertical wire 0.07 um beside it, and the landing's 0.04 um above the wire left a notch under M1.b, found by the kit's DRC at (0.79, 2.728) um in a routing of the GDI adder's forced order.
+     - major
+     - Two pieces closer than the layer's space count as bridged only when the wires and grid points of the chain between them cover the whole box between the two pieces, on Metal1 and on Metal2.
+     - tests/test_route.py (that gap is not covered by the wire, and is covered by a wire as tall as the landing); the ``drc`` of the GDI adder's forced order in a scratch run (doc/generator.md).

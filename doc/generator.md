@@ -29,25 +29,45 @@ The mirror image is removed by ordering a swap-invariant key of the first and la
 
 ## Routing
 
+The router is three modules. `slat/frame.py` lays out the coarse grid of one placement and every candidate rectangle on it, `slat/model.py` builds the z3 model of that grid once, and `slat/route.py` asks its queries.
+
+### Grid
+
 z3 routes on a coarse grid. The columns are the gates, the diffusion contacts, a middle column in any gap of 0.68 um or more, a strap column midway between two gates that are at least 0.68 um apart, and columns at the Metal1 pitch (0.34 um) in the slack beyond either end of the placement. The rows are Metal1 tracks 1 to 7, and Via1 and Metal2 use tracks 2 to 6 only, since a Via1 landing on track 1 or 7 would come 0.165 um from the rail.
 
 - Every grid point, every wire between neighbouring points, every drop to a rail, each Via1 and each landing is a rectangle computed from the rule table.
 - A gate pad's Metal1 takes its end caps (M1.c1) along y and is 0.16 um wide (M1.c is 0), so a strap crossing the gate band needs 0.34 um from the centre of another net's pad (pad half, M1.b, wire half), 0.68 um between two such pads.
 - Landings take their end caps along x or along y, on Metal1 (0.29 by 0.21 um) and on Metal2 (0.29 by 0.20 um), and z3 picks the one that fits.
-- Two rectangles on one layer that come closer than its space (M1.b, M2.b) may both be used only when they are one net and the wire between their grid points is drawn, so the gap is filled. Two wires side by side in the same direction can never be filled. Two Via1 closer than V1.b are never both used.
-- Connectivity is added lazily. Each answer is split into islands, and an island that holds some but not all of its net's contacts, or on a rail's net no drop to the rail, is cut: one of the wires that leave it must be used. An island with no contact is cut only while all of its points keep that net. Every connected routing meets these cuts, so they stay for the later queries of the placement. A contact of a net with other contacts, or of a rail's net, needs a used link of its own.
+- Every junction keeps one contact, the one next to its row's rail: track 1 in the NMOS row and track 7 in the PMOS row, so tracks 2, 3, 5 and 6 are free for wires along the cell.
+
+### Rules
+
+- Two rectangles on one layer that come closer than its space (M1.b, M2.b) may both be used only when they are one net and the wires between their grid points are drawn and, with those grid points, cover the whole box between the two rectangles, so the gap is filled and no notch is left beside a taller landing (design review D1). Two wires side by side in the same direction can never be filled. Two Via1 closer than V1.b are never both used.
 - A net whose contacts alone are smaller than M1.d must reach that area, counted as a lower bound that never counts an overlap twice. Each Via1 needs a straight run of wire on both metals that by itself gives its island M1.d and M2.d.
 - A net stays within 0.96 um of its outermost contact or gate, and the rails' nets within their own contact columns. This restricts the model, and the proof record claims nothing outside it.
+- The offset of the placement within the cell, from 0 to the slack in 0.005 um steps, is a bit-vector of the model, and every other variable is Boolean, so z3 can bit-blast the model. The pins' Metal2 tracks are fixed in the cell, so a placement and its mirror route alike.
 
-The offset of the placement within the cell, from 0 to the slack in 0.005 um steps, is a bit-vector of the model, and every other variable is Boolean, so z3 can bit-blast the model. The pins' Metal2 tracks are fixed in the cell, so a placement and its mirror route alike.
+### Connectivity
 
-Each signal pin picks one access crossing on a Metal2 track of its own and a pin track (2 to 6). One or two Metal1 wires of the pin's net along that track must hold the whole Via1 landing at the chosen offset. Every in-cell Via1 and Metal2, the pin's own included, keeps V1.b and M2.b from that whole Metal2 track, so the block router can land and escape anywhere on it. `slat.pins` checks the drawn cell for the same things.
+Each net has a source: its first contact in grid order, or the rail for VDD and VSS. Every other contact of the net is the sink of a commodity, and so is the access crossing of a pin. A commodity has one Boolean per direction of every link that its net may use (Metal1 and Metal2 wires, Via1, and the drops from the rail). A flow on a link puts the link in use for that net. At each grid point at most one flow of a commodity comes in and at most one goes out, one leaves the source, one arrives at the sink, and elsewhere a flow that arrives also leaves. The sink of a pin's commodity is whichever crossing the pin picks, and a crossing on the source itself needs no flow.
 
-The cost is minimised in the order Via1 count, Metal2 length, Metal1 length, with the earlier costs held at their least. Each cost descends from the best routing found: a query asks for one less, every sat answer lowers it, and the one unsat proves that no cheaper routing of that placement exists at any offset. A query is one or more z3 calls, until the answer has no island left or is unsat, and its resource count is the sum over those calls.
+A link may also be used without a flow, as a landing stub or for area. Such a piece can form an island that reaches no contact, and that case alone is cut lazily: an answer with such an island gets a clause that one of the island's links to the outside must be used while its points keep that net. Every connected routing contains a tree whose paths carry every commodity, so this connectivity admits exactly the routings that the island cuts of commit 8dfca93 admitted. `tests/test_route.py` checks this on the routings that that router returned for the inverter, the tie and the cases buf2, fanout and fingers, and on the answers of its routing query for nand3, stack3 and unequal, whose cost descent stopped undecided (`tests/cases/route/`, written by its script `make_routings.py`). Each is accepted with every piece and the offset fixed, and the inverter's routing less one wire is refused.
 
-Two z3 solvers in one context hold the same model and the same island cuts. The first query, whether the placement routes at all, goes to the finite-domain solver (`SolverFor("QF_FD")`), which bit-blasts onto z3's SAT core; the cost bounds go to the SMT solver, whose pseudo-Boolean theory handles the weighted lengths. In runs tried during this change with one model on both, the three-inverter case of the next section at 7 sites had its first two placements shown unroutable by the finite-domain solver at about 5,000,000 resource units each, where the SMT solver gave no answer within 50,000,000; the first two placements of the mirror adder took 6 and 10 s against 28 and 29 s; but the inverter's cost bounds took 217 s against 8 s. Both solvers take seed 1 (`random_seed`, and `sat.random_seed` for the finite-domain one).
+### Pin access
 
-Every junction keeps one contact, the one next to its row's rail: track 1 in the NMOS row and track 7 in the PMOS row. Tracks 2, 3, 5 and 6 are then free for wires along the cell at every junction, where with a contact on every track that fits only tracks 3 and 5 were. A 0.74 um NMOS or a 1.10 um PMOS then has one contact at each end of its channel.
+Each signal pin picks one access crossing on a Metal2 track of its own and a pin track (2 to 6), where one or two Metal1 wires of its net hold the whole Via1 landing at the chosen offset. The block router lands a Via1 there and needs Metal2 of M2.d around it, whether it leaves along the track or stacks a Via2. So the crossing reserves its Via1 and a stretch of its Metal2 track, 0.20 um wide (M2.a, which also holds Via1 and Via2 with M2.c and V2.c) and 0.72 um long (M2.d of 0.144 um2 at that width). The stretch is centred on the landing or has the landing at either end (M2.c1 past the cut), as z3 chooses. A stretch keeps M2.b from Metal2 as wide as the rails on the rail lines (0.36 to 3.00 um), because the block's power-via stacks land there, so on pin track 2 the stretch with the landing at its top end and on track 6 the one with the landing at its bottom end are not offered.
+
+Every other net's Metal2 keeps M2.b from the reserved stretch and every other net's Via1 keeps V1.b from the reserved Via1. The pin's own Metal2 may touch or overlap its stretch, or keep M2.b from it, since a gap under M2.b would leave a notch beside the block router's Metal2. Its own Via1 may only coincide with the reserved one. These constraints are built only for pieces that come within M2.b or V1.b of a stretch at some offset. The LEF writes the pin's own Metal2 that touches its stretch as a Metal2 shape of the pin, and every other Metal2 as an obstruction. `slat.pins` checks the drawn cell for the same rules with the stretch the router reserved.
+
+The rule that replaced this one kept every in-cell Via1 and Metal2, the pin's own included, clear of the pin's whole Metal2 track (design review G1). With it the fanout case needed 5 sites, and with the stretch it routes at 4.
+
+### Queries and improvement
+
+A query is one or more z3 calls, until the answer has no island left or is unsat. Its resource count is the sum over its calls, and its island rounds have a count of their own, because z3 reads a model out between rounds outside its resource count.
+
+The first query, whether the placement routes at all, goes to the finite-domain solver (`SolverFor("QF_FD")`), which bit-blasts onto z3's SAT core. Its answer is then improved net by net. Each net in turn is ripped up and rerouted with every other net's pieces, every other pin's crossing and the offset fixed, and its own Via1 count, then Metal2 length, then Metal1 length are lowered by bounded queries on the SMT solver until one is unsat. The passes stop when a whole pass changes no net, which the record states as the claim that no single net can be rerouted more cheaply with the others fixed, or at the pass count, which the record states as that claim not made. No least cost of the whole cell is claimed. On the inverter and the tie the improvement leaves Metal1 costs of 1114 and 1112, where the cost descent of commit 8dfca93 proved 910 and 1095 least for the whole cell under its stricter pin rule.
+
+Both solvers share one context, the model and the island cuts, and take seed 1 (`random_seed`, and `sat.random_seed` for the finite-domain one). The model is built once per placement through z3's C interface, since the Python layer's argument checks took most of a first build of 35 s on the GDI adder. The generator prints the build time and the solver time of every placement.
 
 ## Width loop
 
@@ -56,41 +76,54 @@ The least width of any placement is found first and the width one site narrower 
 | Limit | Value |
 |---|---|
 | CP-SAT conflicts per query | 200,000, one worker, seed 1 |
-| z3 resource count per query | 200,000,000, seed 1, a z3 context per placement |
+| z3 resource count per query | 1,000,000,000, seed 1, a z3 context per placement |
+| island rounds per query | 200 |
+| passes of net-by-net improvement | 4 |
 | placements routed in all | 64 |
 
-The generator prints the wall time of every call. The proof record leaves it out, so that a rebuild reproduces the record exactly.
+A leaf case can force the placement: `python -m slat.leaf --case FILE --out DIR` reads a YAML file with the netlist's name, a width in sites, the gate columns from left to right and the flipped devices, and routes that placement alone. Its record says that no width is proved.
 
 ## Proof record
 
-`reports/leaves/NAME.csv` has one row per solver call, with the step, the width in sites, the placement number, the bound asked for, the answer, the conflict or resource count, the seed, the solver version and a sentence that says what the row proves. A routing unsat reads "placement k unroutable" and is never a width proof.
+`reports/leaves/NAME.csv` has one row per solver call, with the step, the width in sites, the placement number, the bound asked for, the answer, the conflict or resource count, the seed, the solver version and a sentence that says what the row proves. A routing unsat reads "placement k unroutable" and is never a width proof. A routing sat gives the cost of the first routing, each reroute row names the net, the cost term and its bound, and the improvement row says whether the last pass changed nothing.
 
 | Cell | Sites | Area | Placements routed | Via1, Metal2, Metal1 cost |
 |---|---|---|---|---|
-| slat_inv_x1 | 3 | 4.8384 um2 | 1 | 0, 0, 910 |
-| slat_tie | 4 | 6.4512 um2 | 1 | 0, 0, 1095 |
+| slat_inv_x1 | 3 | 4.8384 um2 | 1 | 0, 0, 1114 |
+| slat_tie | 4 | 6.4512 um2 | 1 | 0, 0, 1112 |
 | slat_tap | 3 | 4.8384 um2 | drawn from the rule table | none |
 
-These are the last rows of the committed proof records, which `python -m slat.leaf NAME` wrote and `tests/test_leaf.py` reproduces on every CI run.
+These are the last rows of the committed proof records, which `python -m slat.leaf NAME` wrote and `tests/test_leaf.py` reproduces on every CI run. The generator prints the wall time of every call, and the record leaves it out, so that a rebuild reproduces the record exactly.
+
+## The GDI adder in a forced order
+
+`tests/cases/leaf/gdi_order17.yaml` forces the GDI adder into the order MN1/MP1, MN3/MP3, MN4/MP4, MN6/MP6, MN8/MP8, MN5/MP5, MN7/MP7, MN2/MP2 at 17 sites, in which at most three signal nets pass any gap between columns, with the flips of least total net span in that order (placement width 7.65 um). `python -m slat.leaf --case tests/cases/leaf/gdi_order17.yaml` routes it, and `tests/test_leaf.py` runs the same case. No GDS is committed.
+
+Runs of that command with the generator of this change, on 8 cores with other jobs beside it:
+
+| Figure | Value |
+|---|---|
+| model build | 4.8 s |
+| routing query | sat, 34,906,470 resource units, 4 island rounds |
+| first routing | Via1 19, Metal2 4443, Metal1 8004 |
+| improvement | 105 reroute queries, 19,532,000 resource units in all, settled in pass 3 |
+| improved routing | Via1 18, Metal2 3276, Metal1 6969 |
+| solver time, all queries | 123.6 s |
+
+The layout passed `drc`, `lvs`, `pex`, `lef` and `abutment` in a `signoff run --only` on a scratch copy of the project that held it in place of the adder. The first routing of an earlier build of this change, before the fix of design review D1, had one M1.b notch, which the same run found.
+
+The routing query's count depends strongly on the search. Builds of this change before the D1 fix took 94,505,564 and 690,034,939 units on the same placement with the constraints in two different orders, and 459,202,726 and 308,282,928 units with seeds 2 and 3. The SMT solver gave no answer within 15 minutes with seeds 1 and 2, so the routing query stays on the finite-domain solver.
+
+The router of commit 8dfca93 (island cuts, every pin's whole Metal2 track kept clear) found the same placement unroutable, unsat after 59,593,045 units (70.8 s, 9.8 s of it building the model), in a run of that commit's code outside the repository.
 
 ## Cells the generator can't lay out yet
 
-Neither full adder has a layout. `make adders` runs the generator on both, and it stops undecided on each. These are runs of `python -m slat.leaf` with the generator of commit 1aeca8f:
+Neither full adder has a layout from its width loop. `make adders` runs the generator on both, and it stops undecided on each. These are runs of `python -m slat.leaf` with the router of commit 4a0616a:
 
-- slat_fa_gdi_x1: 64 placements at 14 sites, each shown unroutable by z3 in 0.6 to 2.2 s, so the loop reached its count.
-- slat_fa_mirror_x1: 64 placements at 17 sites, each shown unroutable by z3 in 1.5 to 55 s, so the loop reached its count. With the generator of commit e5ccba6 the 64th routing query had no answer within 200,000,000.
+- slat_fa_gdi_x1: 64 placements at 14 sites, each shown unroutable by z3 in 3.4 to 10.5 s of solver time and 3.7 to 4.6 s of model build, so the loop reached its count. With the reserved stretches the router probes found the span-minimal order unroutable at 14 and 15 sites as well, so the loop has to refute whole widths, which is the next issue's work.
+- slat_fa_mirror_x1: placements 1 to 4 at 17 sites shown unroutable in 12.7, 11.5, 159.9 and 190.2 s of solver time, and the run was stopped during placement 5, far short of the count.
 
-Smaller cells route. The inverter and the tie route their first placement at the least width, buf2 and fingers under tests/cases/leaf route at 4 sites, and the fanout case routes at 5 sites once both of its placements at 4 are shown unroutable (tests/test_leaf.py). Two netlists tried outside the repository show what the single contacts and the finite-domain solver bought: the first placement of two separate inverters (4 pins) routes at 6 sites as before, and that of three separate inverters (6 pins) at 8 sites, where the generator of commit e5ccba6 left the first three placements at 8 sites undecided at 50,000,000 and routed the first at 9. A strap column beside each outer gate, tried in an earlier version of this change, brought these to 5 and 7 sites, but with it the tie's last Metal1 bound took 371,396,116 resource units (200 s), so it is not in the router.
-
-On the first placement of the GDI adder at 14 sites, what stops the routing is the in-cell wiring itself, not the pins. These runs were tried outside the repository on that placement, with the finite-domain solver:
-
-- With the pins' access crossings and G1 left out, z3 still answered unsat, after 36 rounds of island cuts (204 s).
-- Routing only some nets, added one at a time (VDD, VSS, x, xb, a_n, ci_n), stayed routable, but a_n alone took 2,897 rounds of island cuts (316 s): z3 offers one disconnected fragment after another, and each round cuts only that one.
-- Eager connectivity, where every used grid point but one per net steps down a bit-vector level to a used neighbour, needed no island cuts and routed the three-inverter case in 1.3 s against 4.7 s, but took 19 to 74 s to show the first three GDI placements at 14 sites unroutable and gave no answer within 200,000,000 for the same placement with every gate pitch widened to 0.68 or 1.02 um (16 and 20 sites).
-
-So the next step for the adders is a connectivity model that decides a placement with long nets in one query, and a placement model that offers straps (R3) and short nets; both misses are listed in `signoff/pending`, and `tests/test_leaf.py` keeps the adders' case as an expected failure.
-
-The fanout case (two inverters on one input) is the one case that needs a hop: at 5 sites its input crosses on Metal2 beside its three pins. The two-inverter buffer, which hopped with the generator of commit e5ccba6, now routes on Metal1 alone.
+With the generator of commit 1aeca8f both loops had already reached their count of 64 placements, each unroutable. The smaller cells route with the router of commit 4a0616a: the inverter and the tie their first placement at the least width, buf2 and fingers at 4 sites, nand3, stack3 and unequal at 5 sites (where the cost descent of commit 8dfca93 stopped undecided), and the fanout case at 4 sites, where its first placement is unroutable and its second routes with a Metal2 hop beside its three pins. Under the whole-track rule of commit 8dfca93 the fanout case needed 5 sites. Net-by-net improvement leaves some of them with Via1 hops that a whole-cell descent would have removed: buf2 ends at 2 Via1 where commit 8dfca93 routed it on Metal1 alone.
 
 ## Tap
 

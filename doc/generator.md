@@ -121,7 +121,7 @@ The router of commit 8dfca93 (island cuts, every pin's whole Metal2 track kept c
 Neither full adder has a layout from its width loop. `make adders` runs the generator on both, and it stops undecided on each. These are runs of `python -m slat.leaf` with the router of commit 4a0616a:
 
 - slat_fa_gdi_x1: 64 placements at 14 sites, each shown unroutable by z3 in 3.4 to 10.5 s of solver time and 3.7 to 4.6 s of model build, so the loop reached its count. With the reserved stretches the router probes found the span-minimal order unroutable at 14 and 15 sites as well, so the loop has to refute whole widths, which is the next issue's work.
-- slat_fa_mirror_x1: placements 1 to 4 at 17 sites shown unroutable in 12.7, 11.5, 159.9 and 190.2 s of solver time, and the run was stopped during placement 5, far short of the count.
+- slat_fa_mirror_x1: placements 1 to 4 at 17 sites shown unroutable in 12.7, 11.5, 159.9 and 190.2 s of solver time, and the run was stopped during placement 5, after about 20 minutes on it without an answer, far short of the count.
 
 With the generator of commit 1aeca8f both loops had already reached their count of 64 placements, each unroutable. The smaller cells route with the router of commit 4a0616a: the inverter and the tie their first placement at the least width, buf2 and fingers at 4 sites, nand3, stack3 and unequal at 5 sites (where the cost descent of commit 8dfca93 stopped undecided), and the fanout case at 4 sites, where its first placement is unroutable and its second routes with a Metal2 hop beside its three pins. Under the whole-track rule of commit 8dfca93 the fanout case needed 5 sites. Net-by-net improvement leaves some of them with Via1 hops that a whole-cell descent would have removed: buf2 ends at 2 Via1 where commit 8dfca93 routed it on Metal1 alone.
 

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from slat.pins import landing_half, metal2_half, stretches
+from slat.pins import landing_half, metal2_end, metal2_half, stretches
 from slat.place import Spacing, contact_nets, dbu, shares
 
 SUPPLIES = ("VDD", "VSS")
@@ -78,7 +78,7 @@ class Frame:
         self.via_half = dbu(r.value("V1.a")) // 2
         self.via_space = dbu(r.value("V1.b"))
         self.metal2_half = metal2_half(r)
-        self.metal2_end = self.via_half + dbu(r.value("M2.c1"))
+        self.metal2_end = metal2_end(r)
         self.metal2_space = dbu(r.value("M2.b"))
         self.width = self.placement.width
         self.packed = self.placement.slots[-1].x + Spacing.from_rules(t, r).edge

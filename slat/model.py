@@ -14,6 +14,15 @@ WINDOW = 0.96       # um a net may reach past its outermost contact or gate
 RAIL = "rail"       # the source point of a supply net's commodities
 
 
+def cost_term(piece):
+    """The cost a used piece adds: (term, weight), or None for a piece that costs nothing."""
+    if piece.kind == "cut":
+        return "via", 1
+    if piece.length and piece.layer in ("Metal1", "Metal2"):
+        return piece.layer.lower(), piece.length
+    return None
+
+
 def gap_box(a, b):
     """The box between two rectangles: along each axis the space between them, or their overlap."""
     xs = sorted((a[0], a[2], b[0], b[2]))
@@ -124,11 +133,11 @@ class RoutingModel:
         self._access()
         self._area()
         self._commodities()
-        self.costs = {
-            "via": [(self.used[p.index], 1) for p in frame.pieces if p.kind == "cut"],
-            "metal2": [(self.used[p.index], p.length) for p in frame.pieces if p.layer == "Metal2" and p.length],
-            "metal1": [(self.used[p.index], p.length) for p in frame.pieces if p.layer == "Metal1" and p.length],
-        }
+        self.costs = {name: [] for name in COSTS}
+        for p in frame.pieces:
+            term = cost_term(p)
+            if term:
+                self.costs[term[0]].append((self.used[p.index], term[1]))
         self._net_costs = {}
 
     def false(self):
@@ -577,15 +586,10 @@ class RoutingModel:
             f, used = self.frame, self.used
             costs = {name: [] for name in COSTS}
             for p in f.pieces:
-                if p.kind == "cut":
-                    name, weight = "via", 1
-                elif p.length and p.layer in ("Metal1", "Metal2"):
-                    name, weight = p.layer.lower(), p.length
-                else:
-                    continue
+                term = cost_term(p)
                 carrier = self.carries(p, net)
-                if z3.is_false(carrier):
+                if term is None or z3.is_false(carrier):
                     continue
-                costs[name].append((self.t.conj([used[p.index], carrier]), weight))
+                costs[term[0]].append((self.t.conj([used[p.index], carrier]), term[1]))
             self._net_costs[net] = costs
         return self._net_costs[net]

@@ -16,16 +16,20 @@ def metal2_half(rules):
     return max(dbu(rules.value("M2.a")) // 2, dbu(rules.value("V1.a")) // 2 + dbu(rules.value("M2.c")))
 
 
+def metal2_end(rules):
+    """Half length of Metal2 that encloses a Via1 with its end caps."""
+    return dbu(rules.value("V1.a")) // 2 + dbu(rules.value("M2.c1"))
+
+
 def stretch_size(template, rules):
     """Width and length of the Metal2 that a block router's Via1 on a pin needs around it: wide enough to hold
     the Via1 and a stacked Via2, and long enough for M2.d."""
-    width = max(dbu(rules.value("M2.a")), dbu(rules.value("V1.a")) + 2 * dbu(rules.value("M2.c")),
-                dbu(rules.value("V2.a")) + 2 * dbu(rules.value("V2.c")))
+    width = max(2 * metal2_half(rules), dbu(rules.value("V2.a")) + 2 * dbu(rules.value("V2.c")))
     area = dbu(1) ** 2 * rules.value("M2.d")
     length = -(-round(area) // width)
     grid = dbu(template.grid)
     length = -(-length // grid) * grid
-    ends = dbu(rules.value("V1.a")) + 2 * dbu(rules.value("M2.c1"))
+    ends = 2 * metal2_end(rules)
     stacked = dbu(rules.value("V2.a")) + 2 * dbu(rules.value("V2.c1"))
     return width, max(length, ends, stacked)
 
@@ -42,7 +46,7 @@ def stretches(x, y, template, rules):
     """The stretches of the Metal2 track at x that hold a Via1 landing at y: centred on it, or with the landing
     at either end, each inside the band."""
     width, length = stretch_size(template, rules)
-    end = dbu(rules.value("V1.a")) // 2 + dbu(rules.value("M2.c1"))
+    end = metal2_end(rules)
     low, high = stretch_band(template, rules)
     found = []
     for bottom in (y - length // 2, y - end, y + end - length):
@@ -106,7 +110,7 @@ def stretch_faults(cell, port, x, y, template, rules):
     width, _ = stretch_size(template, rules)
     half = width // 2
     x1, y1, x2, y2 = stretch
-    end = dbu(rules.value("V1.a")) // 2 + dbu(rules.value("M2.c1"))
+    end = metal2_end(rules)
     low, high = stretch_band(template, rules)
     if (x1, x2) != (x - half, x + half):
         faults.append(f"{port}: its stretch does not lie on the Metal2 track at x = {x}")

@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 import z3
 
 from slat.frame import SUPPLIES, Frame, RouteError, near_pairs, rect_distance, union_area
-from slat.model import COSTS, RoutingModel
+from slat.model import COSTS, RoutingModel, cost_term
 
 SOLVER = f"z3 {z3.get_version_string()}"
 ROUNDS = 200        # island rounds in one query
@@ -28,13 +28,9 @@ class Routing:
         """The net's own (via, metal2, metal1) cost, in the order it is minimised."""
         cost = dict.fromkeys(COSTS, 0)
         for index, owner in self.nets.items():
-            piece = frame.pieces[index]
-            if owner != net:
-                continue
-            if piece.kind == "cut":
-                cost["via"] += 1
-            elif piece.length and piece.layer in ("Metal1", "Metal2"):
-                cost[piece.layer.lower()] += piece.length
+            term = cost_term(frame.pieces[index])
+            if owner == net and term:
+                cost[term[0]] += term[1]
         return tuple(cost[name] for name in COSTS)
 
 

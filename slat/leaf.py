@@ -109,8 +109,8 @@ def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, 
     def route(placement):
         number = placement.number
         frame = Frame(placement, circuit, template, rules)
-        router = timed(f"model of placement {number}", lambda: Router(frame, seed=seed, rlimit=rlimit))
-        routing = timed(f"queries of placement {number}", router.route)
+        router = Router(frame, seed=seed, rlimit=rlimit)
+        routing = router.route()
         print(f"{circuit.name}: placement {number}: model {router.build_seconds:.1f} s, "
               f"solver {router.solve_seconds:.1f} s", flush=True)
         for step, bound, answer, count, meaning in router.records:

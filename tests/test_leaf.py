@@ -84,6 +84,24 @@ def test_width_loop_takes_the_least_width_in_either_order():
         assert (width, routed) == (5, "narrow")
 
 
+def test_width_loop_stops_at_its_top_width():
+    """A forced placement that does not route leaves its width with nothing to place, and the loop stops
+    there undecided instead of widening the cell."""
+    from types import SimpleNamespace as Placement
+    offered = []
+
+    def place(width, number):
+        if offered:
+            return None, "INFEASIBLE", 0
+        offered.append(width)
+        return Placement(width_sites=width, number=number), "OPTIMAL", 0
+
+    with pytest.raises(leaf.LeafError, match="top width of 17 sites"):
+        leaf.width_loop(17, place, lambda p: None, lambda p: None, lambda width: None, lambda *row: None, 8, "case",
+                        top=17)
+    assert offered == [17]
+
+
 def test_width_loop_stops_undecided_at_its_count():
     def place(width, number):
         return type("Placement", (), {"number": number, "width_sites": width})(), "OPTIMAL", 0

@@ -57,6 +57,8 @@ class Frame:
     contact_nodes: set = field(default_factory=set)
     accesses: list = field(default_factory=list)
     stretches: dict = field(default_factory=dict)   # (Metal2 track x, Metal1 track) -> candidate Metal2 rects
+    region: tuple = None    # a window's x range, its first and last gate, placement coordinates; None for a cell
+    outside: set = field(default_factory=set)       # nets of a window with a contact or gate outside its region
 
     def __post_init__(self):
         t, r = self.template, self.rules
@@ -83,6 +85,9 @@ class Frame:
         self.width = self.placement.width
         self.packed = self.placement.slots[-1].x + Spacing.from_rules(t, r).edge
         self.slack = self.width - self.packed
+        if self.region is not None:
+            # a window has no cell edges, no offset and no pins: it stands for its run in every placement
+            self.slack = 0
         if self.slack < 0:
             raise RouteError(f"{self.circuit.name}: placement {self.placement.number} needs {self.packed} dbu, "
                              f"more than the cell's {self.width}")
@@ -106,9 +111,33 @@ class Frame:
         self.half_height[self.gate_track] = max(self.half_height[self.gate_track], self.pad_half[1])
         self._check_via_tracks()
         self._junctions()
+        if self.region is not None:
+            self._cut_down()
         self._columns()
         self._pieces()
-        self._accesses()
+        if self.region is None:
+            self._accesses()
+
+    def _cut_down(self):
+        """A window keeps the gates and contacts between its outer gates, and names the nets that have one
+        outside; the contacts of its outer junctions lie outside and are not drawn."""
+        low, high = self.region
+        for slot in self.placement.slots:
+            if not low <= slot.x <= high:
+                self.outside.add(slot.gate)
+                for kind in slot.devices:
+                    self.outside.update(slot.terminals(kind))
+        for junction in self.junctions:
+            if not low <= junction.x <= high:
+                self.outside.add(junction.net)
+        self.junctions = [j for j in self.junctions if low <= j.x <= high]
+
+    def inside(self, x):
+        return self.region is None or self.region[0] <= x <= self.region[1]
+
+    def boundary(self, column):
+        """The column is an outer gate column of a window, where a net may leave its region."""
+        return self.region is not None and self.columns[column] in self.region
 
     def y(self, track):
         return track * self.pitch
@@ -192,15 +221,17 @@ class Frame:
         while x - self.wire_half >= keep - self.slack:
             xs.add(x)
             x -= step
-        self.columns = sorted(xs)
+        # a window keeps the columns of its region, which no column outside it moves
+        self.columns = sorted(x for x in xs if self.inside(x))
         index = {x: c for c, x in enumerate(self.columns)}
         for j in self.junctions:
             for k in j.tracks:
                 self._fix(index[j.x], k, j.net)
                 self.contact_nodes.add((index[j.x], k))
         for slot in self.placement.slots:
-            self._fix(index[slot.x], self.gate_track, slot.gate)
-            self.contact_nodes.add((index[slot.x], self.gate_track))
+            if self.inside(slot.x):
+                self._fix(index[slot.x], self.gate_track, slot.gate)
+                self.contact_nodes.add((index[slot.x], self.gate_track))
 
     def _fix(self, column, track, net):
         if self.fixed.get((column, track), net) != net:
@@ -303,6 +334,9 @@ class Frame:
                 edges = hedges if dk == 0 else vedges
                 nxt = (at[0] + dc, at[1] + dk)
                 if key not in edges or nxt not in nodes:
+                    # at a window's outer gate column the wire may go on outside, where nothing is modelled
+                    if dk == 0 and self.boundary(at[0]):
+                        ways.append([piece.index for piece in chain])
                     break
                 chain.append(edges[key])
                 rects += [edges[key].rect, nodes[nxt].rect]

@@ -13,12 +13,15 @@ from slat.netlist import NetlistError, read_cdl
 from slat.place import SOLVER as CPSAT, PlaceError, Placer
 from slat.route import COSTS, SOLVER as Z3, Frame, RouteError, Router
 from slat.tech import ROOT, TechError, load_rules, load_template
+from slat.window import WindowLimit, Windows, describe
 
 SEED = 1
-CONFLICTS = 200_000     # CP-SAT conflicts for one placement query
-RLIMIT = 1_000_000_000  # z3 resource count for one routing query
-PLACEMENTS = 64         # placements routed in all, over every width
-FIELDS = ("step", "width_sites", "placement", "bound", "answer", "count", "seed", "solver", "meaning")
+CONFLICTS = 200_000     # CP-SAT conflicts for one placement query that backs a claim
+ORDERING = 5_000        # CP-SAT conflicts for the search that picks the next placement, a witness only
+RLIMIT = 1_000_000_000  # z3 resource count for one routing or window query
+PLACEMENTS = 64         # placements routed whole, over every width
+WINDOWS = 1_000         # window queries, over every width
+FIELDS = ("step", "width_sites", "placement", "run", "bound", "answer", "count", "seed", "solver", "meaning")
 
 
 class LeafError(Exception):
@@ -45,7 +48,7 @@ def generate(name, root=ROOT, out=None, cells=None, seed=None, rlimit=None, conf
         cell = draw.tap(name, template, rules)
         klass = "CORE WELLTAP"
         records.append(dict(step="drawing", width_sites=cell.width // int(round(template["site.width"] * 1000)),
-                            placement="", bound="", answer="fixed", count=0, seed="", solver="",
+                            placement="", run="", bound="", answer="fixed", count=0, seed="", solver="",
                             meaning="tap drawn from the rule table, no solver"))
     else:
         cell = place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, forced)
@@ -76,8 +79,8 @@ def read_case(path):
 
 
 def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, forced=None):
-    def record(step, width, number, bound, answer, count, solver, meaning):
-        records.append(dict(step=step, width_sites=width, placement=number, bound=bound, answer=answer,
+    def record(step, width, number, bound, answer, count, solver, meaning, run=""):
+        records.append(dict(step=step, width_sites=width, placement=number, run=run, bound=bound, answer=answer,
                             count=count, seed=seed, solver=solver, meaning=meaning))
 
     def timed(what, call):
@@ -104,7 +107,26 @@ def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, 
         record("placement", least - 1, "", "", answer, count, CPSAT, f"width {least - 1} has no placement")
 
     def place(width, number):
-        return timed(f"placement {number} at {width} sites", lambda: placer.solve(width, number))
+        placement, answer, count, measure = timed(f"placement {number} at {width} sites",
+                                                  lambda: placer.witness(width, number, ORDERING))
+        if placement is None:
+            record("placement", width, "", "", answer, count, CPSAT,
+                   f"width {width} has no placement left that might route")
+        else:
+            passing, span = measure
+            least = "proved least" if answer == "OPTIMAL" else "not proved least"
+            record("placement", width, number, "", answer, count, CPSAT,
+                   f"placement {number}, {passing} nets passing one gap at most, total span {span}; an order for "
+                   f"the router, {least}")
+        return placement
+
+    def check(placement):
+        return timed(f"windows of placement {placement.number}", lambda: windows.check(placement, "window"))
+
+    def window_record(step, placement, run, answer, count, meaning):
+        record(step, placement.width_sites, placement.number, "", answer, count, Z3, meaning, run=describe(run))
+
+    windows = Windows(placer, circuit, template, rules, seed, rlimit, WINDOWS, window_record)
 
     def route(placement):
         number = placement.number
@@ -117,38 +139,37 @@ def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, 
             record(step, placement.width_sites, number, bound, answer, count, Z3 if count != "" else "", meaning)
         return (frame, routing) if routing is not None else None
 
-    def new_width(width):
-        nonlocal placer
-        placer = Placer(circuit, template, rules, seed=seed, conflicts=conflicts, **order)
-
-    width, (frame, routing) = width_loop(least, place, route, lambda p: placer.cut(p), new_width, record,
-                                         PLACEMENTS, circuit.name, top)
+    width, (frame, routing) = width_loop(least, place, check, route, placer.cut, placer.new_width, PLACEMENTS,
+                                         circuit.name, top)
     costs = ", ".join(f"{name} {routing.cost[name]}" for name in COSTS)
     record("result", width, frame.placement.number, "", "routed", "", "",
            f"{width} sites, {width * template['site.width'] * template['height']:.4f} um2, cost {costs}")
     return draw.leaf(frame, routing)
 
 
-def width_loop(least, place, route, cut, new_width, record, limit, name, top=None):
-    """Route at the least width whose placements are not all unroutable; every narrower width is proved."""
+def width_loop(least, place, check, route, cut, new_width, limit, name, top=None):
+    """Route at the least width whose placements are not all unroutable; every narrower width is proved. Each
+    placement's windows are checked first, and a placement whose window is unsat is cut with its run; only a
+    placement whose windows all route is routed whole, and cut with its orbit when that fails."""
     width = least
     number = 0
+    routed_whole = 0
     while True:
-        placement, answer, count = place(width, number + 1)
+        placement = place(width, number + 1)
         if placement is None:
-            record("placement", width, "", "", answer, count, CPSAT,
-                   f"width {width} has no placement left that might route")
             if top is not None and width >= top:
                 raise LeafError(f"{name}: undecided, no placement routes at the top width of {top} sites")
             width += 1
             new_width(width)
             continue
         number += 1
-        record("placement", width, number, "", answer, count, CPSAT, f"placement {number}")
+        if check(placement):
+            continue
         routed = route(placement)
         if routed is not None:
             return width, routed
-        if number >= limit:
+        routed_whole += 1
+        if routed_whole >= limit:
             raise LeafError(f"{name}: undecided, {limit} placements were unroutable and width {width} is not "
                             f"exhausted")
         cut(placement)
@@ -184,7 +205,8 @@ def main(argv=None):
             parser.error("a cell name, --case or --site")
         else:
             cell, records = generate(args.name, out=args.out)
-    except (LeafError, NetlistError, PlaceError, RouteError, TechError, draw.DrawError, lef.LefError) as error:
+    except (LeafError, NetlistError, PlaceError, RouteError, TechError, WindowLimit, draw.DrawError,
+            lef.LefError) as error:
         print(f"slat.leaf: {error}", file=sys.stderr)
         return 1
     print(f"{cell.name}: {cell.width / 1000:.2f} x {cell.height / 1000:.2f} um, {len(records)} solver records")

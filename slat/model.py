@@ -12,6 +12,7 @@ from slat.place import dbu
 COSTS = ("via", "metal2", "metal1")   # minimised in this order
 WINDOW = 0.96       # um a net may reach past its outermost contact or gate
 RAIL = "rail"       # the source point of a supply net's commodities
+OUTSIDE = "outside" # a window's virtual node: the rest of a net beyond its region
 
 
 def cost_term(piece):
@@ -120,7 +121,7 @@ class RoutingModel:
         self.signals = [n for n in self.nets if n not in SUPPLIES]
         self.port_nets = sorted(n for n in circuit.ports if n not in SUPPLIES)
         for net in self.port_nets:
-            if net not in frame.fixed.values():
+            if net not in frame.fixed.values() and frame.region is None:
                 raise RouteError(f"{circuit.name}: port {net} reaches no device")
         self.used = {p.index: z3.Bool(f"u{p.index}", self.ctx) for p in frame.pieces}
         self._bounds, self._between, self._same, self._own = {}, {}, {}, {}
@@ -207,7 +208,9 @@ class RoutingModel:
 
     def windows(self):
         """The x range each net may take: its contacts and gates widened by WINDOW on both sides, the rails'
-        nets only their own contact columns, since they reach the rails straight down or up."""
+        nets only their own contact columns, since they reach the rails straight down or up. In a window, a net
+        with a contact or gate outside its region has no window, and self.open names every net that may leave
+        the region: those and the nets whose window reaches past an outer gate."""
         f = self.frame
         spans = {}
         for (c, k), net in f.fixed.items():
@@ -219,6 +222,13 @@ class RoutingModel:
         for net in self.nets:
             low, high = spans.get(net, (0, -1))
             windows[net] = (low, high) if net in SUPPLIES else (low - margin, high + margin)
+        self.open = set()
+        if f.region is not None:
+            for net in self.nets:
+                if net in f.outside:
+                    windows[net] = (f.region[0], f.region[1])
+                if net in f.outside or windows[net][0] < f.region[0] or windows[net][1] > f.region[1]:
+                    self.open.add(net)
         return windows
 
     def carries(self, piece, net):
@@ -275,6 +285,8 @@ class RoutingModel:
 
     def _edges(self):
         f = self.frame
+        if f.region is not None:
+            return
         keep = {"Metal1": f.space // 2, "Via1": f.via_space // 2, "Metal2": f.metal2_space // 2}
         for p in f.pieces:
             x1, _, x2, _ = p.rect
@@ -388,6 +400,10 @@ class RoutingModel:
     def _access(self):
         f, used, t = self.frame, self.used, self.t
         self.choose = []
+        self.crossing, self.reserve = {}, {}
+        if f.region is not None:
+            # a window's pins may be reached outside its region, so it reserves nothing
+            return
         by_net, by_track, crossing = {}, {}, {}
         for number, access in enumerate(f.accesses):
             var = z3.Bool(f"a{number}", self.ctx)
@@ -407,7 +423,6 @@ class RoutingModel:
 
         # each crossing in use reserves one of its stretches
         self.crossing = {key: {net: t.disj(vars_) for net, vars_ in nets.items()} for key, nets in crossing.items()}
-        self.reserve = {}
         for (xt, k), owners in sorted(self.crossing.items()):
             reserves = [z3.Bool(f"r{xt}_{k}_{s}", self.ctx) for s in range(len(f.stretches[xt, k]))]
             self.reserve[xt, k] = reserves
@@ -458,7 +473,8 @@ class RoutingModel:
         least = int(dbu(1) ** 2 * f.rules.value("M1.d"))
         for net in self.signals:
             fixed = [p.rect for p in f.node.values() if p.net == net]
-            if not fixed or union_area(fixed) >= least:
+            # a net that may leave a window's region may have its area outside
+            if not fixed or union_area(fixed) >= least or net in self.open:
                 continue
             self.constraints.append(self.t.weighted_at_least(self._area_terms(net), least))
 
@@ -505,18 +521,37 @@ class RoutingModel:
         self.commodities = 0
         for net in self.nets:
             terminals = self.terminals.get(net, [])
+            arcs = self._arcs(net)
             if net in SUPPLIES:
                 source, sinks = RAIL, list(terminals)
+            elif net in f.outside:
+                # every contact in a window reaches the region's edge, where the net goes on to the rest of it
+                source, sinks = OUTSIDE, list(terminals)
             else:
                 if not terminals:
                     continue
                 source, sinks = terminals[0], terminals[1:]
-            arcs = self._arcs(net)
+                if net in self.open:
+                    # a net that may leave the region and come back: each contact reaches the first or the edge
+                    arcs.append((None, OUTSIDE, source))
+                    source = OUTSIDE
+            if net in self.open:
+                arcs += [(None, source, point) for point in self.edge_points(net)]
             for sink in sinks:
                 self._commodity(net, arcs, source, sink, {})
-            if net in self.port_nets:
+            if net in self.port_nets and f.region is None:
                 flags = {point: self.t.disj(vars_) for point, vars_ in sinks_at[net].items()}
                 self._commodity(net, arcs, source, None, flags)
+
+    def edge_points(self, net):
+        """A window's grid points on its outer gate columns that may hold net, on both metals."""
+        f = self.frame
+        points = []
+        for layer, table in (("Metal1", self.net1), ("Metal2", self.net2)):
+            for key, bools in sorted(table.items()):
+                if f.boundary(key[0]) and net in bools:
+                    points.append((layer, key))
+        return points
 
     def _arcs(self, net):
         """Directed arcs (piece index, from, to) along the links that net may use; a rail only sends."""
@@ -544,8 +579,14 @@ class RoutingModel:
             if b == source or a == sink:
                 continue
             flow = z3.Bool(f"f{number}_{arc}", self.ctx)
-            carrier = self.true() if a == RAIL else self.point_net(a, net)
-            self.constraints.append(t.implies(flow, t.conj([self.used[i], carrier])))
+            if i is None:
+                # an arc from a window's outside: free, onto a point that holds the net
+                held = self.point_net(b, net) if b not in (source, None) else None
+                carrier = self.true() if b in (source, None) else (self.false() if held is None else held)
+                self.constraints.append(t.implies(flow, carrier))
+            else:
+                carrier = self.true() if a == RAIL else self.point_net(a, net)
+                self.constraints.append(t.implies(flow, t.conj([self.used[i], carrier])))
             out.setdefault(a, []).append(flow)
             into.setdefault(b, []).append(flow)
         # a crossing at the source itself needs no flow

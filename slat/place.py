@@ -7,6 +7,8 @@ import networkx
 import ortools
 from ortools.sat.python import cp_model
 
+from slat.netlist import SUPPLIES
+
 DBU = 1000  # database units per um
 SOLVER = f"ortools {ortools.__version__}"
 KINDS = ("n", "p")
@@ -105,6 +107,24 @@ def contact_nets(circuit):
     return {net for net, n in count.items() if n > 2 or net in circuit.ports}
 
 
+def signal_terminals(circuit):
+    """Each signal net that reaches two devices or more, with the names of those devices in netlist order."""
+    terminals = {}
+    for device in circuit.devices:
+        for net in dict.fromkeys((device.drain, device.source, device.gate)):
+            if net not in SUPPLIES:
+                terminals.setdefault(net, []).append(device.name)
+    return {net: names for net, names in sorted(terminals.items()) if len(names) > 1}
+
+
+def least_span(devices):
+    """Gaps a net with terminals on these devices must pass: one fewer than its devices in the fuller row."""
+    count = {}
+    for device in devices:
+        count[device.kind] = count.get(device.kind, 0) + 1
+    return max(count.values()) - 1
+
+
 def diffusion_graph(devices):
     """Multigraph of one row: nets as nodes, each device an edge between its drain and source."""
     graph = networkx.MultiGraph()
@@ -154,9 +174,11 @@ class Placer:
         self.site = dbu(template["site.width"])
         self.seed = seed
         self.conflicts = conflicts
-        self.cuts = []
+        self.cuts = []          # placements cut at the present width with their orbits
+        self.run_cuts = []      # runs of columns cut wherever they appear, at every width
         self.contacted = contact_nets(circuit)
         self.devices = {d.name: d for d in circuit.devices}
+        self.terminals = signal_terminals(circuit)
         self.rows = {kind: [d for d in circuit.devices if d.kind == kind] for kind in KINDS}
 
         # CANDIDATE COLUMNS
@@ -205,7 +227,7 @@ class Placer:
 
     # MODEL
 
-    def _model(self, width_sites=None, minimise=False):
+    def _model(self, width_sites=None, minimise=False, ordered=False):
         sp = self.spacing
         model = cp_model.CpModel()
         nodes = range(1, len(self.columns) + 1)   # node 0 is the dummy that closes the circuit
@@ -237,6 +259,24 @@ class Placer:
         model.AddExactlyOne(first.values())
         for c in nodes:
             model.Add(first[c] <= present[c])
+
+        # POSITIONS of the columns and devices, counted from 0 at the left, made only where a rule reads them
+        position, places = {}, {}
+
+        def place(name):
+            if not position:
+                for c in nodes:
+                    position[c] = model.NewIntVar(0, len(nodes) - 1, f"position_{c}")
+                for (a, b), literal in arc.items():
+                    if a == 0:
+                        model.Add(position[b] == 0).OnlyEnforceIf(literal)
+                    elif b != 0:
+                        model.Add(position[b] == position[a] + 1).OnlyEnforceIf(literal)
+            if name not in places:
+                places[name] = model.NewIntVar(0, len(nodes) - 1, f"place_{name}")
+                for c in containing[name]:
+                    model.Add(places[name] == position[c]).OnlyEnforceIf(present[c])
+            return places[name]
 
         # ADJACENT DEVICES
         adjacent = {}
@@ -373,14 +413,19 @@ class Placer:
                 for name, literal in flip.items():
                     model.Add(literal == int(name in self.flipped))
         else:
-            self._symmetry(model, arc, present, containing)
+            self._symmetry(model, arc, place)
+
+        if ordered:
+            self._ordering(model, place)
 
         # CUTS
         for key in self.cuts:
             model.AddBoolOr([literal.Not() for literal in self._literals(key, arc, flip)])
+        for run in self.run_cuts:
+            model.AddBoolOr([literal.Not() for literal in self._literals(run, arc, flip, ends=False)])
         return Model(model, arc, flip, sites)
 
-    def _symmetry(self, model, arc, present, containing):
+    def _symmetry(self, model, arc, place):
         nodes = range(1, len(self.columns) + 1)
 
         # MIRROR: the first column's key is at most the last one's, and equal keys keep both
@@ -388,28 +433,48 @@ class Placer:
                   <= sum(self.column_key[c] * arc[c, 0] for c in nodes))
 
         # SWAPS: interchangeable devices lie left to right in netlist order
-        classes = [members for members in self.classes if len(members) > 1]
-        if not classes:
-            return
-        position = {c: model.NewIntVar(0, len(nodes) - 1, f"position_{c}") for c in nodes}
-        for (a, b), literal in arc.items():
-            if a == 0:
-                model.Add(position[b] == 0).OnlyEnforceIf(literal)
-            elif b != 0:
-                model.Add(position[b] == position[a] + 1).OnlyEnforceIf(literal)
-        for members in classes:
-            places = []
-            for device in members:
-                place = model.NewIntVar(0, len(nodes) - 1, f"place_{device.name}")
-                for c in containing[device.name]:
-                    model.Add(place == position[c]).OnlyEnforceIf(present[c])
-                places.append(place)
-            for before, after in zip(places, places[1:]):
+        for members in self.classes:
+            ordered = [place(device.name) for device in members] if len(members) > 1 else []
+            for before, after in zip(ordered, ordered[1:]):
                 model.Add(before < after)
 
-    def _literals(self, key, arc, flip):
-        """The arc and flip literals that are all true in this placement and in no other."""
-        nodes = [0] + [self.column_index[self._key_column(entry)] for entry in key] + [0]
+    def _ordering(self, model, place):
+        """The measure that orders the placements for the router: the largest number of signal nets that pass one
+        gap between columns, then their total span, both minimised. A net passes a gap when it has a terminal on
+        either side of it; its span is the number of gaps it passes."""
+        gaps = range(len(self.devices) - 1)
+        before = {}
+        for name in self.devices:
+            for g in gaps:
+                literal = model.NewBoolVar(f"before_{name}_{g}")
+                model.Add(place(name) <= g).OnlyEnforceIf(literal)
+                model.Add(place(name) > g).OnlyEnforceIf(literal.Not())
+                before[name, g] = literal
+        passing = {}
+        for net, names in self.terminals.items():
+            for g in gaps:
+                left, right = model.NewBoolVar(f"left_{net}_{g}"), model.NewBoolVar(f"right_{net}_{g}")
+                for name in names:
+                    model.AddImplication(before[name, g], left)
+                    model.AddImplication(before[name, g].Not(), right)
+                passing[net, g] = model.NewBoolVar(f"passing_{net}_{g}")
+                model.AddBoolOr([left.Not(), right.Not(), passing[net, g]])
+            # a column holds one device of each row, so a net spans at least as many gaps as its devices in one
+            # row less one
+            model.Add(sum(passing[net, g] for g in gaps) >= least_span(self.devices[name] for name in names))
+        worst = model.NewIntVar(0, len(self.terminals), "worst")
+        for g in gaps:
+            model.Add(worst >= sum(passing[net, g] for net in self.terminals))
+        span = sum(passing.values())
+        model.Minimize(worst * (len(passing) + 1) + span)
+        self.measure = dict(worst=worst, passing=passing)
+
+    def _literals(self, key, arc, flip, ends=True):
+        """The arc and flip literals that are all true in this placement and in no other, or with ends False in
+        every placement that holds key as a run of consecutive columns."""
+        nodes = [self.column_index[self._key_column(entry)] for entry in key]
+        if ends:
+            nodes = [0] + nodes + [0]
         literals = [arc[a, b] for a, b in zip(nodes, nodes[1:])]
         for entry in key:
             for device in entry:
@@ -424,12 +489,12 @@ class Placer:
 
     # QUERIES
 
-    def _solve(self, model, root=False):
+    def _solve(self, model, root=False, conflicts=None):
         solver = cp_model.CpSolver()
         parameters = solver.parameters
         parameters.num_workers = 1
         parameters.random_seed = self.seed
-        parameters.max_number_of_conflicts = self.conflicts
+        parameters.max_number_of_conflicts = self.conflicts if conflicts is None else conflicts
         parameters.search_branching = cp_model.FIXED_SEARCH
         # Every linear row enters the root LP at once, because rows added lazily leave the root bound weak.
         # Probing the arc literals and vivifying clauses cost most of the time on the mirror adder and
@@ -475,6 +540,34 @@ class Placer:
         if name == "INFEASIBLE":
             return None, name, conflicts
         return self.build(self._key(solver, built), width_sites, number), name, conflicts
+
+    def witness(self, width_sites, number, conflicts):
+        """The placement of this width, among those no cut excludes, that the ordering search finds best within
+        its own conflict count: fewest signal nets passing one gap, then least total span. It is a witness that
+        the width has a placement, not a proof that its measure is least. INFEASIBLE is decided and returns
+        None; an answer with no placement falls back to solve(). Returns the placement, the answer, the
+        conflicts and the placement's (passing, span)."""
+        built = self._model(width_sites=width_sites, ordered=True)
+        solver, name = self._solve(built.model, conflicts=conflicts)
+        used = int(solver.NumConflicts())
+        if name == "INFEASIBLE":
+            return None, name, used, None
+        if name not in ("OPTIMAL", "FEASIBLE"):
+            placement, name, more = self.solve(width_sites, number)
+            return placement, name, used + more, placement and measure(placement.key, self.terminals)
+        placement = self.build(self._key(solver, built), width_sites, number)
+        return placement, name, used, measure(placement.key, self.terminals)
+
+    def cut_run(self, run, mirrored=True):
+        """Exclude every placement that holds this run of columns, or with mirrored its mirror image, at every
+        width."""
+        for image in (run, mirror(run)) if mirrored else (run,):
+            if image not in self.run_cuts:
+                self.run_cuts.append(image)
+
+    def new_width(self):
+        """The orbit cuts hold at one width only; the run cuts are kept."""
+        self.cuts = []
 
     def _key(self, solver, built):
         following = {a: b for (a, b), literal in built.arc.items() if solver.Value(literal)}
@@ -575,6 +668,18 @@ class Placer:
                     span = left.x - before.x
                     pitch = max(pitch, sp.broken - span)
         return pitch
+
+
+def measure(key, terminals):
+    """(largest number of signal nets passing one gap between columns, their total span) of a placement key,
+    counted from the key alone: a net passes a gap when it has a device on either side of it."""
+    position = {device[0]: i for i, entry in enumerate(key) for device in entry if device}
+    passing = [0] * max(len(key) - 1, 0)
+    for names in terminals.values():
+        places = [position[name] for name in names]
+        for gap in range(min(places), max(places)):
+            passing[gap] += 1
+    return max(passing, default=0), sum(passing)
 
 
 def mirror(key):

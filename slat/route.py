@@ -182,14 +182,19 @@ class Router:
             by_net.setdefault(net_of[members[0]], []).append(members)
         terminals = {net: set(points) for net, points in m.terminals.items()}
         cuts = []
+        f = self.frame
         for net, islands in sorted(by_net.items()):
             supply = net in SUPPLIES
             for members in islands:
                 inside = set(members)
                 fixed = bool(inside & terminals.get(net, set()))
+                # in a window, an island of a net that may leave the region is done when it reaches the region's
+                # edge, and one of a net with a contact outside is done only then
+                if net in m.open and any(f.boundary(key[0]) for _, key in members):
+                    continue
                 if supply and inside & railed:
                     continue
-                if not supply and terminals.get(net, set()) <= inside:
+                if not supply and net not in f.outside and terminals.get(net, set()) <= inside:
                     continue
                 leaving = [self.used[i] for i, a, b in m.links if b is not None and (a in inside) != (b in inside)]
                 if supply:
@@ -203,6 +208,11 @@ class Router:
         return cuts
 
     # ROUTING AND IMPROVEMENT
+
+    def decide(self, step):
+        """Whether the frame routes at all, as one recorded query with no improvement: a window's check."""
+        answer, count, _ = self._check([], step)
+        return answer, count
 
     def route(self):
         """A routing improved net by net, or None when the placement is unroutable."""

@@ -86,8 +86,9 @@ class Frame:
         self.packed = self.placement.slots[-1].x + Spacing.from_rules(t, r).edge
         self.slack = self.width - self.packed
         if self.region is not None:
-            # a window has no cell edges, no offset and no pins: it stands for its run in every placement
-            self.slack = 0
+            # a window has no cell edges and stands for its run in every placement at every offset, so its
+            # offset takes the Metal2 tracks through every phase: one track pitch less one grid step
+            self.slack = dbu(t["metal2_tracks.pitch"]) - dbu(t.grid)
         if self.slack < 0:
             raise RouteError(f"{self.circuit.name}: placement {self.placement.number} needs {self.packed} dbu, "
                              f"more than the cell's {self.width}")
@@ -100,6 +101,12 @@ class Frame:
         self.spacing = Spacing.from_rules(t, r)
         self.contacted = contact_nets(self.circuit)
         self.metal2_tracks = [dbu(x) for x in t.metal2_x(self.width / dbu(1))]
+        if self.region is not None:
+            # tracks on either side of the region far enough that every phase of the offset keeps a stretch
+            pitch, first = dbu(t["metal2_tracks.pitch"]), dbu(t["metal2_tracks.offset"])
+            low, high = self.region[0] - 2 * pitch, self.region[1] + 2 * pitch
+            self.metal2_tracks = [first + pitch * k for k in range(low // pitch - 1, high // pitch + 2)
+                                  if low <= first + pitch * k <= high]
         # rails wider than the M1.e threshold would need the wide-metal space next to them
         self.rail_space = self.space
         if dbu(t["rails.width"]) > dbu(r.value("M1.e.width")):
@@ -115,8 +122,7 @@ class Frame:
             self._cut_down()
         self._columns()
         self._pieces()
-        if self.region is None:
-            self._accesses()
+        self._accesses()
 
     def _cut_down(self):
         """A window keeps the gates and contacts between its outer gates, and names the nets that have one

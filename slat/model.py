@@ -268,6 +268,9 @@ class RoutingModel:
 
         # METAL2 ENDS on a cut, and every cut has islands of the least area on both metals
         for (c, k), node in f.node2.items():
+            if f.boundary(c):
+                # on a window's outer gate column the Metal2 may go on outside the region
+                continue
             incident = [edges[key] for edges, key in ((f.hedge2, (c - 1, k)), (f.hedge2, (c, k)),
                                                       (f.vedge2, (c, k - 1)), (f.vedge2, (c, k))) if key in edges]
             end = t.at_most([used[p.index] for p in incident], 1)
@@ -401,9 +404,6 @@ class RoutingModel:
         f, used, t = self.frame, self.used, self.t
         self.choose = []
         self.crossing, self.reserve = {}, {}
-        if f.region is not None:
-            # a window's pins may be reached outside its region, so it reserves nothing
-            return
         by_net, by_track, crossing = {}, {}, {}
         for number, access in enumerate(f.accesses):
             var = z3.Bool(f"a{number}", self.ctx)
@@ -415,6 +415,14 @@ class RoutingModel:
             by_track.setdefault(access.track_x, []).append(var)
             crossing.setdefault((access.track_x, access.track), {}).setdefault(access.net, []).append(var)
         for net in self.port_nets:
+            if f.region is not None and net in self.open:
+                # a window's pin whose net may leave the region may cross outside it
+                self.constraints.append(t.at_most(by_net.get(net, []), 1))
+                continue
+            if not by_net.get(net) and f.region is not None:
+                # a window's pin held inside it that has no crossing there has none in any placement
+                self.constraints.append(self.false())
+                continue
             if not by_net.get(net):
                 raise RouteError(f"{f.circuit.name}: pin {net} has no access crossing on any Metal2 track")
             self.constraints.append(t.exactly(by_net[net], 1))
@@ -539,9 +547,9 @@ class RoutingModel:
                 arcs += [(None, source, point) for point in self.edge_points(net)]
             for sink in sinks:
                 self._commodity(net, arcs, source, sink, {})
-            if net in self.port_nets and f.region is None:
+            if net in self.port_nets and sinks_at.get(net):
                 flags = {point: self.t.disj(vars_) for point, vars_ in sinks_at[net].items()}
-                self._commodity(net, arcs, source, None, flags)
+                self._commodity(net, arcs, source, None, flags, optional=net in self.open)
 
     def edge_points(self, net):
         """A window's grid points on its outer gate columns that may hold net, on both metals."""
@@ -569,8 +577,9 @@ class RoutingModel:
             arcs.append((i, b, a))
         return arcs
 
-    def _commodity(self, net, arcs, source, sink, flags):
-        """One commodity from source to sink, or, with sink None, to whichever point flags marks."""
+    def _commodity(self, net, arcs, source, sink, flags, optional=False):
+        """One commodity from source to sink, or, with sink None, to whichever point flags marks; with optional,
+        no flow at all when no point is marked (a window's pin that may cross outside the region)."""
         t = self.t
         number = self.commodities
         self.commodities += 1
@@ -592,7 +601,11 @@ class RoutingModel:
         # a crossing at the source itself needs no flow
         leaving = out.get(source, [])
         one = t.exactly(leaving, 1)
-        if source in flags:
+        if optional:
+            marked = t.disj(list(flags.values()))
+            self.constraints.append(t.implies(marked, one))
+            self.constraints.append(t.implies(t.negate(marked), t.negate(t.disj(leaving))))
+        elif source in flags:
             self.constraints.append(t.implies(flags[source], t.negate(t.disj(leaving))))
             self.constraints.append(t.implies(t.negate(flags[source]), one))
         else:

@@ -49,20 +49,24 @@ def test_fanout_routes_its_second_placement(tmp_path):
     assert meanings[0] == "placement 1 unroutable" and meanings[1].startswith("placement 2 routable")
 
 
+def loop(least, place, route, cut=None, check=None, limit=8, top=None, widths=None):
+    """The width loop with stand-ins: no window is unsat unless check says so."""
+    return leaf.width_loop(least, place, check or (lambda p: False), route, cut or (lambda p: None),
+                           (widths.append if widths is not None else lambda width: None), limit, "case", top)
+
+
 def test_width_loop_routes_a_later_placement_at_the_same_width():
     """R4 with a stand-in router: the first placement at 5 sites is unroutable and the second routes, so the
     loop ends at 5 sites with the first one cut and the width never moved."""
     from types import SimpleNamespace as Placement
-    cut, rows_seen = [], []
+    cut, widths = [], []
 
     def place(width, number):
         left = [name for name in ("first", "second") if name not in cut]
-        return Placement(name=left[0], width_sites=width, number=number), "OPTIMAL", 0
+        return Placement(name=left[0], width_sites=width, number=number)
 
-    width, routed = leaf.width_loop(5, place, lambda p: p.name if p.name == "second" else None,
-                                    lambda p: cut.append(p.name), lambda width: rows_seen.append(width),
-                                    lambda *row: None, 8, "case")
-    assert (width, routed, cut, rows_seen) == (5, "second", ["first"], [])
+    width, routed = loop(5, place, lambda p: p.name if p.name == "second" else None, cut=cut.append, widths=widths)
+    assert (width, routed, cut, widths) == (5, "second", ["first"], [])
 
 
 def test_width_loop_takes_the_least_width_in_either_order():
@@ -74,41 +78,75 @@ def test_width_loop_takes_the_least_width_in_either_order():
 
         def place(width, number):
             left = [name for name in offered if name not in cut and widths[name] <= width]
-            if not left:
-                return None, "INFEASIBLE", 0
-            return Placement(name=left[0], width_sites=width, number=number), "OPTIMAL", 0
+            return Placement(name=left[0], width_sites=width, number=number) if left else None
 
-        records = []
-        width, routed = leaf.width_loop(5, place, lambda p: p.name, lambda p: cut.append(p.name),
-                                        lambda width: None, lambda *row: records.append(row), 8, "case")
+        width, routed = loop(5, place, lambda p: p.name, cut=cut.append)
         assert (width, routed) == (5, "narrow")
+
+
+def test_unsat_window_skips_the_whole_routing():
+    """A placement whose window check cuts it is never routed whole and gets no orbit cut; the next one is."""
+    from types import SimpleNamespace as Placement
+    windowed, routed_whole, cut = ["first"], [], []
+
+    def place(width, number):
+        left = [name for name in ("first", "second") if name not in windowed[1:] + cut]
+        return Placement(name=left[0] if number == 1 else "second", width_sites=width, number=number)
+
+    def check(placement):
+        if placement.name in windowed and placement.name not in windowed[1:]:
+            windowed.append(placement.name)
+            return True
+        return False
+
+    def route(placement):
+        routed_whole.append(placement.name)
+        return placement.name
+
+    width, routed = loop(5, place, route, cut=cut.append, check=check)
+    assert (width, routed, routed_whole, cut) == (5, "second", ["second"], [])
 
 
 def test_width_loop_stops_at_its_top_width():
     """A forced placement that does not route leaves its width with nothing to place, and the loop stops
-    there undecided instead of widening the cell."""
+    there undecided instead of widening the cell; at one width less than the top it goes on to the top."""
     from types import SimpleNamespace as Placement
-    offered = []
+    for least, top, routes_at in ((17, 17, None), (16, 17, 17)):
+        offered = []
 
-    def place(width, number):
-        if offered:
-            return None, "INFEASIBLE", 0
-        offered.append(width)
-        return Placement(width_sites=width, number=number), "OPTIMAL", 0
+        def place(width, number):
+            if width in offered:
+                return None
+            offered.append(width)
+            return Placement(width_sites=width, number=number)
 
-    with pytest.raises(leaf.LeafError, match="top width of 17 sites"):
-        leaf.width_loop(17, place, lambda p: None, lambda p: None, lambda width: None, lambda *row: None, 8, "case",
-                        top=17)
-    assert offered == [17]
+        def route(placement):
+            return "routed" if placement.width_sites == routes_at else None
+
+        if routes_at is None:
+            with pytest.raises(leaf.LeafError, match="top width of 17 sites"):
+                loop(least, place, route, top=top)
+            assert offered == [17]
+        else:
+            assert loop(least, place, route, top=top) == (17, "routed")
+            assert offered == [16, 17]
 
 
 def test_width_loop_stops_undecided_at_its_count():
-    def place(width, number):
-        return type("Placement", (), {"number": number, "width_sites": width})(), "OPTIMAL", 0
+    """With a count of 4 whole routings, a placement that routes at the 4th query is taken and one that would
+    route at the 5th is undecided."""
+    for routes_at, decided in ((4, True), (5, False)):
+        def place(width, number):
+            return type("Placement", (), {"number": number, "width_sites": width})()
 
-    with pytest.raises(leaf.LeafError, match="undecided"):
-        leaf.width_loop(3, place, lambda p: None, lambda p: None, lambda width: None, lambda *row: None, 4, "case")
+        def route(placement):
+            return "routed" if placement.number == routes_at else None
 
+        if decided:
+            assert loop(3, place, route, limit=4) == (3, "routed")
+        else:
+            with pytest.raises(leaf.LeafError, match="undecided, 4 placements"):
+                loop(3, place, route, limit=4)
 
 @pytest.mark.parametrize("name", BUILT)
 def test_rebuild_reproduces_record_and_lef(name, tmp_path):

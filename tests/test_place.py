@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from slat.netlist import read_cdl
-from slat.place import PlaceError, Placer, Spacing, contact_nets, diffusion_graph, least_runs
+from slat.place import PlaceError, Placer, Spacing, contact_nets, diffusion_graph, least_runs, measure
 from slat.tech import load_rules, load_template
 
 CASES = Path(__file__).parent / "cases" / "leaf"
@@ -266,3 +266,89 @@ def test_query_just_past_its_limit_is_undecided(tech):
     assert Placer(circuit, *tech, conflicts=needed + 1).least_width() == (least, answer, needed)
     with pytest.raises(PlaceError, match=f"UNKNOWN within {needed} conflicts"):
         Placer(circuit, *tech, conflicts=needed).least_width()
+
+
+# ORDERING THE PLACEMENTS FOR THE ROUTER
+
+def model_measure(placer, width):
+    """The ordering model's own (largest passing count, total span) at its optimum."""
+    built = placer._model(width_sites=width, ordered=True)
+    solver, name = placer._solve(built.model)
+    assert name == "OPTIMAL"
+    worst = solver.Value(placer.measure["worst"])
+    return worst, sum(solver.Value(literal) for literal in placer.measure["passing"].values())
+
+
+def forced(circuit, tech, key):
+    order = ["/".join(d[0] for d in entry if d) for entry in key]
+    flipped = [d[0] for entry in key for d in entry if d and d[1]]
+    return Placer(circuit, *tech, order=order, flipped=flipped)
+
+
+def test_measure_by_hand(tech):
+    """nand3 with its columns A, B, C: Y reaches all three columns and passes both gaps, n1 passes the first
+    and n2 the second, so 2 nets pass each gap and the span is 4. With B first, n2 runs from column 0 to 2:
+    3 nets pass the first gap (Y, n1, n2) and 2 the second, a span of 5."""
+    circuit = read_cdl(CASES / "nand3.cdl")
+    abc = ((("MN0", False), ("MP0", False)), (("MN1", False), ("MP1", False)), (("MN2", False), ("MP2", False)))
+    bac = ((("MN1", True), ("MP1", False)), (("MN0", True), ("MP0", False)), (("MN2", False), ("MP2", False)))
+    placer = Placer(circuit, *tech)
+    assert measure(abc, placer.terminals) == (2, 4)
+    assert measure(bac, placer.terminals) == (3, 5)
+    for key, counted in ((abc, (2, 4)), (bac, (3, 5))):
+        assert model_measure(forced(circuit, tech, key), 7) == counted
+
+
+def test_model_measure_equals_the_count_of_every_placement(tech):
+    """Every placement of nand3 at 6 sites, forced in turn: the model's optimum is the count of measure()."""
+    circuit = read_cdl(CASES / "nand3.cdl")
+    terminals = Placer(circuit, *tech).terminals
+    keys = every_placement(Enumerating(circuit, *tech), 6)
+    assert len({measure(key, terminals) for key in keys}) > 1
+    for key in keys:
+        assert model_measure(forced(circuit, tech, key), 6) == measure(key, terminals), key
+
+
+class Offering(Placer):
+    """Offers one placement to the ordering search as a hint, so that it is the first one found."""
+
+    offered = None
+
+    def _model(self, width_sites=None, minimise=False, ordered=False):
+        built = super()._model(width_sites, minimise, ordered)
+        if self.offered:
+            nodes = [0] + [self.column_index[self._key_column(entry)] for entry in self.offered] + [0]
+            chosen = set(zip(nodes, nodes[1:]))
+            for pair, literal in built.arc.items():
+                built.model.AddHint(literal, pair in chosen)
+            flips = {d[0]: d[1] for entry in self.offered for d in entry if d}
+            for name, literal in built.flip.items():
+                built.model.AddHint(literal, flips[name])
+        return built
+
+
+def test_lower_measure_comes_first_in_either_order(tech):
+    """Two nand3 placements of unequal measure, all others cut, each offered first in turn: the search hands
+    over the lower one both times."""
+    circuit = read_cdl(CASES / "nand3.cdl")
+    width = 6
+    keys = every_placement(Enumerating(circuit, *tech), width)
+    terminals = Placer(circuit, *tech).terminals
+    ranked = sorted(keys, key=lambda key: (measure(key, terminals), str(key)))
+    low, high = ranked[0], ranked[-1]
+    assert measure(low, terminals) < measure(high, terminals)
+    for offered in ((low, high), (high, low)):
+        placer = Offering(circuit, *tech)
+        placer.cuts = [key for key in keys if key not in (low, high)]
+        placer.offered = offered[0]
+        placement, answer, _, found = placer.witness(width, 1, 5000)
+        assert answer == "OPTIMAL" and placement.key == low and found == measure(low, terminals), offered
+
+
+def test_ordering_keeps_every_cut_and_says_infeasible(tech):
+    """With every placement of the width cut, the ordering search answers INFEASIBLE and returns none."""
+    circuit = read_cdl(CASES / "nand3.cdl")
+    keys = every_placement(Enumerating(circuit, *tech), 5)
+    placer = Placer(circuit, *tech)
+    placer.cuts = list(keys)
+    assert placer.witness(5, 1, 5000)[:2] == (None, "INFEASIBLE")

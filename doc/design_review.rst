@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The review of the generator change added G1 to G5 (Review of the generator change, sections G1 to G5), and the rows P1 to P3 are the three causes for which the first generator could not lay out either full adder. The review of the routing and width-loop change added V1 to V5 (Review of the routing and width-loop change, sections V1 to V5), of which the router change has taken V2 and V3, and D1 is a fault that the kit's DRC found in a routing of that change. D2 is a fault that the kit's DRC found at the row ends of the first pin-access run. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
+The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The review of the generator change added G1 to G5 (Review of the generator change, sections G1 to G5), and the rows P1 to P3 are the three causes for which the first generator could not lay out either full adder. The review of the routing and width-loop change added V1 to V5 (Review of the routing and width-loop change, sections V1 to V5), of which the router change has taken V2 and V3 and the width-loop change V1, V4 and the leaf part of V5, and D1 is a fault that the kit's DRC found in a routing of that change. D2 is a fault that the kit's DRC found at the row ends of the first pin-access run. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -117,6 +117,21 @@ The architecture was examined by a design review before any layout existed, and 
      - major
      - The cut removes the placement's whole orbit (its mirror and the swaps of interchangeable devices) and nothing else, on a model whose symmetry breaking keeps one member of each orbit.
      - tests/test_place.py (after a cut, exactly the orbit's feasible members are gone).
+   * - V1. A passing-net cap left the mirror adder with no placement.
+     - With at most 4 signal nets passing any gap the mirror adder has no placement at any width, since its least worst gap is 6; a cap of 5 was INFEASIBLE at 17 sites.
+     - blocker
+     - No measure is a constraint. An ordering search under its own conflict count hands the router the placement with the fewest nets passing one gap, then the least total span, then the fewest nets passing ties, and the record says that these were not proved least unless CP-SAT answered OPTIMAL. The loop has a top width only for a forced case; otherwise its counts of whole routings and window queries end it undecided.
+     - tests/test_place.py (the three measures of two nand3 placements counted by hand, and of every nand3 placement at 6 sites counted apart from the model, equal the model's optimum; two placements of unequal measure offered first in both orders give the lower one; with every placement cut the search answers INFEASIBLE); tests/test_leaf.py (the top width and the count of whole routings, each at and one past its limit). The mirror adder's loop run is in doc/generator.md.
+   * - V4. The window model was not a relaxation at the run's ends.
+     - A window ending at MN1/MP1 of the mirror adder drew n1's outer contact, which forbade co_n's legal turn beside it, so an unsat window could cut a routable placement.
+     - major
+     - The region runs from the run's first gate to its last, its outer junction contacts and everything outside are not drawn, every open net (a contact or gate outside, or a net window reaching past an outer gate) may reach a virtual node from the outer gate columns, and no area rule, Via1 area run or Metal2 end rule holds it there. Pins take every Metal2 track phase.
+     - tests/test_window.py (every window of two to four columns of each committed routing, the GDI adder's forced order included, accepts that routing cut down to its region; a window refuses the GDI routing less one Metal1 wire; a run draws the same window in two placements and its mirror the reflected one); tests/test_place.py (a run cut removes exactly the nand3 placements at 6 sites that hold the run or its mirror image). The first version of that test found a Metal2 end on an outer gate column held to need a Via1, which was dropped before any loop run.
+   * - V5. The CI budget did not hold (leaf part).
+     - One width loop is one process, the mirror loop a chain of about 20 minutes, and a search of all n(n-1)/2 windows at 22 s each would take 33 minutes per mirror placement.
+     - major
+     - Windows of two to four columns only, each distinct run checked once per cell, a count of 1,000 window queries and 64 whole routings, and the full adders kept out of ``make`` until their loops decide.
+     - The wall time that .ci/run prints for each step; the loop runs of both adders with their window and routing times in doc/generator.md. The longest leaf of CI is the tie; the adders' chain is the next issue's.
    * - V2. The cost descent asked queries that stay undecided.
      - On the GDI adder's routable order at 17 sites, Via1 bounds of 21 and 19 were undecided at 200,000,000, so a descent from the 22 Via1 found would stop the generator.
      - blocker

@@ -25,13 +25,11 @@ MACRO slat_inv_x1
     ANTENNADIFFAREA 0.6256 ;
     PORT
       LAYER Metal1 ;
-        RECT 0.290 0.330 0.550 0.510 ;
-        RECT 0.340 0.510 0.500 0.945 ;
-        RECT 0.500 0.735 1.190 0.945 ;
-        RECT 1.190 0.735 1.350 1.995 ;
-        RECT 0.500 1.995 1.350 2.205 ;
-        RECT 0.340 1.995 0.500 2.850 ;
-        RECT 0.290 2.850 0.550 3.030 ;
+        RECT 0.800 0.330 1.060 0.510 ;
+        RECT 0.850 0.510 1.010 1.365 ;
+        RECT 1.010 1.155 1.350 1.365 ;
+        RECT 1.190 1.365 1.350 2.850 ;
+        RECT 0.800 2.850 1.350 3.030 ;
     END
   END Y
   PIN VDD
@@ -40,8 +38,8 @@ MACRO slat_inv_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.800 2.850 1.060 3.030 ;
-        RECT 0.850 3.030 1.010 3.210 ;
+        RECT 0.290 2.850 0.550 3.030 ;
+        RECT 0.340 3.030 0.500 3.210 ;
         RECT 0.000 3.210 1.440 3.510 ;
     END
   END VDD
@@ -52,8 +50,8 @@ MACRO slat_inv_x1
     PORT
       LAYER Metal1 ;
         RECT 0.000 -0.150 1.440 0.150 ;
-        RECT 0.850 0.150 1.010 0.330 ;
-        RECT 0.800 0.330 1.060 0.510 ;
+        RECT 0.340 0.150 0.500 0.330 ;
+        RECT 0.290 0.330 0.550 0.510 ;
     END
   END VSS
 END slat_inv_x1

@@ -10,14 +10,14 @@ import yaml
 
 from slat import draw, lef
 from slat.netlist import NetlistError, read_cdl
-from slat.place import SOLVER as CPSAT, PlaceError, Placer
+from slat.place import MEASURE, SOLVER as CPSAT, PlaceError, Placer
 from slat.route import COSTS, SOLVER as Z3, Frame, RouteError, Router
 from slat.tech import ROOT, TechError, load_rules, load_template
 from slat.window import WindowLimit, Windows, describe
 
 SEED = 1
 CONFLICTS = 200_000     # CP-SAT conflicts for one placement query that backs a claim
-ORDERING = 5_000        # CP-SAT conflicts for the search that picks the next placement, a witness only
+ORDERING = 20_000       # CP-SAT conflicts for the search that picks the next placement, a witness only
 RLIMIT = 1_000_000_000  # z3 resource count for one routing or window query
 PLACEMENTS = 64         # placements routed whole, over every width
 WINDOWS = 1_000         # window queries, over every width
@@ -106,18 +106,20 @@ def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, 
             raise LeafError(f"{circuit.name}: CP-SAT placed at {least - 1} sites after proving {least} the least")
         record("placement", least - 1, "", "", answer, count, CPSAT, f"width {least - 1} has no placement")
 
+    started = {}
+
     def place(width, number):
+        started.setdefault(width, time.perf_counter())
         placement, answer, count, measure = timed(f"placement {number} at {width} sites",
                                                   lambda: placer.witness(width, number, ORDERING))
         if placement is None:
             record("placement", width, "", "", answer, count, CPSAT,
                    f"width {width} has no placement left that might route")
         else:
-            passing, span = measure
             least = "proved least" if answer == "OPTIMAL" else "not proved least"
+            values = ", ".join(f"{name} {measure[name]}" for name in MEASURE)
             record("placement", width, number, "", answer, count, CPSAT,
-                   f"placement {number}, {passing} nets passing one gap at most, total span {span}; an order for "
-                   f"the router, {least}")
+                   f"placement {number}, {values}; an order for the router, {least}")
         return placement
 
     def check(placement):
@@ -139,12 +141,34 @@ def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, 
             record(step, placement.width_sites, number, bound, answer, count, Z3 if count != "" else "", meaning)
         return (frame, routing) if routing is not None else None
 
-    width, (frame, routing) = width_loop(least, place, check, route, placer.cut, placer.new_width, PLACEMENTS,
-                                         circuit.name, top)
+    try:
+        width, (frame, routing) = width_loop(least, place, check, route, placer.cut, placer.new_width, PLACEMENTS,
+                                             circuit.name, top)
+    finally:
+        ends = sorted(started.values())[1:] + [time.perf_counter()]
+        seconds = {width: end - start for (width, start), end in zip(sorted(started.items()), ends)}
+        for line in summary(records, seconds):
+            print(f"{circuit.name}: {line}", flush=True)
     costs = ", ".join(f"{name} {routing.cost[name]}" for name in COSTS)
     record("result", width, frame.placement.number, "", "routed", "", "",
            f"{width} sites, {width * template['site.width'] * template['height']:.4f} um2, cost {costs}")
     return draw.leaf(frame, routing)
+
+
+def summary(records, seconds):
+    """One line per width of the loop: placements handed over, placements routed whole, windows checked and cut,
+    z3 queries and wall time."""
+    lines = []
+    for width in sorted(seconds):
+        rows = [r for r in records if r["width_sites"] == width]
+        placed = sum(1 for r in rows if r["step"] == "placement" and r["placement"] != "")
+        whole = sum(1 for r in rows if r["step"] == "routing")
+        windows = [r for r in rows if r["step"] == "window"]
+        cut = sum(1 for r in windows if r["answer"] == "unsat")
+        queries = sum(1 for r in rows if r["solver"] == Z3)
+        lines.append(f"width {width}: {placed} placements, {whole} routed whole, {len(windows)} windows checked, "
+                     f"{cut} cut, {queries} z3 queries, {seconds[width]:.0f} s")
+    return lines
 
 
 def width_loop(least, place, check, route, cut, new_width, limit, name, top=None):

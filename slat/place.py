@@ -12,6 +12,7 @@ from slat.netlist import SUPPLIES
 DBU = 1000  # database units per um
 SOLVER = f"ortools {ortools.__version__}"
 KINDS = ("n", "p")
+MEASURE = ("passing", "span", "ties")  # the ordering search's measures, the first minimised first
 
 
 class PlaceError(Exception):
@@ -416,7 +417,7 @@ class Placer:
             self._symmetry(model, arc, place)
 
         if ordered:
-            self._ordering(model, place)
+            self._ordering(model, place, present, column, side)
 
         # CUTS
         for key in self.cuts:
@@ -438,10 +439,13 @@ class Placer:
             for before, after in zip(ordered, ordered[1:]):
                 model.Add(before < after)
 
-    def _ordering(self, model, place):
-        """The measure that orders the placements for the router: the largest number of signal nets that pass one
-        gap between columns, then their total span, both minimised. A net passes a gap when it has a terminal on
-        either side of it; its span is the number of gaps it passes."""
+    def _ordering(self, model, place, present, column, side):
+        """The measure that orders the placements for the router, minimised in the order of MEASURE:
+        - passing, the largest number of signal nets that pass one gap between columns; a net passes a gap when
+          it has a terminal on either side of it;
+        - span, the number of gaps that the signal nets pass, summed over the nets;
+        - ties, the number of signal nets that pass a tie, summed over the ties; a tie is a side of a column
+          whose NMOS and PMOS have the same net there, so that its Metal1 runs across the cell."""
         gaps = range(len(self.devices) - 1)
         before = {}
         for name in self.devices:
@@ -465,9 +469,39 @@ class Placer:
         worst = model.NewIntVar(0, len(self.terminals), "worst")
         for g in gaps:
             model.Add(worst >= sum(passing[net, g] for net in self.terminals))
-        span = sum(passing.values())
-        model.Minimize(worst * (len(passing) + 1) + span)
-        self.measure = dict(worst=worst, passing=passing)
+
+        # TIES: a literal per candidate column, side and common net, and one per net that passes it
+        crossing = []
+        for c, devices in column.items():
+            if len(devices) < 2:
+                continue
+            n, p = devices["n"], devices["p"]
+            for net in sorted({n.drain, n.source} & {p.drain, p.source} - set(SUPPLIES)):
+                for right in (False, True):
+                    tie = model.NewBoolVar(f"tie_{c}_{net}_{int(right)}")
+                    model.Add(tie >= present[c] + side(n, net, right) + side(p, net, right) - 2)
+                    for other in self.terminals:
+                        if other == net:
+                            continue
+                        passes = model.NewBoolVar(f"passes_{c}_{net}_{int(right)}_{other}")
+                        for position in range(len(self.devices)):
+                            gap = position if right else position - 1
+                            if gap not in gaps:
+                                continue
+                            at = model.NewBoolVar(f"at_{c}_{position}_{int(right)}_{other}")
+                            model.Add(at >= before.get((n.name, position), 1) - before.get((n.name, position - 1), 0))
+                            model.AddBoolOr([tie.Not(), at.Not(), passing[other, gap].Not(), passes])
+                        crossing.append(passes)
+        measures = dict(passing=worst, span=sum(passing.values()), ties=sum(crossing))
+        bounds = dict(passing=len(self.terminals), span=len(passing), ties=len(crossing))
+        # the measures that MEASURE leaves out come last, so that the optimum of a forced placement counts them
+        order = list(MEASURE) + [name for name in measures if name not in MEASURE]
+        weight, objective = 1, 0
+        for name in reversed(order):
+            objective += weight * measures[name]
+            weight *= bounds[name] + 1
+        model.Minimize(objective)
+        self.measure = dict(worst=worst, passing=passing, crossing=crossing)
 
     def _literals(self, key, arc, flip, ends=True):
         """The arc and flip literals that are all true in this placement and in no other, or with ends False in
@@ -554,9 +588,9 @@ class Placer:
             return None, name, used, None
         if name not in ("OPTIMAL", "FEASIBLE"):
             placement, name, more = self.solve(width_sites, number)
-            return placement, name, used + more, placement and measure(placement.key, self.terminals)
+            return placement, name, used + more, placement and measure(placement.key, self.terminals, self.devices)
         placement = self.build(self._key(solver, built), width_sites, number)
-        return placement, name, used, measure(placement.key, self.terminals)
+        return placement, name, used, measure(placement.key, self.terminals, self.devices)
 
     def cut_run(self, run, mirrored=True):
         """Exclude every placement that holds this run of columns, or with mirrored its mirror image, at every
@@ -670,16 +704,36 @@ class Placer:
         return pitch
 
 
-def measure(key, terminals):
-    """(largest number of signal nets passing one gap between columns, their total span) of a placement key,
-    counted from the key alone: a net passes a gap when it has a device on either side of it."""
+def measure(key, terminals, devices):
+    """The ordering measures of a placement key, counted from the key alone: passing (largest number of signal
+    nets with a device on either side of one gap), span (gaps passed, summed over the nets) and ties (nets that
+    pass a column side where its NMOS and PMOS have the same net, summed over those sides)."""
     position = {device[0]: i for i, entry in enumerate(key) for device in entry if device}
-    passing = [0] * max(len(key) - 1, 0)
-    for names in terminals.values():
+    passes = {net: set() for net in terminals}
+    for net, names in terminals.items():
         places = [position[name] for name in names]
-        for gap in range(min(places), max(places)):
-            passing[gap] += 1
-    return max(passing, default=0), sum(passing)
+        passes[net] = set(range(min(places), max(places)))
+    gaps = max(len(key) - 1, 0)
+    passing = [sum(gap in passed for passed in passes.values()) for gap in range(gaps)]
+    ties = 0
+    for index, entry in enumerate(key):
+        if None in entry:
+            continue
+        sides = []
+        for name, flipped in entry:
+            device = devices[name]
+            sides.append((device.source, device.drain) if flipped else (device.drain, device.source))
+        for right in (0, 1):
+            net = sides[0][right]
+            if net == sides[1][right] and net not in SUPPLIES:
+                gap = index if right else index - 1
+                ties += sum(gap in passed for other, passed in passes.items() if other != net)
+    return dict(passing=max(passing, default=0), span=sum(passing), ties=ties)
+
+
+def rank(found):
+    """A measure as the tuple that the ordering search minimises, in the order of MEASURE."""
+    return tuple(found[name] for name in MEASURE)
 
 
 def mirror(key):

@@ -35,6 +35,8 @@ def test_unroutable_first_placement_keeps_the_width(tmp_path):
     assert int(result["placement"]) > int(at_width[0]["placement"])
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss slat-miss:generator:r4_case: under the ordering search fanout "
+                                       "routes its first placement at 4 sites")
 def test_fanout_routes_its_second_placement(tmp_path):
     """R4: two inverters on one input: the first placement at 4 sites is unroutable and the second routes, so
     the cell comes out at 4 sites with the width never moved."""
@@ -65,7 +67,8 @@ def test_width_loop_routes_a_later_placement_at_the_same_width():
         left = [name for name in ("first", "second") if name not in cut]
         return Placement(name=left[0], width_sites=width, number=number)
 
-    width, routed = loop(5, place, lambda p: p.name if p.name == "second" else None, cut=cut.append, widths=widths)
+    width, routed = loop(5, place, lambda p: p.name if p.name == "second" else None, cut=lambda p: cut.append(p.name),
+                         widths=widths)
     assert (width, routed, cut, widths) == (5, "second", ["first"], [])
 
 
@@ -80,7 +83,7 @@ def test_width_loop_takes_the_least_width_in_either_order():
             left = [name for name in offered if name not in cut and widths[name] <= width]
             return Placement(name=left[0], width_sites=width, number=number) if left else None
 
-        width, routed = loop(5, place, lambda p: p.name, cut=cut.append)
+        width, routed = loop(5, place, lambda p: p.name, cut=lambda p: cut.append(p.name))
         assert (width, routed) == (5, "narrow")
 
 
@@ -103,7 +106,7 @@ def test_unsat_window_skips_the_whole_routing():
         routed_whole.append(placement.name)
         return placement.name
 
-    width, routed = loop(5, place, route, cut=cut.append, check=check)
+    width, routed = loop(5, place, route, cut=lambda p: cut.append(p.name), check=check)
     assert (width, routed, routed_whole, cut) == (5, "second", ["second"], [])
 
 
@@ -245,3 +248,18 @@ def test_adder_first_placement_routes(name):
     least, _, _ = placer.least_width()
     placement, _, _ = placer.solve(least, 1)
     assert Router(Frame(placement, circuit, template, rules), rlimit=leaf.RLIMIT).route() is not None
+
+
+def test_summary_counts_each_width():
+    """Rows of two widths, counted by hand: at 14 sites two placements, one cut by a window after two windows,
+    the other routed whole and unroutable; at 15 sites one placement routed after one reroute."""
+    def row(step, width, number="", answer="", solver=""):
+        return dict(step=step, width_sites=width, placement=number, answer=answer, solver=solver)
+    z3 = leaf.Z3
+    records = [row("placement", 14, 1), row("window", 14, 1, "sat", z3), row("window", 14, 1, "unsat", z3),
+               row("placement", 14, 2), row("routing", 14, 2, "unsat", z3), row("placement", 14, "", "INFEASIBLE"),
+               row("placement", 15, 3), row("routing", 15, 3, "sat", z3), row("reroute", 15, 3, "unsat", z3),
+               row("improvement", 15, 3, "settled")]
+    assert leaf.summary(records, {14: 20.4, 15: 3.0}) == [
+        "width 14: 2 placements, 1 routed whole, 2 windows checked, 1 cut, 3 z3 queries, 20 s",
+        "width 15: 1 placements, 1 routed whole, 0 windows checked, 0 cut, 2 z3 queries, 3 s"]

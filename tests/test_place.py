@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from slat.netlist import read_cdl
-from slat.place import PlaceError, Placer, Spacing, contact_nets, diffusion_graph, least_runs, measure
+from slat.place import PlaceError, Placer, Spacing, contact_nets, diffusion_graph, least_runs, measure, rank
 from slat.tech import load_rules, load_template
 
 CASES = Path(__file__).parent / "cases" / "leaf"
@@ -271,12 +271,13 @@ def test_query_just_past_its_limit_is_undecided(tech):
 # ORDERING THE PLACEMENTS FOR THE ROUTER
 
 def model_measure(placer, width):
-    """The ordering model's own (largest passing count, total span) at its optimum."""
+    """The ordering model's own measures at its optimum, which is unique for a forced placement."""
     built = placer._model(width_sites=width, ordered=True)
     solver, name = placer._solve(built.model)
     assert name == "OPTIMAL"
-    worst = solver.Value(placer.measure["worst"])
-    return worst, sum(solver.Value(literal) for literal in placer.measure["passing"].values())
+    return dict(passing=solver.Value(placer.measure["worst"]),
+                span=sum(solver.Value(literal) for literal in placer.measure["passing"].values()),
+                ties=sum(solver.Value(literal) for literal in placer.measure["crossing"]))
 
 
 def forced(circuit, tech, key):
@@ -287,26 +288,29 @@ def forced(circuit, tech, key):
 
 def test_measure_by_hand(tech):
     """nand3 with its columns A, B, C: Y reaches all three columns and passes both gaps, n1 passes the first
-    and n2 the second, so 2 nets pass each gap and the span is 4. With B first, n2 runs from column 0 to 2:
-    3 nets pass the first gap (Y, n1, n2) and 2 the second, a span of 5."""
+    and n2 the second, so 2 nets pass each gap and the span is 4. Its one tie, Y on the left of MN0/MP0, lies at
+    the cell's end, where no net passes. With B first and MN0/MP0 flipped, n2 runs from column 0 to 2: 3 nets
+    pass the first gap (Y, n1, n2) and 2 the second, a span of 5, and the tie Y now lies on the right of the
+    middle column, where n2 passes it."""
     circuit = read_cdl(CASES / "nand3.cdl")
     abc = ((("MN0", False), ("MP0", False)), (("MN1", False), ("MP1", False)), (("MN2", False), ("MP2", False)))
-    bac = ((("MN1", True), ("MP1", False)), (("MN0", True), ("MP0", False)), (("MN2", False), ("MP2", False)))
+    bac = ((("MN1", True), ("MP1", False)), (("MN0", True), ("MP0", True)), (("MN2", False), ("MP2", False)))
     placer = Placer(circuit, *tech)
-    assert measure(abc, placer.terminals) == (2, 4)
-    assert measure(bac, placer.terminals) == (3, 5)
-    for key, counted in ((abc, (2, 4)), (bac, (3, 5))):
-        assert model_measure(forced(circuit, tech, key), 7) == counted
+    counted = {abc: dict(passing=2, span=4, ties=0), bac: dict(passing=3, span=5, ties=1)}
+    for key, found in counted.items():
+        assert measure(key, placer.terminals, placer.devices) == found
+        assert model_measure(forced(circuit, tech, key), 7) == found
 
 
 def test_model_measure_equals_the_count_of_every_placement(tech):
     """Every placement of nand3 at 6 sites, forced in turn: the model's optimum is the count of measure()."""
     circuit = read_cdl(CASES / "nand3.cdl")
-    terminals = Placer(circuit, *tech).terminals
+    placer = Placer(circuit, *tech)
     keys = every_placement(Enumerating(circuit, *tech), 6)
-    assert len({measure(key, terminals) for key in keys}) > 1
+    found = {key: measure(key, placer.terminals, placer.devices) for key in keys}
+    assert len({tuple(value.values()) for value in found.values()}) > 1
     for key in keys:
-        assert model_measure(forced(circuit, tech, key), 6) == measure(key, terminals), key
+        assert model_measure(forced(circuit, tech, key), 6) == found[key], key
 
 
 class Offering(Placer):
@@ -333,16 +337,21 @@ def test_lower_measure_comes_first_in_either_order(tech):
     circuit = read_cdl(CASES / "nand3.cdl")
     width = 6
     keys = every_placement(Enumerating(circuit, *tech), width)
-    terminals = Placer(circuit, *tech).terminals
-    ranked = sorted(keys, key=lambda key: (measure(key, terminals), str(key)))
-    low, high = ranked[0], ranked[-1]
-    assert measure(low, terminals) < measure(high, terminals)
+    base = Placer(circuit, *tech)
+
+    def ranked(key):
+        return rank(measure(key, base.terminals, base.devices))
+
+    order = sorted(keys, key=lambda key: (ranked(key), str(key)))
+    low, high = order[0], order[-1]
+    assert ranked(low) < ranked(high)
     for offered in ((low, high), (high, low)):
         placer = Offering(circuit, *tech)
         placer.cuts = [key for key in keys if key not in (low, high)]
         placer.offered = offered[0]
         placement, answer, _, found = placer.witness(width, 1, 5000)
-        assert answer == "OPTIMAL" and placement.key == low and found == measure(low, terminals), offered
+        assert answer == "OPTIMAL" and placement.key == low, offered
+        assert found == measure(low, base.terminals, base.devices)
 
 
 def test_ordering_keeps_every_cut_and_says_infeasible(tech):
@@ -352,3 +361,36 @@ def test_ordering_keeps_every_cut_and_says_infeasible(tech):
     placer = Placer(circuit, *tech)
     placer.cuts = list(keys)
     assert placer.witness(5, 1, 5000)[:2] == (None, "INFEASIBLE")
+
+
+# RUN CUTS
+
+def holds(key, run):
+    return any(key[i:i + len(run)] == run for i in range(len(key) - len(run) + 1))
+
+
+@pytest.mark.parametrize("mirrored", (True, False))
+def test_run_cut_removes_exactly_the_placements_holding_it(tech, mirrored):
+    """Every nand3 placement at 6 sites, listed with and without a cut of one run of two columns: the cut
+    removes exactly the placements that hold the run, or with mirrored its mirror image, and keeps the rest."""
+    from slat.place import mirror
+    circuit = read_cdl(CASES / "nand3.cdl")
+    every = every_placement(Enumerating(circuit, *tech), 6)
+    run = sorted(every, key=str)[0][:2]
+    images = (run, mirror(run)) if mirrored else (run,)
+    placer = Enumerating(circuit, *tech)
+    placer.cut_run(run, mirrored=mirrored)
+    left = every_placement(placer, 6)
+    removed = {key for key in every if any(holds(key, image) for image in images)}
+    assert removed and left == every - removed
+
+
+def test_run_cuts_are_kept_for_a_new_width(tech):
+    """A new width drops the orbit cuts of the old one and keeps the run cuts."""
+    circuit = read_cdl(CASES / "nand3.cdl")
+    placer = Placer(circuit, *tech)
+    placement, _, _ = placer.solve(6, 1)
+    placer.cut(placement)
+    placer.cut_run(placement.key[:2])
+    placer.new_width()
+    assert placer.cuts == [] and len(placer.run_cuts) == 2

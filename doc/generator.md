@@ -71,17 +71,50 @@ Both solvers share one context, the model and the island cuts, and take seed 1 (
 
 ## Width loop
 
-The least width of any placement is found first and the width one site narrower is shown INFEASIBLE. At a width W the loop takes placements from CP-SAT in turn. A placement that z3 shows unroutable is cut from the model, together with the placements that route exactly alike: its mirror image and the swaps of interchangeable devices. The width grows to W + 1 only when CP-SAT answers INFEASIBLE with every cut in place, and the cuts start afresh there. The loop stops with an error, and the build fails, when it has routed its count of placements without a routing.
+The least width of any placement is found first and the width one site narrower is shown INFEASIBLE. At a width W the loop takes placements from CP-SAT in turn, each from an ordering search (below) with every cut in place. Before a placement is routed whole, its windows are checked (below), and a placement with an unsat window is cut with its run and not routed. A placement that z3 shows unroutable whole is cut from the model, together with the placements that route exactly alike: its mirror image and the swaps of interchangeable devices. The width grows to W + 1 only when CP-SAT answers INFEASIBLE with every cut in place. The orbit cuts start afresh there, and the run cuts are kept. The loop stops with an error, and the build fails, when it has routed its count of placements whole without a routing, when it has spent its count of window queries, or at a forced case's width.
 
 | Limit | Value |
 |---|---|
-| CP-SAT conflicts per query | 200,000, one worker, seed 1 |
-| z3 resource count per query | 1,000,000,000, seed 1, a z3 context per placement |
+| CP-SAT conflicts per query that backs a claim | 200,000, one worker, seed 1 |
+| CP-SAT conflicts per ordering search | 5,000, one worker, seed 1 |
+| z3 resource count per routing or window query | 1,000,000,000, seed 1, a z3 context per placement or window |
 | island rounds per query | 200 |
 | passes of net-by-net improvement | 4 |
-| placements routed in all | 64 |
+| placements routed whole, over every width | 64 |
+| window queries, over every width | 1,000 |
+
+At the end of the loop, whether it routed or stopped, the generator prints one line per width: placements handed over, placements routed whole, windows checked and cut, z3 queries and wall time.
 
 A leaf case can force the placement: `python -m slat.leaf --case FILE --out DIR` reads a YAML file with the netlist's name, a width in sites, the gate columns from left to right and the flipped devices, and routes that placement alone. Its record says that no width is proved.
+
+### Ordering search
+
+The next placement at a width comes from a CP-SAT search that minimises, in the order of `MEASURE` in slat/place.py, three measures over the columns' positions:
+
+- passing: the largest number of signal nets that pass one gap between columns, a net passing a gap when it has a device on either side of it;
+- span: the number of gaps that the signal nets pass, summed over the nets;
+- ties: the number of signal nets that pass a tie, summed over the ties. A tie is a side of a column whose NMOS and PMOS have the same net there, such as an inverter's output, so that its Metal1 runs from track 1 to track 7 and every net that passes it must change metal.
+
+Each device's position is an integer variable, and an order encoding of it gives, per gap, whether the device lies left of the gap. A net passes a gap when one of its devices lies left and one right. A net's span is at least its devices in the fuller row less one, which the model states as a bound. The measures that `MEASURE` leaves out are minimised after it, so that the optimum of a forced placement counts all three.
+
+The search runs with its own conflict count (5,000), one worker and seed 1, and keeps the best placement that it finds. It is a witness only, that width W has a placement with every cut in place. The record names the measures of the placement and says that they were not proved least, unless CP-SAT answered OPTIMAL. An INFEASIBLE answer is decided, since the measure's variables restrict nothing. An answer without a placement falls back to the decided feasibility query of 200,000 conflicts. No measure is a constraint of the model: the mirror adder's least passing count is 6 at any width (design review V1).
+
+`tests/test_place.py` compares the three measures of two nand3 placements counted by hand, and of every nand3 placement at 6 sites counted apart from the model, with the model's optimum for that placement forced, and offers two placements of unequal measure as the search's first solution in both orders, the others cut: the lower one comes back both times.
+
+### Window checks
+
+A window is a run of two to four consecutive columns of a placement, with their devices, flips and pitches. `slat/window.py` draws its frame over the region from the run's first gate to its last, and `slat/model.py` routes it as a relaxation of every placement that holds the run:
+
+- The contacts of the run's two outer junctions and every column outside the region are not drawn, and nothing outside the region is constrained.
+- A net is open when it has a contact or gate outside the run, or when its net window reaches past an outer gate. An open net has a virtual node that reaches every grid point of that net on the two outer gate columns, on Metal1 and Metal2. Each contact of a net with a contact outside must reach the virtual node; each contact of any other open net must reach its first contact or the virtual node. No area rule applies to an open net, a Via1's area run may end at an outer gate column, and a Metal2 end there needs no Via1.
+- A net with a contact outside has no net window in the region.
+- There are no cell edges. The offset runs over one Metal2 track pitch (0 to 0.475 um), so that the pins' Metal2 tracks take every phase that the run can meet in any placement. A pin whose net is open may cross outside the region or at one crossing inside it; a pin whose net is not open has exactly one crossing inside, with its stretch reserved as in a whole cell. No two pins share a Metal2 track.
+
+Any routing of a whole placement, cut down to the region, is a routing of this model, because a wire that leaves the region passes a grid point of an outer gate column. An unsat window therefore proves that every placement holding the run is unroutable, at any width and offset. A run whose first column holds one device alone, followed by a column with the other row, takes its first pitch from the column before it (a diffusion may skip the lone column), so it is not checked. The mirror image is cut with the run only when the mirrored run draws the window reflected about its region; otherwise the mirror is checked as a run of its own when it appears.
+
+Each distinct run is checked once, the smaller windows first, and the first unsat one is cut at once: CP-SAT gets a clause over the arc literals between the run's columns and the flip literals of its devices, and the same for its mirror image, which holds at every width.
+
+`tests/test_window.py` fixes each committed routing (`tests/cases/route/`, the GDI adder's forced order included) in every window of two to four columns and checks that the window model accepts it (design review V4), and checks that a window refuses the GDI adder's routing less one Metal1 wire. The same test first found a Metal2 end on an outer gate column held to need a Via1, which is why that rule is dropped there. `tests/test_place.py` lists every nand3 placement at 6 sites with and without a run cut and checks that exactly the placements holding the run, or its mirror image, are gone. The window count, just at and just past its limit, is tested with a stand-in router.
 
 ## Proof record
 

@@ -120,8 +120,8 @@ The architecture was examined by a design review before any layout existed, and 
    * - V1. A passing-net cap left the mirror adder with no placement.
      - With at most 4 signal nets passing any gap the mirror adder has no placement at any width, since its least worst gap is 6; a cap of 5 was INFEASIBLE at 17 sites.
      - blocker
-     - No measure is a constraint. An ordering search under its own conflict count hands the router the placement with the fewest nets passing one gap, then the least total span, then the fewest nets passing ties, and the record says that these were not proved least unless CP-SAT answered OPTIMAL. The loop has a top width only for a forced case; otherwise its counts of whole routings and window queries end it undecided.
-     - tests/test_place.py (the three measures of two nand3 placements counted by hand, and of every nand3 placement at 6 sites counted apart from the model, equal the model's optimum; two placements of unequal measure offered first in both orders give the lower one; with every placement cut the search answers INFEASIBLE); tests/test_leaf.py (the top width and the count of whole routings, each at and one past its limit). The mirror adder's loop run is in doc/generator.md.
+     - No measure is a constraint. An ordering search under its own conflict count hands the router the placement with the fewest nets passing one gap, then the least total span, then the fewest nets passing ties, and the record says that these were not proved least unless CP-SAT answered OPTIMAL. The loop has a top width (the least width and 6 sites) and counts of whole routings and window queries, and reaching any of them is undecided.
+     - tests/test_place.py (the three measures of two nand3 placements, worked out in the test's docstring, and of every nand3 placement at 6 sites counted apart from the model, equal the model's optimum; two placements of unequal measure offered first in both orders give the lower one; with every placement cut the search answers INFEASIBLE); tests/test_leaf.py (the top width and the count of whole routings, each at and one past its limit). The mirror adder's loop run is in doc/generator.md.
    * - V4. The window model was not a relaxation at the run's ends.
      - A window ending at MN1/MP1 of the mirror adder drew n1's outer contact, which forbade co_n's legal turn beside it, so an unsat window could cut a routable placement.
      - major
@@ -131,7 +131,7 @@ The architecture was examined by a design review before any layout existed, and 
      - One width loop is one process, the mirror loop a chain of about 20 minutes, and a search of all n(n-1)/2 windows at 22 s each would take 33 minutes per mirror placement.
      - major
      - Windows of two to four columns only, each distinct run checked once per cell, a count of 1,000 window queries and 64 whole routings, and the full adders kept out of ``make`` until their loops decide.
-     - The wall time that .ci/run prints for each step; the loop runs of both adders with their window and routing times in doc/generator.md. The longest leaf of CI is the tie; the adders' chain is the next issue's.
+     - The wall time that .ci/run prints for each step; the loop runs of both adders, with each width's windows, whole routings, queries and wall time, in doc/generator.md. CI runs no adder loop, since neither decides yet; its longest leaf is the GDI adder's forced order, about 2 minutes. The adders' chain within the budget is the next issue's.
    * - V2. The cost descent asked queries that stay undecided.
      - On the GDI adder's routable order at 17 sites, Via1 bounds of 21 and 19 were undecided at 200,000,000, so a descent from the 22 Via1 found would stop the generator.
      - blocker

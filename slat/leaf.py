@@ -21,6 +21,7 @@ ORDERING = 20_000       # CP-SAT conflicts for the search that picks the next pl
 RLIMIT = 1_000_000_000  # z3 resource count for one routing or window query
 PLACEMENTS = 64         # placements routed whole, over every width
 WINDOWS = 1_000         # window queries, over every width
+WIDER = 6               # sites past the least width up to the top width of the loop
 FIELDS = ("step", "width_sites", "placement", "run", "bound", "answer", "count", "seed", "solver", "meaning")
 
 
@@ -97,7 +98,7 @@ def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, 
                f"so no width is proved")
     else:
         least, answer, count = timed("least width", placer.least_width)
-        top = None
+        top = least + WIDER
         record("placement width", least, "", least, answer, count, CPSAT,
                f"no placement is narrower than {least} sites")
     if least > 1 and not forced:

@@ -251,7 +251,7 @@ def test_adder_first_placement_routes(name):
 
 
 def test_summary_counts_each_width():
-    """Rows of two widths, counted by hand: at 14 sites two placements, one cut by a window after two windows,
+    """Rows of two widths, whose counts are worked out here: at 14 sites two placements, one cut by a window after two windows,
     the other routed whole and unroutable; at 15 sites one placement routed after one reroute."""
     def row(step, width, number="", answer="", solver=""):
         return dict(step=step, width_sites=width, placement=number, answer=answer, solver=solver)

@@ -62,6 +62,27 @@ def test_every_window_accepts_the_routing_cut_down(tech, path):
     assert checked == len(window.runs(placement)) == sum(max(len(placement.slots) - size + 1, 0) for size in (2, 3, 4))
 
 
+@pytest.mark.parametrize("name", ("slat_inv_x1", "slat_tie"))
+def test_every_window_accepts_the_built_routing(tech, monkeypatch, tmp_path, name):
+    """The same for the routing that the generator builds today for each routed cell of the library."""
+    from slat import draw, leaf
+    seen = {}
+    original = draw.leaf
+
+    def capture(frame, routing):
+        seen["frame"], seen["routing"] = frame, routing
+        return original(frame, routing)
+
+    monkeypatch.setattr(draw, "leaf", capture)
+    leaf.generate(name, out=tmp_path)
+    frame, routing = seen["frame"], seen["routing"]
+    held = {(p.layer, p.kind, tuple(p.rect)): routing.nets[p.index] for p in frame.pieces if p.index in routing.nets}
+    placement = frame.placement
+    for first, last in window.runs(placement):
+        _, router = fixed_window(frame.circuit, placement, first, last, held, tech)
+        assert router.decide("fixed window")[0] == "sat", (first, last)
+
+
 def test_window_refuses_a_cut_down_routing_less_a_wire(tech):
     """The check is not empty: the GDI adder's routing in its forced order, less one Metal1 wire that joins
     two contacts of a net inside a window, is refused there."""

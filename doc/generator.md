@@ -65,13 +65,13 @@ The rule that replaced this one kept every in-cell Via1 and Metal2, the pin's ow
 
 A query is one or more z3 calls, until the answer has no island left or is unsat. Its resource count is the sum over its calls, and its island rounds have a count of their own, because z3 reads a model out between rounds outside its resource count.
 
-The first query, whether the placement routes at all, goes to the finite-domain solver (`SolverFor("QF_FD")`), which bit-blasts onto z3's SAT core. Its answer is then improved net by net. Each net in turn is ripped up and rerouted with every other net's pieces, every other pin's crossing and the offset fixed, and its own Via1 count, then Metal2 length, then Metal1 length are lowered by bounded queries on the SMT solver until one is unsat. The passes stop when a whole pass changes no net, which the record states as the claim that no single net can be rerouted more cheaply with the others fixed, or at the pass count, which the record states as that claim not made. No least cost of the whole cell is claimed. On the inverter and the tie the improvement leaves Metal1 costs of 1114 and 1112, where the cost descent of commit 8dfca93 proved 910 and 1095 least for the whole cell under its stricter pin rule.
+The first query, whether the placement routes at all, goes to the finite-domain solver (`SolverFor("QF_FD")`), which bit-blasts onto z3's SAT core. Its answer is then improved net by net. Each net in turn is ripped up and rerouted with every other net's pieces, every other pin's crossing and the offset fixed, and its own Via1 count, then Metal2 length, then Metal1 length are lowered by bounded queries on the SMT solver until one is unsat. The passes stop when a whole pass changes no net, which the record states as the claim that no single net can be rerouted more cheaply with the others fixed, or at the pass count, which the record states as that claim not made. No least cost of the whole cell is claimed. On the inverter and the tie the improvement leaves Metal1 costs of 910 and 1112 in the records of commit 8d2f932, where the cost descent of commit 8dfca93 proved 910 and 1095 least for the whole cell under its stricter pin rule. The inverter came to 910 when the ordering search of that commit turned its column over (it had 1114 before).
 
 Both solvers share one context, the model and the island cuts, and take seed 1 (`random_seed`, and `sat.random_seed` for the finite-domain one). The model is built once per placement through z3's C interface, since the Python layer's argument checks took most of a first build of 35 s on the GDI adder. The generator prints the build time and the solver time of every placement.
 
 ## Width loop
 
-The least width of any placement is found first and the width one site narrower is shown INFEASIBLE. At a width W the loop takes placements from CP-SAT in turn, each from an ordering search (below) with every cut in place. Before a placement is routed whole, its windows are checked (below), and a placement with an unsat window is cut with its run and not routed. A placement that z3 shows unroutable whole is cut from the model, together with the placements that route exactly alike: its mirror image and the swaps of interchangeable devices. The width grows to W + 1 only when CP-SAT answers INFEASIBLE with every cut in place. The orbit cuts start afresh there, and the run cuts are kept. The loop stops with an error, and the build fails, when it has routed its count of placements whole without a routing, when it has spent its count of window queries, or at a forced case's width.
+The least width of any placement is found first and the width one site narrower is shown INFEASIBLE. At a width W the loop takes placements from CP-SAT in turn, each from an ordering search (below) with every cut in place. Before a placement is routed whole, its windows are checked (below), and a placement with an unsat window is cut with its run and not routed. A placement that z3 shows unroutable whole is cut from the model, together with the placements that route exactly alike: its mirror image and the swaps of interchangeable devices. The width grows to W + 1 only when CP-SAT answers INFEASIBLE with every cut in place. The orbit cuts start afresh there, and the run cuts are kept. The loop stops with an error, and the build fails, when it has routed its count of placements whole without a routing, when it has spent its count of window queries, or when it would pass its top width.
 
 | Limit | Value |
 |---|---|
@@ -82,6 +82,7 @@ The least width of any placement is found first and the width one site narrower 
 | passes of net-by-net improvement | 4 |
 | placements routed whole, over every width | 64 |
 | window queries, over every width | 1,000 |
+| top width | the least width and 6 sites, or a forced case's width |
 
 At the end of the loop, whether it routed or stopped, the generator prints one line per width: placements handed over, placements routed whole, windows checked and cut, z3 queries and wall time.
 
@@ -99,7 +100,7 @@ Each device's position is an integer variable, and an order encoding of it gives
 
 The search runs with its own conflict count (5,000), one worker and seed 1, and keeps the best placement that it finds. It is a witness only, that width W has a placement with every cut in place. The record names the measures of the placement and says that they were not proved least, unless CP-SAT answered OPTIMAL. An INFEASIBLE answer is decided, since the measure's variables restrict nothing. An answer without a placement falls back to the decided feasibility query of 200,000 conflicts. No measure is a constraint of the model: the mirror adder's least passing count is 6 at any width (design review V1).
 
-`tests/test_place.py` compares the three measures of two nand3 placements counted by hand, and of every nand3 placement at 6 sites counted apart from the model, with the model's optimum for that placement forced, and offers two placements of unequal measure as the search's first solution in both orders, the others cut: the lower one comes back both times.
+`tests/test_place.py` compares the three measures of two nand3 placements, worked out in the test's docstring, and of every nand3 placement at 6 sites counted apart from the model, with the model's optimum for that placement forced, and offers two placements of unequal measure as the search's first solution in both orders, the others cut: the lower one comes back both times.
 
 ### Window checks
 
@@ -118,11 +119,11 @@ Each distinct run is checked once, the smaller windows first, and the first unsa
 
 ## Proof record
 
-`reports/leaves/NAME.csv` has one row per solver call, with the step, the width in sites, the placement number, the bound asked for, the answer, the conflict or resource count, the seed, the solver version and a sentence that says what the row proves. A routing unsat reads "placement k unroutable" and is never a width proof. A routing sat gives the cost of the first routing, each reroute row names the net, the cost term and its bound, and the improvement row says whether the last pass changed nothing.
+`reports/leaves/NAME.csv` has one row per solver call, with the step, the width in sites, the placement number, the run of columns of a window, the bound asked for, the answer, the conflict or resource count, the seed, the solver version and a sentence that says what the row proves. A placement row names the placement's measures and whether they were proved least. A window row names its run, each column written NMOS/PMOS with a flipped device marked by a tilde, and an unsat one reads as that run (and its mirror image, where it was cut too) unroutable in every placement at every width. A routing unsat reads "placement k unroutable" and is never a width proof. A routing sat gives the cost of the first routing, each reroute row names the net, the cost term and its bound, and the improvement row says whether the last pass changed nothing.
 
 | Cell | Sites | Area | Placements routed | Via1, Metal2, Metal1 cost |
 |---|---|---|---|---|
-| slat_inv_x1 | 3 | 4.8384 um2 | 1 | 0, 0, 1114 |
+| slat_inv_x1 | 3 | 4.8384 um2 | 1 | 0, 0, 910 |
 | slat_tie | 4 | 6.4512 um2 | 1 | 0, 0, 1112 |
 | slat_tap | 3 | 4.8384 um2 | drawn from the rule table | none |
 
@@ -151,12 +152,37 @@ The router of commit 8dfca93 (island cuts, every pin's whole Metal2 track kept c
 
 ## Cells the generator can't lay out yet
 
-Neither full adder has a layout from its width loop. `make adders` runs the generator on both, and it stops undecided on each. These are runs of `python -m slat.leaf` with the router of commit 4a0616a:
+Neither full adder has a layout from its width loop. `make adders` runs the generator on both, and it stops undecided on each.
 
-- slat_fa_gdi_x1: 64 placements at 14 sites, each shown unroutable by z3 in 3.4 to 10.5 s of solver time and 3.7 to 4.6 s of model build, so the loop reached its count. With the reserved stretches the router probes found the span-minimal order unroutable at 14 and 15 sites as well, so the loop has to refute whole widths, which is the next issue's work.
+### Loop runs with ordering and windows
+
+Runs of `python -m slat.leaf NAME` at commit 8d2f932 (ordering by passing, span and ties under 20,000 conflicts, window checks, 64 whole routings, rlimit 1,000,000,000), one process per cell on 8 cores with other jobs beside them. The lines are the generator's own summary per width.
+
+| Cell | Width | Placements | Routed whole | Windows checked | Windows cut | z3 queries | Wall time | How the loop ended |
+|---|---|---|---|---|---|---|---|---|
+| slat_fa_gdi_x1 | 14 | GDI_PLACED | GDI_WHOLE | GDI_WINDOWS | 0 | GDI_QUERIES | GDI_SECONDS | undecided: 64 placements unroutable, width 14 not exhausted |
+| slat_fa_mirror_x1 | 17 | 1 | 0 | 36 | 0 | 36 | 544 s | undecided: the whole routing of placement 1 gave no answer within its rlimit |
+
+The first version of the loop, at commit 7c47324 (passing, then span, under 5,000 conflicts), ended the same way: on the GDI adder after 64 placements at 14 sites, each unroutable in 4.2 to 8.6 s of solver time, in 19:35 wall, with no window unsat; on the mirror adder at its placement 1 (passing 6, span 57, ties 16), whose whole routing gave no answer within 1,000,000,000 after 10:59 wall.
+
+### Where the loops stick
+
+The GDI adder. Width 14 has far more placements than the 64 whole routings: the ordering search hands over placements that differ from the last one in a flip or two, each is unroutable whole in about 5 s, and the orbit cut removes only that placement and its images. No window of two to four columns was unsat on any of them. A probe of commit 7c47324 outside the repository checked the windows of 5 to 9 columns of the loop's placement 1 at 14 sites (9 columns in all). All windows of 5 to 7 columns routed (5.0 to 32.0 s each), one of 8 columns routed (185.8 s) and the other gave no answer within 1,000,000,000 (614.2 s), and so did the window of all 9 columns (543.9 s), while the whole placement is unsat in under 9 s. The whole cell differs from its widest window in its cell edges, its outer junction contacts, its pins, which a window leaves free to cross outside, and its offset: the placement's slack is 0.09 um, so its Metal2 tracks take only that range of phases, where a window takes every phase. So the reason the placement is unroutable spans the whole cell, and the relaxation makes z3's question harder, not easier. The ordering search's first placement at 16 sites (passing 3, span 15, ties 2) routes, sat at 21,294,497 (10.8 s of solver time), and its first at 17 sites (passing 3, span 15, ties 0) at 147,623,889 (71.1 s), in probes of commit 8d2f932. So the loop would route at 16 sites once it can refute 14 and 15.
+
+The mirror adder. The loop's placement 1 is MN13/MP13, the carry chain MN2~/MP2~, MN1~/MP1~, MN3/MP3, MN5/MP5, MN4/MP4, the sum chain MN9~/MP9~, MN7/MP7, MN8~/MP8~, MN6~/MP6~, MN10/MP10, MN11/MP11, MN12/MP12, then MN14~/MP14~: passing 6, span 56 (the least) and ties 10, the order of the issue's probes with both output inverters at the ends. Probes of commit 8d2f932 routed it whole: unsat at 1,104,224,457 with seed 1 and rlimit 3,000,000,000 (406.7 s), unsat at 859,514,617 with seed 2 (297.5 s), and no answer within 1,000,000,000 with seed 3. The same columns with the carry chain ending MN4/MP4, MN5/MP5 and the sum chain starting MN7~/MP7~, MN8/MP8, MN9~/MP9~ (flips as the ordering search chose them for that order) have the same three measures and route, sat at 496,689,501 (175.6 s). So placement 1 is unroutable, its proof needs just over the loop's count, and the three measures do not tell it from a routable order. MIRROR_RUN3
+
+### Ordering search against the earlier probes
+
+The issue's probes took 580 s (GDI adder at 14 sites) and 744 s (mirror adder at 17 sites) to prove the least span OPTIMAL. The ordering search needs no proof: a probe of the ordering model of commit dd0ca2c (passing, then span) reached passing 4, span 17 on the GDI adder after 8,223 conflicts (5.1 s) and passing 6, span 56 on the mirror adder after 13,966 conflicts (47.5 s). At commit 8d2f932, with ties third, 5,000 and 10,000 conflicts left the mirror adder at passing 6, span 57, ties 16, the placement that the loop of commit 7c47324 could not decide, and 20,000 conflicts reached passing 6, span 56, ties 10 (106.4 s in the loop run). The GDI adder's ordering searches took 17 to 19 s each in that run.
+
+### Earlier runs
+
+These are runs of `python -m slat.leaf` with the router of commit 4a0616a, before ordering and windows:
+
+- slat_fa_gdi_x1: 64 placements at 14 sites, each shown unroutable by z3 in 3.4 to 10.5 s of solver time and 3.7 to 4.6 s of model build, so the loop reached its count.
 - slat_fa_mirror_x1: placements 1 to 4 at 17 sites shown unroutable in 12.7, 11.5, 159.9 and 190.2 s of solver time, and the run was stopped during placement 5, after about 20 minutes on it without an answer, far short of the count.
 
-With the generator of commit 1aeca8f both loops had already reached their count of 64 placements, each unroutable. The smaller cells route with the router of commit 4a0616a: the inverter and the tie their first placement at the least width, buf2 and fingers at 4 sites, nand3, stack3 and unequal at 5 sites (where the cost descent of commit 8dfca93 stopped undecided), and the fanout case at 4 sites, where its first placement is unroutable and its second routes with a Metal2 hop beside its three pins. Under the whole-track rule of commit 8dfca93 the fanout case needed 5 sites. Net-by-net improvement leaves some of them with Via1 hops that a whole-cell descent would have removed: buf2 ends at 2 Via1 where commit 8dfca93 routed it on Metal1 alone.
+With the generator of commit 1aeca8f both loops had already reached their count of 64 placements, each unroutable. The smaller cells route with the router of commit 4a0616a: the inverter and the tie their first placement at the least width, buf2 and fingers at 4 sites, nand3, stack3 and unequal at 5 sites (where the cost descent of commit 8dfca93 stopped undecided), and the fanout case at 4 sites, where its first placement was unroutable and its second routed with a Metal2 hop beside its three pins; under the ordering search its first placement routes. Under the whole-track rule of commit 8dfca93 the fanout case needed 5 sites. Net-by-net improvement leaves some of them with Via1 hops that a whole-cell descent would have removed: buf2 ends at 2 Via1 where commit 8dfca93 routed it on Metal1 alone.
 
 ## Tap
 

@@ -120,10 +120,13 @@ def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, 
             least = "proved least" if answer == "OPTIMAL" else "not proved least"
             values = ", ".join(f"{name} {measure[name]}" for name in MEASURE)
             record("placement", width, number, "", answer, count, CPSAT,
-                   f"placement {number}, {values}; an order for the router, {least}")
+                   f"placement {number}, {values}; an order for the router, {least}", run=describe(placement.key))
         return placement
 
     def check(placement):
+        if forced:
+            # a forced case routes its one placement whole, and a window could only cut that
+            return False
         return timed(f"windows of placement {placement.number}", lambda: windows.check(placement, "window"))
 
     def window_record(step, placement, run, answer, count, meaning):
@@ -135,7 +138,12 @@ def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, 
         number = placement.number
         frame = Frame(placement, circuit, template, rules)
         router = Router(frame, seed=seed, rlimit=rlimit)
-        routing = router.route()
+        try:
+            routing = router.route()
+        except RouteError:
+            # the summary counts the query that stops the loop
+            record("routing", placement.width_sites, number, "", "undecided", "", Z3, f"placement {number} undecided")
+            raise
         print(f"{circuit.name}: placement {number}: model {router.build_seconds:.1f} s, "
               f"solver {router.solve_seconds:.1f} s", flush=True)
         for step, bound, answer, count, meaning in router.records:
@@ -163,12 +171,14 @@ def summary(records, seconds):
     for width in sorted(seconds):
         rows = [r for r in records if r["width_sites"] == width]
         placed = sum(1 for r in rows if r["step"] == "placement" and r["placement"] != "")
-        whole = sum(1 for r in rows if r["step"] == "routing")
+        whole = sum(1 for r in rows if r["step"] == "routing" and r["answer"] != "undecided")
+        undecided = sum(1 for r in rows if r["answer"] == "undecided")
         windows = [r for r in rows if r["step"] == "window"]
         cut = sum(1 for r in windows if r["answer"] == "unsat")
         queries = sum(1 for r in rows if r["solver"] == Z3)
-        lines.append(f"width {width}: {placed} placements, {whole} routed whole, {len(windows)} windows checked, "
-                     f"{cut} cut, {queries} z3 queries, {seconds[width]:.0f} s")
+        stopped = f", {undecided} undecided" if undecided else ""
+        lines.append(f"width {width}: {placed} placements, {whole} routed whole{stopped}, {len(windows)} windows "
+                     f"checked, {cut} cut, {queries} z3 queries, {seconds[width]:.0f} s")
     return lines
 
 

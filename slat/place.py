@@ -472,6 +472,15 @@ class Placer:
 
         # TIES: a literal per candidate column, side and common net, and one per net that passes it
         crossing = []
+        at = {}
+
+        def placed(name, position):
+            """A literal true when the device lies at this position."""
+            if (name, position) not in at:
+                at[name, position] = model.NewBoolVar(f"at_{name}_{position}")
+                model.Add(at[name, position] >= before.get((name, position), 1) - before.get((name, position - 1), 0))
+            return at[name, position]
+
         for c, devices in column.items():
             if len(devices) < 2:
                 continue
@@ -488,9 +497,8 @@ class Placer:
                             gap = position if right else position - 1
                             if gap not in gaps:
                                 continue
-                            at = model.NewBoolVar(f"at_{c}_{position}_{int(right)}_{other}")
-                            model.Add(at >= before.get((n.name, position), 1) - before.get((n.name, position - 1), 0))
-                            model.AddBoolOr([tie.Not(), at.Not(), passing[other, gap].Not(), passes])
+                            model.AddBoolOr([tie.Not(), placed(n.name, position).Not(), passing[other, gap].Not(),
+                                             passes])
                         crossing.append(passes)
         measures = dict(passing=worst, span=sum(passing.values()), ties=sum(crossing))
         bounds = dict(passing=len(self.terminals), span=len(passing), ties=len(crossing))
@@ -577,10 +585,10 @@ class Placer:
 
     def witness(self, width_sites, number, conflicts):
         """The placement of this width, among those no cut excludes, that the ordering search finds best within
-        its own conflict count: fewest signal nets passing one gap, then least total span. It is a witness that
-        the width has a placement, not a proof that its measure is least. INFEASIBLE is decided and returns
-        None; an answer with no placement falls back to solve(). Returns the placement, the answer, the
-        conflicts and the placement's (passing, span)."""
+        its own conflict count, its measures minimised in the order of MEASURE. It is a witness that the width
+        has a placement, not a proof that its measure is least. INFEASIBLE is decided and returns None; an
+        answer with no placement falls back to solve(). Returns the placement, the answer, the conflicts and
+        the placement's measures counted by measure()."""
         built = self._model(width_sites=width_sites, ordered=True)
         solver, name = self._solve(built.model, conflicts=conflicts)
         used = int(solver.NumConflicts())

@@ -210,7 +210,7 @@ class Router:
     # ROUTING AND IMPROVEMENT
 
     def decide(self, step):
-        """Whether the frame routes at all, as one recorded query with no improvement: a window's check."""
+        """Whether the frame routes at all, one query with no improvement and no record row: a window's check."""
         answer, count, _ = self._check([], step)
         return answer, count
 

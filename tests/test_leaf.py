@@ -251,15 +251,17 @@ def test_adder_first_placement_routes(name):
 
 
 def test_summary_counts_each_width():
-    """Rows of two widths, whose counts are worked out here: at 14 sites two placements, one cut by a window after two windows,
-    the other routed whole and unroutable; at 15 sites one placement routed after one reroute."""
+    """Rows of three widths, whose counts are worked out here: at 14 sites two placements, one cut by a window after
+    two windows, the other routed whole and unroutable; at 15 sites one placement routed after one reroute; at 16
+    sites one placement whose whole routing gave no answer."""
     def row(step, width, number="", answer="", solver=""):
         return dict(step=step, width_sites=width, placement=number, answer=answer, solver=solver)
     z3 = leaf.Z3
     records = [row("placement", 14, 1), row("window", 14, 1, "sat", z3), row("window", 14, 1, "unsat", z3),
                row("placement", 14, 2), row("routing", 14, 2, "unsat", z3), row("placement", 14, "", "INFEASIBLE"),
                row("placement", 15, 3), row("routing", 15, 3, "sat", z3), row("reroute", 15, 3, "unsat", z3),
-               row("improvement", 15, 3, "settled")]
-    assert leaf.summary(records, {14: 20.4, 15: 3.0}) == [
+               row("improvement", 15, 3, "settled"), row("placement", 16, 4), row("routing", 16, 4, "undecided", z3)]
+    assert leaf.summary(records, {14: 20.4, 15: 3.0, 16: 9.6}) == [
         "width 14: 2 placements, 1 routed whole, 2 windows checked, 1 cut, 3 z3 queries, 20 s",
-        "width 15: 1 placements, 1 routed whole, 0 windows checked, 0 cut, 2 z3 queries, 3 s"]
+        "width 15: 1 placements, 1 routed whole, 0 windows checked, 0 cut, 2 z3 queries, 3 s",
+        "width 16: 1 placements, 0 routed whole, 1 undecided, 0 windows checked, 0 cut, 1 z3 queries, 10 s"]

@@ -86,7 +86,7 @@ The least width of any placement is found first and the width one site narrower 
 
 At the end of the loop, whether it routed or stopped, the generator prints one line per width: placements handed over, placements routed whole, windows checked and cut, z3 queries and wall time.
 
-A leaf case can force the placement: `python -m slat.leaf --case FILE --out DIR` reads a YAML file with the netlist's name, a width in sites, the gate columns from left to right and the flipped devices, and routes that placement alone. Its record says that no width is proved.
+A leaf case can force the placement: `python -m slat.leaf --case FILE --out DIR` reads a YAML file with the netlist's name, a width in sites, the gate columns from left to right and the flipped devices, and routes that placement alone, whole, with no window checks. Its record says that no width is proved.
 
 ### Ordering search
 
@@ -156,12 +156,14 @@ Neither full adder has a layout from its width loop. `make adders` runs the gene
 
 ### Loop runs with ordering and windows
 
-Runs of `python -m slat.leaf NAME` at commit 8d2f932 (ordering by passing, span and ties under 20,000 conflicts, window checks, 64 whole routings, rlimit 1,000,000,000), one process per cell on 8 cores with other jobs beside them. The lines are the generator's own summary per width.
+Runs of `python -m slat.leaf NAME` at commit 8d2f932 (ordering by passing, span and ties under 20,000 conflicts, window checks, 64 whole routings, rlimit 1,000,000,000), one process per cell on 8 cores with other jobs beside them. The figures are the generator's own summary per width; that commit's summary left out a whole routing that stops the loop without an answer, which it now counts as undecided.
 
 | Cell | Width | Placements | Routed whole | Windows checked | Windows cut | z3 queries | Wall time | How the loop ended |
 |---|---|---|---|---|---|---|---|---|
-| slat_fa_gdi_x1 | 14 | GDI_PLACED | GDI_WHOLE | GDI_WINDOWS | 0 | GDI_QUERIES | GDI_SECONDS | undecided: 64 placements unroutable, width 14 not exhausted |
-| slat_fa_mirror_x1 | 17 | 1 | 0 | 36 | 0 | 36 | 544 s | undecided: the whole routing of placement 1 gave no answer within its rlimit |
+| slat_fa_gdi_x1 | 14 | 64 | 64 | 128 | 0 | 192 | 2128 s | undecided: 64 placements unroutable, width 14 not exhausted |
+| slat_fa_mirror_x1 | 17 | 1 | 0, and 1 without an answer | 36 | 0 | 36, and the one without an answer | 544 s | undecided: the whole routing of placement 1 gave no answer within its rlimit |
+
+On the GDI adder the 64 ordering searches took 13.5 to 22.5 s each (1,168 s in all), the window checks 376 s, and the whole routings 2.8 to 25.3 s of solver time each (355 s in all) and 202 s of model build; the run took 35:30 wall. The 64 placements held only 128 distinct runs. On the mirror adder the ordering search took 106 s, the 36 windows 47 s, and the whole routing ran out of its count after about 390 s.
 
 The first version of the loop, at commit 7c47324 (passing, then span, under 5,000 conflicts), ended the same way: on the GDI adder after 64 placements at 14 sites, each unroutable in 4.2 to 8.6 s of solver time, in 19:35 wall, with no window unsat; on the mirror adder at its placement 1 (passing 6, span 57, ties 16), whose whole routing gave no answer within 1,000,000,000 after 10:59 wall.
 

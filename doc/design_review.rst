@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The review of the generator change added G1 to G5 (Review of the generator change, sections G1 to G5), and the rows P1 to P3 are the three causes for which the first generator could not lay out either full adder. The review of the routing and width-loop change added V1 to V5 (Review of the routing and width-loop change, sections V1 to V5), of which the router change has taken V2 and V3 and the width-loop change V1, V4 and the leaf part of V5, and D1 is a fault that the kit's DRC found in a routing of that change. D2 is a fault that the kit's DRC found at the row ends of the first pin-access run. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
+The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The review of the generator change added G1 to G5 (Review of the generator change, sections G1 to G5), and the rows P1 to P3 are the three causes for which the first generator could not lay out either full adder. The review of the routing and width-loop change added V1 to V5 (Review of the routing and width-loop change, sections V1 to V5), of which the router change has taken V2 and V3 and the width-loop change V1, V4 and the leaf part of V5. W1 was found while the windows were built. D1 is a fault that the kit's DRC found in a routing of that change. D2 is a fault that the kit's DRC found at the row ends of the first pin-access run. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -132,6 +132,11 @@ The architecture was examined by a design review before any layout existed, and 
      - major
      - Windows of two to four columns only, each distinct run checked once per cell, a count of 1,000 window queries and 64 whole routings, and the full adders kept out of ``make`` until their loops decide.
      - The wall time that .ci/run prints for each step; the loop runs of both adders, with each width's windows, whole routings, queries and wall time, in doc/generator.md. CI runs no adder loop, since neither decides yet; its longest leaf is the GDI adder's forced order, about 2 minutes. The adders' chain within the budget is the next issue's.
+   * - W1. The window rule freed too few nets.
+     - Found by reasoning while the windows were built, not by a run: the architecture gives a virtual node only to a net with a contact outside the region or a pin, but a net whose contacts all lie inside may still run outside within its 0.96 um net window and come back, and cut down to the region that routing falls apart, so a window could refuse a routable placement.
+     - major
+     - A net is open when its net window reaches past an outer gate as well; each of its contacts must reach its first contact or the virtual node, and no area rule holds it. Pins are not simply freed: a pin whose net stays inside must cross inside, at any Metal2 track phase.
+     - No committed routing shows the case: tests/test_window.py passes under both rules, in a copy of commit 213e3a8 with the architecture's rule put back.
    * - V2. The cost descent asked queries that stay undecided.
      - On the GDI adder's routable order at 17 sites, Via1 bounds of 21 and 19 were undecided at 200,000,000, so a descent from the 22 Via1 found would stop the generator.
      - blocker

@@ -76,7 +76,7 @@ The least width of any placement is found first and the width one site narrower 
 | Limit | Value |
 |---|---|
 | CP-SAT conflicts per query that backs a claim | 200,000, one worker, seed 1 |
-| CP-SAT conflicts per ordering search | 5,000, one worker, seed 1 |
+| CP-SAT conflicts per ordering search | 20,000, one worker, seed 1 |
 | z3 resource count per routing or window query | 1,000,000,000, seed 1, a z3 context per placement or window |
 | island rounds per query | 200 |
 | passes of net-by-net improvement | 4 |
@@ -96,9 +96,11 @@ The next placement at a width comes from a CP-SAT search that minimises, in the 
 - span: the number of gaps that the signal nets pass, summed over the nets;
 - ties: the number of signal nets that pass a tie, summed over the ties. A tie is a side of a column whose NMOS and PMOS have the same net there, such as an inverter's output, so that its Metal1 runs from track 1 to track 7 and every net that passes it must change metal.
 
+`MEASURE` is passing, span, ties. Ties came third from the mirror adder's runs: with passing and span alone the search stopped at a placement with the CO inverter between the two stages (ties 16), whose whole routing gave no answer, and with ties third it reached orders with both output inverters at the cell's ends, the kind that routed in the issue's probes. Among orders of equal measure it does not yet find the routable one first (below).
+
 Each device's position is an integer variable, and an order encoding of it gives, per gap, whether the device lies left of the gap. A net passes a gap when one of its devices lies left and one right. A net's span is at least its devices in the fuller row less one, which the model states as a bound. The measures that `MEASURE` leaves out are minimised after it, so that the optimum of a forced placement counts all three.
 
-The search runs with its own conflict count (5,000), one worker and seed 1, and keeps the best placement that it finds. It is a witness only, that width W has a placement with every cut in place. The record names the measures of the placement and says that they were not proved least, unless CP-SAT answered OPTIMAL. An INFEASIBLE answer is decided, since the measure's variables restrict nothing. An answer without a placement falls back to the decided feasibility query of 200,000 conflicts. No measure is a constraint of the model: the mirror adder's least passing count is 6 at any width (design review V1).
+The search runs with its own conflict count (20,000, which the mirror adder needed to reach span 56 with ties 10, below), one worker and seed 1, and keeps the best placement that it finds. It is a witness only, that width W has a placement with every cut in place. The record names the measures of the placement and says that they were not proved least, unless CP-SAT answered OPTIMAL. An INFEASIBLE answer is decided, since the measure's variables restrict nothing. An answer without a placement falls back to the decided feasibility query of 200,000 conflicts. No measure is a constraint of the model: the mirror adder's least passing count is 6 at any width (design review V1).
 
 `tests/test_place.py` compares the three measures of two nand3 placements, worked out in the test's docstring, and of every nand3 placement at 6 sites counted apart from the model, with the model's optimum for that placement forced, and offers two placements of unequal measure as the search's first solution in both orders, the others cut: the lower one comes back both times.
 
@@ -156,26 +158,36 @@ Neither full adder has a layout from its width loop. `make adders` runs the gene
 
 ### Loop runs with ordering and windows
 
-Runs of `python -m slat.leaf NAME` at commit 8d2f932 (ordering by passing, span and ties under 20,000 conflicts, window checks, 64 whole routings, rlimit 1,000,000,000), one process per cell on 8 cores with other jobs beside them. The figures are the generator's own summary per width; that commit's summary left out a whole routing that stops the loop without an answer, which it now counts as undecided.
+Runs of `python -m slat.leaf NAME` at commit 213e3a8 (ordering by passing, span and ties under 20,000 conflicts, window checks, 64 whole routings, rlimit 1,000,000,000), one process per cell on 8 cores with other jobs beside them. The figures are the generator's own summary per width.
 
 | Cell | Width | Placements | Routed whole | Windows checked | Windows cut | z3 queries | Wall time | How the loop ended |
 |---|---|---|---|---|---|---|---|---|
-| slat_fa_gdi_x1 | 14 | 64 | 64 | 128 | 0 | 192 | 2128 s | undecided: 64 placements unroutable, width 14 not exhausted |
-| slat_fa_mirror_x1 | 17 | 1 | 0, and 1 without an answer | 36 | 0 | 36, and the one without an answer | 544 s | undecided: the whole routing of placement 1 gave no answer within its rlimit |
+| slat_fa_gdi_x1 | 14 | 64 | 64, each unroutable | 128 | 0 | 192 | 1865 s | undecided: 64 placements unroutable, width 14 not exhausted (31:07 wall in all) |
+| slat_fa_mirror_x1 | 17 | 1 | 1 undecided | 36 | 0 | 37 | 540 s | undecided: the whole routing of placement 1 gave no answer within its rlimit (9:05 wall in all) |
 
-On the GDI adder the 64 ordering searches took 13.5 to 22.5 s each (1,168 s in all), the window checks 376 s, and the whole routings 2.8 to 25.3 s of solver time each (355 s in all) and 202 s of model build; the run took 35:30 wall. The 64 placements held only 128 distinct runs. On the mirror adder the ordering search took 106 s, the 36 windows 47 s, and the whole routing ran out of its count after about 390 s.
+On the GDI adder the 64 ordering searches took 12.4 to 20.0 s each (1,022 s in all), the window checks 338 s, and the whole routings 2.7 to 21.9 s of solver time each (314 s in all) and 168 s of model build. The 64 placements held only 128 distinct runs, since each differs from the one before in a flip or two. On the mirror adder the ordering search took 137.6 s, the 36 windows 40.2 s, and the whole routing ran out of its count after about 360 s.
 
-The first version of the loop, at commit 7c47324 (passing, then span, under 5,000 conflicts), ended the same way: on the GDI adder after 64 placements at 14 sites, each unroutable in 4.2 to 8.6 s of solver time, in 19:35 wall, with no window unsat; on the mirror adder at its placement 1 (passing 6, span 57, ties 16), whose whole routing gave no answer within 1,000,000,000 after 10:59 wall.
+The loop of commit 8d2f932, whose ordering model had one position literal per tie and net where commit 213e3a8 shares one per device and position, ended the same way: the GDI adder after 64 placements, 128 windows and 192 queries at 14 sites (2128 s, 35:30 wall), the mirror adder at its placement 1 (544 s). The first version, at commit 7c47324 (passing, then span, under 5,000 conflicts), also ended on the GDI adder after 64 placements at 14 sites (19:35 wall), with no window unsat, and on the mirror adder at its placement 1 (passing 6, span 57, ties 16), undecided after 10:59 wall.
 
 ### Where the loops stick
 
-The GDI adder. Width 14 has far more placements than the 64 whole routings: the ordering search hands over placements that differ from the last one in a flip or two, each is unroutable whole in about 5 s, and the orbit cut removes only that placement and its images. No window of two to four columns was unsat on any of them. A probe of commit 7c47324 outside the repository checked the windows of 5 to 9 columns of the loop's placement 1 at 14 sites (9 columns in all). All windows of 5 to 7 columns routed (5.0 to 32.0 s each), one of 8 columns routed (185.8 s) and the other gave no answer within 1,000,000,000 (614.2 s), and so did the window of all 9 columns (543.9 s), while the whole placement is unsat in under 9 s. The whole cell differs from its widest window in its cell edges, its outer junction contacts, its pins, which a window leaves free to cross outside, and its offset: the placement's slack is 0.09 um, so its Metal2 tracks take only that range of phases, where a window takes every phase. So the reason the placement is unroutable spans the whole cell, and the relaxation makes z3's question harder, not easier. The ordering search's first placement at 16 sites (passing 3, span 15, ties 2) routes, sat at 21,294,497 (10.8 s of solver time), and its first at 17 sites (passing 3, span 15, ties 0) at 147,623,889 (71.1 s), in probes of commit 8d2f932. So the loop would route at 16 sites once it can refute 14 and 15.
+The GDI adder. Width 14 has far more placements than the 64 whole routings: the ordering search hands over placements that differ from the last one in a flip or two, each is unroutable whole in seconds, and the orbit cut removes only that placement and its images. No window of two to four columns was unsat on any of them. A probe of commit 7c47324 outside the repository checked the windows of 5 to 9 columns of that loop's placement 1 at 14 sites (9 columns in all). All windows of 5 to 7 columns routed (5.0 to 32.0 s each), one of 8 columns routed (185.8 s) and the other gave no answer within 1,000,000,000 (614.2 s), and so did the window of all 9 columns (543.9 s), while the whole placement is unsat in under 9 s. The whole cell differs from its widest window in its cell edges, its outer junction contacts, its pins, which a window leaves free to cross outside, and its offset: the placement's slack is 0.09 um, so its Metal2 tracks take only that range of phases, where a window takes every phase. So the reason the placement is unroutable spans the whole cell, and the relaxation makes z3's question harder, not easier. The ordering search's first placement at 16 sites (passing 3, span 15, ties 2) routes, sat at 21,294,497 (10.8 s of solver time), and its first at 17 sites (passing 3, span 15, ties 0) at 147,623,889 (71.1 s), in probes of commit 8d2f932. So the loop would route at 16 sites once it can refute 14 and 15.
 
-The mirror adder. The loop's placement 1 is MN13/MP13, the carry chain MN2~/MP2~, MN1~/MP1~, MN3/MP3, MN5/MP5, MN4/MP4, the sum chain MN9~/MP9~, MN7/MP7, MN8~/MP8~, MN6~/MP6~, MN10/MP10, MN11/MP11, MN12/MP12, then MN14~/MP14~: passing 6, span 56 (the least) and ties 10, the order of the issue's probes with both output inverters at the ends. Probes of commit 8d2f932 routed it whole: unsat at 1,104,224,457 with seed 1 and rlimit 3,000,000,000 (406.7 s), unsat at 859,514,617 with seed 2 (297.5 s), and no answer within 1,000,000,000 with seed 3. The same columns with the carry chain ending MN4/MP4, MN5/MP5 and the sum chain starting MN7~/MP7~, MN8/MP8, MN9~/MP9~ (flips as the ordering search chose them for that order) have the same three measures and route, sat at 496,689,501 (175.6 s). So placement 1 is unroutable, its proof needs just over the loop's count, and the three measures do not tell it from a routable order. MIRROR_RUN3
+The mirror adder. Its loop is one count short. In a copy of commit 213e3a8 with rlimit 3,000,000,000 and nothing else changed, the loop proved 16 sites INFEASIBLE and at 17 sites:
+
+| Placement | Columns (carry chain, sum chain) | Windows | Whole routing |
+|---|---|---|---|
+| 1 | MN2~/MP2~, MN1~/MP1~, MN3/MP3, MN4/MP4, MN5/MP5; MN9~/MP9~, MN7/MP7, MN8~/MP8~, MN6~/MP6~, MN10/MP10, MN11/MP11, MN12/MP12 | 36, all route | unsat at 1,021,585,605 (372.4 s) |
+| 2 | the same with MN5/MP5 before MN4/MP4 | 12 more, all route | unsat at 1,104,224,457 (358.8 s) |
+| 3 | as 1 with the sum chain starting MN8~/MP8~, MN7/MP7, MN9~/MP9~ | 15 more, all route | sat at 314,323,580 (169.9 s) |
+
+Each has MN13/MP13 first and MN14~/MP14~ last, and passing 6, span 56 and ties 10, so the three measures do not tell them apart. Placement 3 was improved net by net until pass 2 changed nothing: 17 sites, 27.4176 um2, Via1 16, Metal2 4890, Metal1 6819, in 23:09 wall for the whole run. In a scratch copy of the project that held this layout and LEF, `signoff run --only drc,lvs,pex,lef,abutment,original` reported no error for slat_fa_mirror_x1 (area 27.418 um2). The same probe on commit 8d2f932 met placements 1 and 2 in the other order, with the same counts, and the same result. With the loop's count of 1,000,000,000 the first unroutable placement stops it. So the mirror adder's layout is found at its 17-site bound once the routing queries may run to about 1,200,000,000, which is the next issue's work, with the CI budget.
+
+Outside the loop, probes of commit 8d2f932 routed the same column orders with other seeds and flips: placement 2 above was unsat at 859,514,617 with seed 2 and undecided within 1,000,000,000 with seed 3, and the order MN13/MP13, MN2~/MP2~, MN1~/MP1~, MN3/MP3, MN4~/MP4~, MN5/MP5, MN7~/MP7~, MN8/MP8, MN9~/MP9~, MN6~/MP6~, MN10/MP10, MN11/MP11, MN12/MP12, MN14~/MP14~, with the same three measures, routed at 496,689,501 (175.6 s).
 
 ### Ordering search against the earlier probes
 
-The issue's probes took 580 s (GDI adder at 14 sites) and 744 s (mirror adder at 17 sites) to prove the least span OPTIMAL. The ordering search needs no proof: a probe of the ordering model of commit dd0ca2c (passing, then span) reached passing 4, span 17 on the GDI adder after 8,223 conflicts (5.1 s) and passing 6, span 56 on the mirror adder after 13,966 conflicts (47.5 s). At commit 8d2f932, with ties third, 5,000 and 10,000 conflicts left the mirror adder at passing 6, span 57, ties 16, the placement that the loop of commit 7c47324 could not decide, and 20,000 conflicts reached passing 6, span 56, ties 10 (106.4 s in the loop run). The GDI adder's ordering searches took 17 to 19 s each in that run.
+The issue's probes took 580 s (GDI adder at 14 sites) and 744 s (mirror adder at 17 sites) to prove the least span OPTIMAL. The ordering search needs no proof: a probe of the ordering model of commit dd0ca2c (passing, then span) reached passing 4, span 17 on the GDI adder after 8,223 conflicts (5.1 s) and passing 6, span 56 on the mirror adder after 13,966 conflicts (47.5 s). With ties third, probes of commit 8d2f932 left the mirror adder at passing 6, span 57, ties 16 after 5,000 and 10,000 conflicts, the placement that the loop of commit 7c47324 could not decide, and 20,000 conflicts reached passing 6, span 56, ties 10. In the runs of commit 213e3a8 above, the search took 12.4 to 20.0 s on the GDI adder and 119 to 138 s on the mirror adder.
 
 ### Earlier runs
 

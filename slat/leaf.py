@@ -151,8 +151,8 @@ def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, 
         return (frame, routing) if routing is not None else None
 
     try:
-        width, (frame, routing) = width_loop(least, place, check, route, placer.cut, placer.new_width, PLACEMENTS,
-                                             circuit.name, top)
+        width, (frame, routing) = width_loop(least, place, check, route, placer.cut, lambda width: placer.new_width(),
+                                             PLACEMENTS, circuit.name, top)
     finally:
         ends = sorted(started.values())[1:] + [time.perf_counter()]
         seconds = {width: end - start for (width, start), end in zip(sorted(started.items()), ends)}

@@ -65,7 +65,6 @@ class Windows:
         self.record = record
         self.checked = {}       # run key -> answer
         self.queries = 0
-        self.cut = 0
 
     def check(self, placement, step):
         """Check the placement's windows not yet checked; True when one is unsat and its run has been cut."""
@@ -87,7 +86,6 @@ class Windows:
                 self.record(step, placement, run, answer, count, f"run {describe(run)} routes in its window")
                 continue
             self.placer.cut_run(run, mirrored=image is not None)
-            self.cut += 1
             also = " and its mirror image" if image is not None else ""
             self.record(step, placement, run, answer, count,
                         f"run {describe(run)}{also} unroutable in every placement, at every width")

@@ -265,3 +265,23 @@ def test_summary_counts_each_width():
         "width 14: 2 placements, 1 routed whole, 2 windows checked, 1 cut, 3 z3 queries, 20 s",
         "width 15: 1 placements, 1 routed whole, 0 windows checked, 0 cut, 2 z3 queries, 3 s",
         "width 16: 1 placements, 0 routed whole, 1 undecided, 0 windows checked, 0 cut, 1 z3 queries, 10 s"]
+
+
+def test_loop_moves_to_the_next_width_with_its_run_cuts(tmp_path, monkeypatch):
+    """The generator's own loop on the fanout case with a stand-in router that finds nothing at 4 sites routable:
+    both placements at 4 sites are routed whole and cut, 4 sites is exhausted, and the cell routes at 5 sites."""
+    real = leaf.Router
+
+    class Refusing(real):
+        def route(self):
+            if self.frame.placement.width_sites == 4:
+                self.records.append(("routing", "", "unsat", 0, "placement unroutable by the stand-in"))
+                return None
+            return super().route()
+
+    monkeypatch.setattr(leaf, "Router", Refusing)
+    _, records = leaf.generate("fanout", out=tmp_path, cells=CASES)
+    at_four = [r for r in records if r["width_sites"] == 4 and r["step"] in ("placement", "routing")]
+    assert [(r["step"], r["answer"]) for r in at_four if r["step"] == "routing"] == [("routing", "unsat")] * 2
+    assert at_four[-1]["answer"] == "INFEASIBLE"
+    assert records[-1]["meaning"].startswith("5 sites,")

@@ -78,6 +78,8 @@ def test_every_window_accepts_the_built_routing(tech, monkeypatch, tmp_path, nam
     frame, routing = seen["frame"], seen["routing"]
     held = {(p.layer, p.kind, tuple(p.rect)): routing.nets[p.index] for p in frame.pieces if p.index in routing.nets}
     placement = frame.placement
+    # the inverter is one column and has no run; the tie is two
+    assert len(window.runs(placement)) == {"slat_inv_x1": 0, "slat_tie": 1}[name]
     for first, last in window.runs(placement):
         _, router = fixed_window(frame.circuit, placement, first, last, held, tech)
         assert router.decide("fixed window")[0] == "sat", (first, last)

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The review of the generator change added G1 to G5 (Review of the generator change, sections G1 to G5), and the rows P1 to P3 are the three causes for which the first generator could not lay out either full adder. The review of the routing and width-loop change added V1 to V5 (Review of the routing and width-loop change, sections V1 to V5), of which the router change has taken V2 and V3 and the width-loop change V1, V4 and the leaf part of V5. W1 was found while the windows were built. D1 is a fault that the kit's DRC found in a routing of that change. D2 is a fault that the kit's DRC found at the row ends of the first pin-access run. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
+The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The review of the generator change added G1 to G5 (Review of the generator change, sections G1 to G5), and the rows P1 to P3 are the three causes for which the first generator could not lay out either full adder. The review of the routing and width-loop change added V1 to V5 (Review of the routing and width-loop change, sections V1 to V5), of which the router change has taken V2 and V3 and the width-loop change V1, V4 and the leaf part of V5. W1 and W2 were found while the windows were built. D1 is a fault that the kit's DRC found in a routing of that change. D2 is a fault that the kit's DRC found at the row ends of the first pin-access run. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +137,11 @@ The architecture was examined by a design review before any layout existed, and 
      - major
      - A net is open when its net window reaches past an outer gate as well; each of its contacts must reach its first contact or the virtual node, and no area rule holds it. Pins are not simply freed: a pin whose net stays inside must cross inside, at any Metal2 track phase.
      - No committed routing shows the case: tests/test_window.py passes under both rules, in a copy of commit 213e3a8 with the architecture's rule put back.
+   * - W2. A placement with a skipped lone column is not its mirror reflected.
+     - Found by reasoning while the windows were built: a diffusion that skips a lone column puts the extra pitch on the column's right, so MN1/MP1, MN6~, MP6, MN2/MP2 of the GDI adder has pitches of 1.02, 0.48 and 0.54 um and its mirror, reflected, 1.02, 0.51 and 0.51 um. The mirror symmetry breaking and the orbit cut treat the two as one layout, so an unroutable placement of this kind could cut a routable mirror.
+     - major
+     - None yet; listed as slat-miss:generator:mirror_skip_pitch. The window cuts check that the mirrored run draws the reflected window before they cut the mirror.
+     - tests/test_place.py::test_mirror_is_the_reflected_placement, an expected failure; tests/test_window.py (a run's mirror draws the reflected window on the GDI adder's forced order).
    * - V2. The cost descent asked queries that stay undecided.
      - On the GDI adder's routable order at 17 sites, Via1 bounds of 21 and 19 were undecided at 200,000,000, so a descent from the 22 Via1 found would stop the generator.
      - blocker

@@ -394,3 +394,28 @@ def test_run_cuts_are_kept_for_a_new_width(tech):
     placer.cut_run(placement.key[:2])
     placer.new_width()
     assert placer.cuts == [] and len(placer.run_cuts) == 2
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss slat-miss:generator:mirror_skip_pitch: a lone column that a "
+                                       "diffusion skips takes the extra pitch on its right, so its mirror is not the "
+                                       "reflected placement")
+def test_mirror_is_the_reflected_placement(tech):
+    """The orbit cut and the mirror symmetry breaking treat a placement's mirror as the same layout reflected. In
+    MN1/MP1, MN6~, MP6, MN2/MP2 of the GDI adder the PMOS diffusion from MP1 to MP6 skips MN6's column and the
+    NMOS one from MN6 to MN2 skips MP6's: the pitches come out 1.02, 0.48 and 0.54 um, and the mirror's,
+    reflected, 1.02, 0.51 and 0.51 um."""
+    from slat.place import mirror
+    circuit = read_cdl(CELLS / "slat_fa_gdi_x1.cdl")
+    placer = Placer(circuit, *tech)
+    columns = "MN1/MP1 MN6~ MP6 MN2/MP2".split()
+    key = []
+    for column in columns:
+        entry = [None, None]
+        for part in column.split("/"):
+            name = part.rstrip("~")
+            entry["np".index(placer.devices[name].kind)] = (name, part.endswith("~"))
+        key.append(tuple(entry))
+    here = placer.build(tuple(key), 8, 1)
+    there = placer.build(mirror(tuple(key)), 8, 1)
+    span = here.slots[-1].x + here.slots[0].x
+    assert sorted(span - slot.x for slot in here.slots) == sorted(slot.x for slot in there.slots)

@@ -162,6 +162,7 @@ class Model:
     arc: dict          # (node, node) -> literal, node 0 being the dummy
     flip: dict         # device name -> literal
     sites: cp_model.IntVar
+    measure: dict = None   # the ordering search's variables: worst, passing (net, gap) and crossing literals
 
 
 class Placer:
@@ -416,15 +417,14 @@ class Placer:
         else:
             self._symmetry(model, arc, place)
 
-        if ordered:
-            self._ordering(model, place, present, column, side)
+        measure = self._ordering(model, place, present, column, side) if ordered else None
 
         # CUTS
         for key in self.cuts:
             model.AddBoolOr([literal.Not() for literal in self._literals(key, arc, flip)])
         for run in self.run_cuts:
             model.AddBoolOr([literal.Not() for literal in self._literals(run, arc, flip, ends=False)])
-        return Model(model, arc, flip, sites)
+        return Model(model, arc, flip, sites, measure)
 
     def _symmetry(self, model, arc, place):
         nodes = range(1, len(self.columns) + 1)
@@ -445,7 +445,8 @@ class Placer:
           it has a terminal on either side of it;
         - span, the number of gaps that the signal nets pass, summed over the nets;
         - ties, the number of signal nets that pass a tie, summed over the ties; a tie is a side of a column
-          whose NMOS and PMOS have the same net there, so that its Metal1 runs across the cell."""
+          whose NMOS and PMOS have the same net there, so that its Metal1 runs across the cell.
+        Returns the variables that read the measures back."""
         gaps = range(len(self.devices) - 1)
         before = {}
         for name in self.devices:
@@ -509,7 +510,7 @@ class Placer:
             objective += weight * measures[name]
             weight *= bounds[name] + 1
         model.Minimize(objective)
-        self.measure = dict(worst=worst, passing=passing, crossing=crossing)
+        return dict(worst=worst, passing=passing, crossing=crossing)
 
     def _literals(self, key, arc, flip, ends=True):
         """The arc and flip literals that are all true in this placement and in no other, or with ends False in
@@ -737,11 +738,6 @@ def measure(key, terminals, devices):
                 gap = index if right else index - 1
                 ties += sum(gap in passed for other, passed in passes.items() if other != net)
     return dict(passing=max(passing, default=0), span=sum(passing), ties=ties)
-
-
-def rank(found):
-    """A measure as the tuple that the ordering search minimises, in the order of MEASURE."""
-    return tuple(found[name] for name in MEASURE)
 
 
 def mirror(key):

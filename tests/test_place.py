@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 from slat.netlist import read_cdl
-from slat.place import PlaceError, Placer, Spacing, contact_nets, diffusion_graph, least_runs, measure, rank
+from slat.place import MEASURE, PlaceError, Placer, Spacing, contact_nets, diffusion_graph, least_runs, measure
 from slat.tech import load_rules, load_template
 
 CASES = Path(__file__).parent / "cases" / "leaf"
@@ -275,9 +275,9 @@ def model_measure(placer, width):
     built = placer._model(width_sites=width, ordered=True)
     solver, name = placer._solve(built.model)
     assert name == "OPTIMAL"
-    return dict(passing=solver.Value(placer.measure["worst"]),
-                span=sum(solver.Value(literal) for literal in placer.measure["passing"].values()),
-                ties=sum(solver.Value(literal) for literal in placer.measure["crossing"]))
+    return dict(passing=solver.Value(built.measure["worst"]),
+                span=sum(solver.Value(literal) for literal in built.measure["passing"].values()),
+                ties=sum(solver.Value(literal) for literal in built.measure["crossing"]))
 
 
 def forced(circuit, tech, key):
@@ -340,7 +340,8 @@ def test_lower_measure_comes_first_in_either_order(tech):
     base = Placer(circuit, *tech)
 
     def ranked(key):
-        return rank(measure(key, base.terminals, base.devices))
+        found = measure(key, base.terminals, base.devices)
+        return tuple(found[name] for name in MEASURE)
 
     order = sorted(keys, key=lambda key: (ranked(key), str(key)))
     low, high = order[0], order[-1]

@@ -1,4 +1,4 @@
-CELLS = slat_inv_x1 slat_tap slat_tie slat_fa_mirror_x1
+CELLS = slat_inv_x1 slat_tap slat_tie slat_fa_mirror_x1 slat_mux2_gdi_x1
 
 # Cells built from the placement files that make widths writes, because their width loops do not fit the build.
 # A listed cell that is not in CELLS has no file yet: its widths are still open.
@@ -12,8 +12,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF = signoff
 CONFIG = signoff/slat.toml
 
-# The platform and pin-access modules draw no cell, so editing them rebuilds no leaf.
-GENERATOR = $(VENV)/stamp $(wildcard tech/*.yaml) $(filter-out slat/platform.py slat/pin_access.py,$(wildcard slat/*.py)) \
+# The platform, pin-access, bench and waveform modules draw no cell, so editing them rebuilds no leaf.
+GENERATOR = $(VENV)/stamp $(wildcard tech/*.yaml) \
+	$(filter-out slat/platform.py slat/pin_access.py slat/bench.py slat/waveform.py,$(wildcard slat/*.py)) \
 	$(wildcard templates/*.j2)
 
 GDS = $(CELLS:%=build/gds/%.gds)

@@ -1,0 +1,171 @@
+"""Transition benches: python -m slat.bench writes benches/NAME_transitions.sp, --check compares them."""
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import jinja2
+import networkx
+
+from slat.netlist import read_cdl
+from slat.tech import ROOT
+
+TEMPLATES = ROOT / "templates" / "bench"
+RAMP = "50p/0.6"        # 0 to 100% in the time that 20% to 80% takes in 50 ps
+LEVELS = ("0", "{vdd}")
+WINDOW = (100, 50)      # the sample window, ps before the next vector: start and length
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Spec:
+    period_ns: int
+    outputs: dict                       # port -> function of the input bits
+    nodes: dict = field(default_factory=dict)   # GDI node -> its level as a function of the input bits
+    note: tuple = ()
+
+
+def _maj(*bits):
+    return int(sum(bits) >= 2)
+
+
+SPECS = {
+    "slat_inv_x1": Spec(2, {"Y": lambda a: 1 - a}),
+    "slat_fa_mirror_x1": Spec(2, {"S": lambda a, b, ci: a ^ b ^ ci, "CO": _maj}),
+    "slat_fa_gdi_x1": Spec(
+        5, {"S": lambda a, b, ci: a ^ b ^ ci, "CO": _maj},
+        {"x": lambda a, b, ci: a ^ b, "s_n": lambda a, b, ci: 1 - (a ^ b ^ ci),
+         "co_n": lambda a, b, ci: 1 - _maj(a, b, ci)},
+        ("At 2 ns a vector the slow corner got six vectors wrong. There s_n and co_n, which take a low level",
+         "through a PMOS or a high level through an NMOS, stood between 0.49 and 0.59 V 1.9 ns into the",
+         "vector. At 5 ns the slowest output comes within 10% of its rail 2.6 ns into its vector.")),
+    "slat_mux2_gdi_x1": Spec(
+        5, {"Y": lambda a0, a1, s: a1 if s else a0}, {"m": lambda a0, a1, s: a1 if s else a0},
+        ("m takes a low level through the PMOS or a high level through the NMOS, so it is given the",
+         "GDI adder's 5 ns a vector.")),
+}
+
+
+def sequence(count):
+    """Vectors of an Eulerian circuit of the complete directed graph on count vectors, from 0."""
+    graph = networkx.complete_graph(count, networkx.DiGraph)
+    return [0] + [v for _, v in networkx.eulerian_circuit(graph, source=0)]
+
+
+def _bits(vector, width):
+    return tuple((vector >> (width - 1 - i)) & 1 for i in range(width))
+
+
+def _ns(value):
+    return f"{value:g}n"
+
+
+def _spaced(value):
+    return f"{value:g} ns"
+
+
+def context(name, spec, circuit):
+    inputs = [p for p in circuit.ports if circuit.directions[p] == "input"]
+    outputs = [p for p in circuit.ports if circuit.directions[p] == "output"]
+    if set(outputs) != set(spec.outputs):
+        raise BenchError(f"{name}: the bench names outputs {sorted(spec.outputs)}, the netlist {sorted(outputs)}")
+    width = len(inputs)
+    vectors = sequence(2 ** width)
+    period = spec.period_ns
+    stop = len(vectors) * period
+
+    sources = []
+    for i, port in enumerate(inputs):
+        points, level = [], 0
+        for k, vector in enumerate(vectors):
+            bit = _bits(vector, width)[i]
+            if bit != level:
+                start = _ns(k * period)
+                points.append(f"{start} {LEVELS[level]} {{{start}+ramp}} {LEVELS[bit]}")
+                level = bit
+        sources.append({"name": port.lower(), "points": points, "last": LEVELS[level]})
+
+    def table(function):
+        return [function(*_bits(v, width)) for v in range(2 ** width)]
+
+    def minterms(values):
+        terms = []
+        for vector, value in enumerate(values):
+            if value:
+                bits = _bits(vector, width)
+                terms.append("*".join(f"v(bit_{p.lower()})" if b else f"(1 - v(bit_{p.lower()}))"
+                                      for p, b in zip(inputs, bits)))
+        return " +\n+ ".join(terms) if terms else "0"
+
+    levels = [{"node": o.lower(), "probe": f"v({o.lower()})", "expected": minterms(table(spec.outputs[o]))}
+              for o in outputs]
+    nodes = [{"node": n, "probe": f"v(xdut.{n})", "expected": minterms(table(f))} for n, f in spec.nodes.items()]
+
+    delays = []
+    for k in range(1, len(vectors)):
+        before, after = _bits(vectors[k - 1], width), _bits(vectors[k], width)
+        start = _ns(k * period)
+        for o in outputs:
+            old, new = spec.outputs[o](*before), spec.outputs[o](*after)
+            if old == new:
+                continue
+            for i, port in enumerate(inputs):
+                if before[i] == after[i]:
+                    continue
+                delays.append({"name": f"d{k}_{port.lower()}_{o.lower()}", "start": start,
+                               "input": port.lower(), "input_edge": "rise" if after[i] else "fall",
+                               "output": o.lower(), "output_edge": "rise" if new else "fall"})
+    if not delays:
+        raise BenchError(f"{name}: no transition changes an output")
+
+    names = [d["name"] for d in delays]
+    groups = [{"name": f"delay_group{n + 1}", "members": names[i:i + 8]} for n, i in enumerate(range(0, len(names), 8))]
+
+    return {"name": name, "groups": groups, "inputs": [p.lower() for p in inputs], "ports": " ".join(p.lower() for p in circuit.ports),
+            "order": " + ".join(f"{2 ** (width - 1 - i)}{p}" if width - 1 - i else p for i, p in enumerate(inputs)),
+            "period": _ns(period), "period_words": _spaced(period), "count": len(vectors), "vectors": vectors, "ramp": RAMP, "sources": sources,
+            "stop": _ns(stop), "sample": f"{period * 1000 - WINDOW[0]}p",
+            "window": f"{WINDOW[1]}p", "window_area": f"{WINDOW[1] + 1}p", "outputs": levels, "nodes": nodes,
+            "delays": delays, "note": spec.note, "generator": GENERATOR}
+
+
+GENERATOR = "Written by python -m slat.bench from its cell table and templates/bench/transitions.sp.j2; do not edit."
+
+
+def render(name, root=ROOT):
+    circuit = read_cdl(Path(root) / "cells" / f"{name}.cdl")
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    return environment.get_template("transitions.sp.j2").render(context(name, SPECS[name], circuit))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m slat.bench")
+    parser.add_argument("names", nargs="*", default=sorted(SPECS))
+    parser.add_argument("--check", action="store_true", help="fail where a committed bench differs")
+    parser.add_argument("--root", default=str(ROOT))
+    args = parser.parse_args(argv)
+    root = Path(args.root)
+    stale = []
+    for name in args.names:
+        if name not in SPECS:
+            print(f"{name}: no bench in the table", file=sys.stderr)
+            return 1
+        path = root / "benches" / f"{name}_transitions.sp"
+        text = render(name, root)
+        if args.check:
+            if not path.is_file() or path.read_text() != text:
+                stale.append(str(path))
+        else:
+            path.write_text(text)
+    for path in stale:
+        print(f"{path} differs from python -m slat.bench", file=sys.stderr)
+    return 1 if stale else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -16,7 +16,7 @@ The architecture was examined by a design review before any layout existed, and 
      - At A = 0, B = 1, CI = 1 the unrestored X sits at 0.80 V (tt), so S comes out at 1.19 V where 0 is expected.
      - blocker
      - An inverter restores X to XB, which gates both multiplexers, so the cell has 16 devices. No GDI node may drive a gate before it is restored.
-     - benches/slat_fa_gdi_x1_transitions.sp from the schematic, 0 errors over the 56 transitions at both corners (reports/schematic_benches.md). The extracted run waits for the cell's layout.
+     - benches/slat_fa_gdi_x1_transitions.sp from the schematic, 0 errors over the 56 transitions at both corners (reports/schematic_benches.md), and its swing and worst delay recomputed with numpy from the raw waveforms (tests/test_bench.py). The extracted run in ``signoff run`` waits for the cell's layout, which waits for the width run (slat-miss:generator:slat_fa_gdi_x1).
    * - R2. The device bands put gate end caps on the cell edge.
      - An NMOS channel starting at y = 0.18 um puts its poly end cap on the cell edge, where it meets the gate of the flipped row.
      - major
@@ -51,17 +51,17 @@ The architecture was examined by a design review before any layout existed, and 
      - A patch to slat/route.py reruns every leaf, all characterisation, the macro and the block within ``signoff run``.
      - major
      - A fault's build regenerates only the cell it touches, and Liberty rules depend on the content of the extracted netlists.
-     - Not built yet (the faults come with the full adders).
+     - The ``faults`` check of ``signoff run``, whose build of router_spacing_dropped is one call of ``python -m slat.leaf slat_mux2_gdi_x1`` (8 s in a run of commit 5c93aee). Liberty rules come with characterisation.
    * - R9. A dropped spacing constraint may leave every layout unchanged.
      - Dropping V1.b or M2.b where no cell uses Via1 leaves every GDS as it was, so DRC stays clean and the fault is missed.
      - minor
-     - The patch drops a Metal1 spacing between neighbouring columns that binds in slat_fa_mirror_x1 at its cheapest routing, and the fault builds that cell alone.
-     - Not built yet (the router fault comes with slat_fa_mirror_x1).
+     - The patch drops the Metal1 spacing M1.b between pieces that share no grid point, and the fault rebuilds slat_mux2_gdi_x1 alone, whose routed width drops from 7 to 6 sites without it (V5).
+     - tests/test_faults.py on a patched copy. The ``faults`` check's own run fails slat_mux2_gdi_x1/M1.b, which signoff does not yet count as a catch (pending row slat:faults:router_spacing_dropped, a tool row).
    * - C1. GDI inputs are driven by ideal sources.
      - GDI cells draw their output charge through inputs driven by ideal sources, so GDI power and delay come out too good in the study and in characterisation.
      - major
      - Every input of the cells of both libraries is driven through identical inverters, and their supply current is counted.
-     - Not built yet, listed in signoff/pending.
+     - The transition benches written by ``python -m slat.bench`` drive each input through two slat_inv_x1 in series, also in ``signoff run`` on the extracted netlists. The study and characterisation are not built yet and stay in signoff/pending.
    * - C2. No kit full adder is compared.
      - The SLAT full adders are never compared with a one-bit full adder made of kit cells.
      - major
@@ -100,8 +100,8 @@ The architecture was examined by a design review before any layout existed, and 
    * - G5. "The routing changes" did not show that DRC catches the router fault.
      - With a constraint dropped, z3 may return a different routing of equal cost that breaks nothing.
      - minor
-     - The fault's test must show that the least routing cost strictly drops and that the patched GDS breaks the dropped rule.
-     - Not built yet (the router fault comes with a routed slat_fa_mirror_x1).
+     - The fault's test must show that the routed width strictly drops and that the patched GDS breaks the dropped rule. Every placement of the mux at 6 sites is unroutable with the rule in the build's width loop, so any routing at 6 sites breaks it.
+     - tests/test_faults.py: the committed record refutes 6 sites and routes at 7, the patched generator routes at 6, and a KLayout space check at M1.b finds no pair in the built GDS and 20 in the patched one (tested at 0.180 and 0.175 um).
    * - P1. The slot placement model proved no width on the adders.
      - Each device had a slot of its own and no symmetry was broken, so the mirror adder stayed FEASIBLE at 17 sites against a bound of 11 after 2,000,000 conflicts.
      - blocker
@@ -130,7 +130,7 @@ The architecture was examined by a design review before any layout existed, and 
    * - V5. The CI budget did not hold (leaf part).
      - One width loop is one process, the mirror loop a chain of about 20 minutes, and a search of all n(n-1)/2 windows at 22 s each would take 33 minutes per mirror placement.
      - major
-     - Windows of two to four columns only, each distinct run checked once per cell, a count of 1,000 window queries and 64 whole routings, and the full adders kept out of ``make`` until their loops decide.
+     - Windows of two to four columns only, each distinct run checked once per cell, a count of 1,000 window queries and 64 whole routings, the full adders kept out of ``make`` until their loops decide, and the router fault planted on slat_mux2_gdi_x1, a 7-site leaf whose width drops to 6 without M1.b.
      - The wall time that .ci/run prints for each step; the loop runs of both adders, with each width's windows, whole routings, queries and wall time, in doc/generator.md. CI runs no adder loop. The mirror adder is built from its placement file, one routing query of 314,323,580 units and its improvement, in 131 s wall at commit e48d371, which is the longest leaf; .ci/run prints the leaf step's wall time. The GDI adder's forced order for the pin-access run takes about 2 minutes beside it.
    * - W1. The window rule freed too few nets.
      - Found by reasoning while the windows were built, not by a run: the architecture gives a virtual node only to a net with a contact outside the region or a pin, but a net whose contacts all lie inside may still run outside within its 0.96 um net window and come back, and cut down to the region that routing falls apart, so a window could refuse a routable placement.

@@ -8,7 +8,7 @@ The library is built up to three larger pieces:
 - an OpenROAD block that uses every row cell
 - a measurement study of the static mirror and modified GDI full adders, compared with the kit's cells on extracted netlists
 
-This release builds `slat_inv_x1`, `slat_tap`, `slat_tie` and the static mirror full adder `slat_fa_mirror_x1`. The two full adders are built from placement files: `make widths` runs each adder's width loop outside CI, on every core, and writes `cells/NAME.place.yaml` with the record `reports/widths/NAME.csv` once every width under the routed one is refuted (doc/generator.md). The mirror adder routes at its 17-site placement bound. The GDI adder is not in the library yet, because its widths 14 and 15 are still open. Its width run resumes from its committed record. It does route in one forced order at 17 sites, which `python -m slat.leaf --case tests/cases/leaf/gdi_order17.yaml --out DIR` builds for tests and for the pin-access run. The block's OpenROAD platform is built under `build/platform/`, and `make pin-access` routes every built row cell in all four orientations with OpenROAD (doc/pin_access.md). Every other cell, view and bench is already named in the sign-off configuration, and what is not built yet is listed in `signoff/pending` with its reason.
+This release builds `slat_inv_x1`, `slat_tap`, `slat_tie`, the modified GDI multiplexer `slat_mux2_gdi_x1` and the static mirror full adder `slat_fa_mirror_x1`. The two full adders are built from placement files: `make widths` runs each adder's width loop outside CI, on every core, and writes `cells/NAME.place.yaml` with the record `reports/widths/NAME.csv` once every width under the routed one is refuted (doc/generator.md). The mirror adder routes at its 17-site placement bound. The GDI adder is not in the library yet, because its widths 14 and 15 are still open. Its width run resumes from its committed record. It does route in one forced order at 17 sites, which `python -m slat.leaf --case tests/cases/leaf/gdi_order17.yaml --out DIR` builds for tests and for the pin-access run. The block's OpenROAD platform is built under `build/platform/`, and `make pin-access` routes every built row cell in all four orientations with OpenROAD (doc/pin_access.md). Every other cell, view and bench is already named in the sign-off configuration, and what is not built yet is listed in `signoff/pending` with its reason.
 
 ## Building and testing
 
@@ -26,6 +26,8 @@ make widths      # the width runs of the adders, never in CI; each resumes from 
 CI runs `bash .ci/run`, which installs any missing tool that Debian packages, removes `.venv` and `build/`, and then runs `make -j leaves`, `make -j`, `make pin-access` and `make test` with an empty HOME, so the environment is made by `make` as in a fresh clone. It prints the wall time of each step, the leaf step's included, and ends with `signoff/pending`.
 
 A cell of the Makefile's `PLACED` list is built from its placement file. The build fails when the file is missing, when a cell outside the list has one, when the file differs from the result row of its width record, when the digest of the build's inputs (netlist, template, rule table, placement and routing modules, solver versions, seed and counts) differs from the file's, or when a width between the placement bound and the file's width is not refuted by the record. A change to any of those inputs therefore needs `make widths` again before it lands.
+
+After a change to a cell's netlist or to `slat/bench.py` and its template (`templates/bench/`), `python -m slat.bench` writes the transition benches again. The figures of both full adders are in doc/adders.md.
 
 The last line of `signoff run` is the verdict. SIGNOFF PASS is the only sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -54,7 +56,7 @@ Every package in `requirements.txt` installs from PyPI under the name and versio
 | `cells/` | transistor netlists, `NAME.cdl` |
 | `slat/` | the Python package (netlist, placement, routing, drawing, LEF and later steps) |
 | `templates/` | jinja2 templates for LEF, decks, Liberty and Verilog |
-| `benches/` | SPICE testbenches that `signoff` runs |
+| `benches/` | SPICE testbenches that `signoff` runs; the transition benches are written by `python -m slat.bench`, and `make test` fails where a committed one differs |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `signoff/` | `slat.toml`, `slat.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (planted faults) |

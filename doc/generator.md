@@ -206,6 +206,21 @@ The run was begun at commit e48d371 and resumed once with the same digest, on 6 
 
 The run does not check end runs kept at their position at one width, the other cut that would be sound here. In probes of commit 220a147 at 14 sites, ends of 2 and 3 columns routed on all 40 placements sampled, and ends of 4 columns were unroutable on 3 of them, each such end held by 24 placements, so they were not built.
 
+## The router fault's leaf
+
+The router fault drops one spacing constraint from the router and must fail `drc`, so it needs a leaf whose routed width drops without that constraint (design review V5). A leaf at its placement bound can't drop, and the inverter (3 sites), tie (4) and mirror adder (17) all lie at theirs. Probes of commit ed1c76d ran the build's width loop on first netlists of the next small cells, each outside the library. slat_xor2_gdi_x1 routed at its 6-site bound and slat_buf_x2 at its 5-site bound. slat_mux2_gdi_x1 has a 6-site bound, its 8 placements at 6 sites were unroutable (4,072,163 to 5,293,271 units each) and CP-SAT then answered INFEASIBLE, and its placement 9 routed at 7 sites (5,663,244 units), in 36 s wall.
+
+Copies of the router of that commit, each with one spacing rule left out, then ran the mux's loop:
+
+| Left out (slat/model.py) | Routed width |
+|---|---|
+| M1.b between Metal1 pieces that share no grid point and are not stacked | 6 sites, placement 1 at 6,971,468 units |
+| M1.b between two stacked vertical Metal1 pieces | 7 sites |
+| M2.b between Metal2 pieces | 7 sites |
+| V1.b between Via1 cuts | 7 sites |
+
+So the mux joined the library in this change and carries the fault, tests/faults/router_spacing_dropped.patch, which removes the first of these. The architecture's fault table names slat/route.py, and the spacing constraints now live in slat/model.py, which builds the router's model. The fault's build is one call of `python -m slat.leaf slat_mux2_gdi_x1`. tests/test_faults.py applies the patch to a copy, builds the mux there at 6 sites, and finds Metal1 pairs closer than M1.b in its GDS with KLayout's space check, where the committed build has none. In its own run the `faults` check of `signoff run` reported 20 violations of M1.b in the patched mux, but counts no catch while the clean `drc` run has error items for cells not built yet (pending row slat:faults:router_spacing_dropped).
+
 ## Adder area against the layout study
 
 The layout study of static CMOS and GDI full adders (Analysis and performance evaluation of 1-bit Full Adder circuit based on static-CMOS and GDI technology, tables 3 and 4) draws a 28-transistor static adder and a GDI adder of 10 transistors (6 and two input inverters), and 14 with output inverters. Its GDI adder takes 0.28 of the static adder's area at every node, and 0.33 with the output inverters.

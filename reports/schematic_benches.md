@@ -13,6 +13,21 @@ Each cell with devices was simulated from its schematic at both corners before i
 | slat_fa_gdi_x1_transitions | typ_1p20V_25C | Least high level 1.1962 V on S and 1.1963 V on CO, greatest low level 3.30 mV on S and 3.36 mV on CO, swing_out 0.9941, swing_gdi 0.3222 | 0 |
 | slat_fa_gdi_x1_transitions | slow_1p08V_125C | Least high level 1.0743 V on S and CO, greatest low level 5.64 mV on S and 5.91 mV on CO, swing_out 0.9893, swing_gdi 0.2758 | 0 |
 
+The multiplexer slat_mux2_gdi_x1 joined later. Its bench and those of the inverter and both adders are now written by `python -m slat.bench`, which also measures the worst delay, and these figures are from `signoff sim signoff/slat.toml BENCH --schematic --corner CORNER` at commit 5c93aee.
+
+| Bench | Corner | Worst delay | swing_out | swing_gdi | Errors |
+|---|---|---|---|---|---|
+| slat_inv_x1_transitions | typ_1p20V_25C | 33.9 ps | 1.000 | | 0 |
+| slat_inv_x1_transitions | slow_1p08V_125C | 53.9 ps | 1.000 | | 0 |
+| slat_fa_mirror_x1_transitions | typ_1p20V_25C | 238.5 ps | 1.000 | | 0 |
+| slat_fa_mirror_x1_transitions | slow_1p08V_125C | 378.7 ps | 1.000 | | 0 |
+| slat_fa_gdi_x1_transitions | typ_1p20V_25C | 1016.2 ps | 0.994 | 0.322 | 0 |
+| slat_fa_gdi_x1_transitions | slow_1p08V_125C | 1945.9 ps | 0.989 | 0.274 | 0 |
+| slat_mux2_gdi_x1_transitions | typ_1p20V_25C | 397.3 ps | 1.000 | 0.338 | 0 |
+| slat_mux2_gdi_x1_transitions | slow_1p08V_125C | 753.9 ps | 1.000 | 0.314 | 0 |
+
+The multiplexer's bench takes 5 ns a vector, as the GDI adder's does, and its GDI node m stays 0.37 to 0.40 V short of a rail at the two corners.
+
 The inverter bench drives every transition of its one input (0 to 1 and 1 to 0) with 50 ps ramps into 5 fF. An output counts as an error when it ends a vector more than 10% of VDD from its rail. The tap has no devices and no bench.
 
 The adder benches drive all 56 ordered transitions between the 8 input vectors, as one Eulerian circuit of 57 vectors, with 50 ps ramps and 5 fF on S and CO. In the adder benches each input is driven from its ideal source through two slat_inv_x1 in series, so the adder sees a real driver. The levels are read in a 50 ps window that ends about 50 ps before the next input edge.

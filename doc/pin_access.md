@@ -23,27 +23,29 @@ The GDI adder is not in the library yet, so the run takes its forced order at 17
 
 Each signal pin carries a Metal2 pad, 0.20 by 0.72 um, on a Via1 at its crossing: the stretch that the router reserves, drawn (doc/generator.md, Pin access). With Metal1 pins alone the run failed when the mirror adder joined it. OpenROAD found no access pattern for the mirror adder in any orientation (DRT-0087, then DRT-0085), because its pin B's only crossing that OpenROAD would take lay beside CO's (design review A1).
 
-Result of `make pin-access` with the pads, on this machine (the run of the commit that added them):
+Result of `make pin-access` at commit 5c93aee, when slat_mux2_gdi_x1 joined the run:
 
 | Cell | Sites | Signal pins | Orientations |
 |---|---|---|---|
 | slat_inv_x1 | 3 | 2 | N, FN, FS, S |
 | slat_tie | 4 | 2 | N, FN, FS, S |
 | slat_tap | 3 | 0 | N, FN, FS, S, and the row ends |
+| slat_mux2_gdi_x1 | 7 | 4 | N, FN, FS, S |
 | slat_fa_mirror_x1 | 17 | 5 | N, FN, FS, S |
 | slat_fa_gdi_x1 (forced order) | 17 | 5 | N, FN, FS, S |
 
 | Figure | Value |
 |---|---|
-| signal pins, and pins counted by the detailed router | 56 and 56 |
+| signal pins, and pins counted by the detailed router | 72 and 72 |
 | pins without an access point | 0 |
 | unrouted nets | 0 |
 | detailed-routing violations | 0 |
-| wall time | 25 s |
-| access points | 604 generated, 196 valid via access points, 144 valid planar ones |
-| wire | 612 um (Metal2 253, Metal3 346, Metal4 11), 52 Via2 and 4 Via3, no Via1 |
+| wall time | 27 s |
+| wire | 837 um (Metal2 306, Metal3 444, Metal4 54, Metal5 32), 71 Via2, 20 Via3 and 6 Via4, no Via1 |
 
-The detailed router reached every pin on its Metal2 pad through a Via2 and laid no Via1 of its own.
+The run of the commit that added the pads, before the multiplexer, had 56 signal pins, 0 violations and 25 s of wall time, with 604 access points generated, 196 valid via access points and 144 valid planar ones.
+
+The detailed router laid no Via1 of its own, so it reached every pin on its Metal2 pad. In the run that added the pads it did so through a Via2 each.
 
 The run of commit b083ddb, before the mirror adder and the pads, reached the 36 signal pins of the inverter, the tie and the GDI adder's forced order on Metal1, with 208 valid access points, all via access points, 0 violations and 62 s of wall time.
 

@@ -51,7 +51,7 @@ The architecture was examined by a design review before any layout existed, and 
      - A patch to slat/route.py reruns every leaf, all characterisation, the macro and the block within ``signoff run``.
      - major
      - A fault's build regenerates only the cell it touches, and Liberty rules depend on the content of the extracted netlists.
-     - The ``faults`` check of ``signoff run``, whose build of router_spacing_dropped is one call of ``python -m slat.leaf slat_mux2_gdi_x1`` (8 s in a run of commit 5c93aee). Liberty rules come with characterisation.
+     - The ``faults`` check of ``signoff run``, whose build of router_spacing_dropped is one call of ``python -m slat.leaf slat_mux2_gdi_x1`` (8 s wall in the run of `make test` at commit 3b6317f). Liberty rules come with characterisation.
    * - R9. A dropped spacing constraint may leave every layout unchanged.
      - Dropping V1.b or M2.b where no cell uses Via1 leaves every GDS as it was, so DRC stays clean and the fault is missed.
      - minor
@@ -101,7 +101,7 @@ The architecture was examined by a design review before any layout existed, and 
      - With a constraint dropped, z3 may return a different routing of equal cost that breaks nothing.
      - minor
      - The fault's test must show that the routed width strictly drops and that the patched GDS breaks the dropped rule. Every placement of the mux at 6 sites is unroutable with the rule in the build's width loop, so any routing at 6 sites breaks it.
-     - tests/test_faults.py: the committed record refutes 6 sites and routes at 7, the patched generator routes at 6, and a KLayout space check at M1.b finds no pair in the built GDS and 20 in the patched one (tested at 0.180 and 0.175 um).
+     - tests/test_faults.py: the committed record refutes 6 sites and routes at 7, the patched generator routes at 6, and a KLayout space check at M1.b finds no pair in the built GDS and some in the patched one (the check itself is tested at 0.180 and 0.175 um). The kit's deck found 20 violations of M1.b in the patched mux in the ``faults`` check of that run.
    * - P1. The slot placement model proved no width on the adders.
      - Each device had a slot of its own and no symmetry was broken, so the mirror adder stayed FEASIBLE at 17 sites against a bound of 11 after 2,000,000 conflicts.
      - blocker

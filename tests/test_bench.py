@@ -136,3 +136,21 @@ def test_gdi_worst_delay_against_numpy(gdi_run):
     assert measures[f"d{where[0]}_{where[1]}_{where[2]}"] == pytest.approx(worst, abs=1e-12)
     assert len([d for d in measures if re.fullmatch(r"d\d+_\w+_\w+", d)]) == len(delays)
     assert 50e-12 < worst < 5e-9 and np.isfinite(worst)
+
+
+def test_gdi_changing_outputs_cross_once_a_vector(gdi_run):
+    """The delays take an output's first crossing after the edge, which is its only one in the vector. An
+    output that keeps its level may still glitch across VDD/2 (S does where two inputs change)."""
+    _, waves = gdi_run
+    period = 5e-9
+    vectors, _ = vectors_and_windows(waves, period)
+    time = waves["time"]
+    for output in ("s", "co"):
+        above = voltage(waves, output) > VDD / 2
+        for k in range(1, len(vectors)):
+            inside = (time >= k * period) & (time < (k + 1) * period)
+            crossings = np.count_nonzero(above[inside][1:] != above[inside][:-1])
+            if adder(*vectors[k])[output] != adder(*vectors[k - 1])[output]:
+                assert crossings == 1, (output, k, crossings)
+            else:
+                assert crossings % 2 == 0, (output, k, crossings)

@@ -162,7 +162,7 @@ Bco_n_expected co_n_expected 0 v = (1 - v(bit_a))*(1 - v(bit_b))*(1 - v(bit_ci))
 + v(bit_a)*(1 - v(bit_b))*(1 - v(bit_ci))
 
 * SAMPLE WINDOWS
-* 50p flat from 100 ps before each vector ends, with 1 ps edges, so each window has 51p of area.
+* 50 ps flat from 100 ps before each vector ends, with 1 ps edges, so each window has 51 ps of area.
 Vsample sample 0 pulse(0 1 4900p 1p 1p 50p 5n)
 .param window_area = 51p
 

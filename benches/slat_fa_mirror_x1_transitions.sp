@@ -147,7 +147,7 @@ Bco_expected co_expected 0 v = (1 - v(bit_a))*v(bit_b)*v(bit_ci) +
 + v(bit_a)*v(bit_b)*v(bit_ci)
 
 * SAMPLE WINDOWS
-* 50p flat from 100 ps before each vector ends, with 1 ps edges, so each window has 51p of area.
+* 50 ps flat from 100 ps before each vector ends, with 1 ps edges, so each window has 51 ps of area.
 Vsample sample 0 pulse(0 1 1900p 1p 1p 50p 2n)
 .param window_area = 51p
 

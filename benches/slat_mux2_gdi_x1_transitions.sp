@@ -148,7 +148,7 @@ Bm_expected m_expected 0 v = (1 - v(bit_a0))*v(bit_a1)*v(bit_s) +
 + v(bit_a0)*v(bit_a1)*v(bit_s)
 
 * SAMPLE WINDOWS
-* 50p flat from 100 ps before each vector ends, with 1 ps edges, so each window has 51p of area.
+* 50 ps flat from 100 ps before each vector ends, with 1 ps edges, so each window has 51 ps of area.
 Vsample sample 0 pulse(0 1 4900p 1p 1p 50p 5n)
 .param window_area = 51p
 

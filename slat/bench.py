@@ -129,7 +129,8 @@ def context(name, spec, circuit):
             "order": " + ".join(f"{2 ** (width - 1 - i)}{p}" if width - 1 - i else p for i, p in enumerate(inputs)),
             "period": _ns(period), "period_words": _spaced(period), "count": len(vectors), "vectors": vectors, "ramp": RAMP, "sources": sources,
             "stop": _ns(stop), "sample": f"{period * 1000 - WINDOW[0]}p",
-            "window": f"{WINDOW[1]}p", "window_area": f"{WINDOW[1] + 1}p", "outputs": levels, "nodes": nodes,
+            "window": f"{WINDOW[1]}p", "window_area": f"{WINDOW[1] + 1}p",
+            "window_words": f"{WINDOW[1]} ps", "lead_words": f"{WINDOW[0]} ps", "area_words": f"{WINDOW[1] + 1} ps", "outputs": levels, "nodes": nodes,
             "delays": delays, "note": spec.note, "generator": GENERATOR}
 
 

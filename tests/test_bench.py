@@ -28,6 +28,17 @@ def test_edited_bench_is_found(tmp_path):
     assert bench.main(["--check", "--root", str(tmp_path), "slat_inv_x1"]) == 1
 
 
+def test_missing_bench_is_found(tmp_path):
+    for folder in ("cells", "benches"):
+        (tmp_path / folder).mkdir()
+    (tmp_path / "cells" / "slat_inv_x1.cdl").write_text((ROOT / "cells" / "slat_inv_x1.cdl").read_text())
+    assert bench.main(["--check", "--root", str(tmp_path), "slat_inv_x1"]) == 1
+
+
+def test_cell_outside_the_table_fails():
+    assert bench.main(["--check", "slat_none"]) == 1
+
+
 def test_outputs_unlike_the_table_fail(tmp_path):
     (tmp_path / "cells").mkdir()
     text = (ROOT / "cells" / "slat_inv_x1.cdl").read_text().replace("Y", "Z")

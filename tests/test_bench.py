@@ -8,7 +8,7 @@ import pytest
 
 from slat import bench
 from slat.netlist import NetlistError
-from slat.waveform import crossing, read_raw, swing, voltage, window_extremes
+from slat.waveform import crossing, read_raw, swing, voltage, window_extremes, worst_delay
 
 ROOT = Path(__file__).parent.parent
 VDD = 1.2
@@ -142,7 +142,7 @@ def test_gdi_worst_delay_against_numpy(gdi_run):
                 if old_bit != new_bit:
                     start = crossing(time, voltage(waves, pin), VDD / 2, k * period, bool(new_bit))
                     delays.append((arrival - start, (k, pin, output)))
-    worst, where = max(delays)
+    worst, where = worst_delay(delays)
     assert measures["delay_worst"] == pytest.approx(worst, abs=1e-12)
     assert measures[f"d{where[0]}_{where[1]}_{where[2]}"] == pytest.approx(worst, abs=1e-12)
     assert len([d for d in measures if re.fullmatch(r"d\d+_\w+_\w+", d)]) == len(delays)

@@ -25,7 +25,7 @@ SITE_LEF = build/lef/slat_site.lef
 PLATFORM = build/platform
 GDI_CASE = build/cases/gdi_order17
 
-.PHONY: all leaves widths views platform pin-access test clean
+.PHONY: all leaves widths views benches platform pin-access test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -85,6 +85,10 @@ build/pin_access/summary.txt: $(PLATFORM)/config.mk $(GDI_CASE)/lef/slat_fa_gdi_
 	$(PYTHON) -m slat.pin_access --platform $(PLATFORM) --out build/pin_access $(GDI_CASE)/lef/slat_fa_gdi_x1.lef
 
 # COMMITTED VIEWS
+# The transition benches are committed too, and the tests compare them with slat.bench's output.
+benches: $(VENV)/stamp
+	$(PYTHON) -m slat.bench
+
 views: $(LEF) $(SITE_LEF) $(RECORDS)
 	mkdir -p lef reports/leaves
 	cp $(LEF) $(SITE_LEF) lef/

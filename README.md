@@ -27,7 +27,7 @@ CI runs `bash .ci/run`, which installs any missing tool that Debian packages, re
 
 A cell of the Makefile's `PLACED` list is built from its placement file. The build fails when the file is missing, when a cell outside the list has one, when the file differs from the result row of its width record, when the digest of the build's inputs (netlist, template, rule table, placement and routing modules, solver versions, seed and counts) differs from the file's, or when a width between the placement bound and the file's width is not refuted by the record. A change to any of those inputs therefore needs `make widths` again before it lands.
 
-After a change to a cell's netlist or to `slat/bench.py` and its template (`templates/bench/`), `python -m slat.bench` writes the transition benches again. The figures of both full adders are in doc/adders.md.
+After a change to a cell's netlist or to `slat/bench.py` and its template (`templates/bench/`), `make benches` writes the transition benches again. The figures of both full adders are in doc/adders.md.
 
 The last line of `signoff run` is the verdict. SIGNOFF PASS is the only sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 

@@ -21,7 +21,7 @@ from slat.window import describe
 RLIMIT = 3_000_000_000  # z3 resource count for one whole routing
 PLACEMENTS = 20_000     # placements routed whole at one width
 ORDERED = 16            # placements of a width handed out by the ordering search; the rest by the feasibility query
-AHEAD = 8               # placements in flight per process, so that the others stay busy while a slow one holds back the answers after it
+AHEAD = 8               # placements in flight per process, so a slow one holding back later answers idles no core
 
 # Every file whose change can change a placement, a routing or the answer of a query.
 INPUTS = ("tech/template.yaml", "tech/rules.yaml", "slat/netlist.py", "slat/tech.py", "slat/place.py",

@@ -21,6 +21,6 @@ The GDI adder's worst delay is four to five times the mirror adder's. In its wor
 
 ## Second calculation
 
-tests/test_bench.py runs the GDI adder's bench from its schematic at the typical corner twice, once for the measures and once for a raw file, which ngspice does not write alongside measures in batch mode. From the raw waveforms, numpy finds the input vector of every window from the ideal sources and the adder's truth table gives each node's level. The test takes swing_out, swing_gdi and the worst delay from those alone (slat/waveform.py) and requires the bench's measures to agree within 0.001 of VDD and 1 ps. It also requires that the bench measures as many delays as numpy finds (108) and that the named worst one matches. A swapped node (s_n for S) or a factor of two fails the swing test, and a swapped edge moves the delay by far more than 1 ps.
+tests/test_bench.py runs the GDI adder's bench from its schematic at the typical corner twice, once for the measures and once for a raw file, since ngspice in batch mode measures nothing when it writes a raw file. From the raw waveforms, numpy finds the input vector of every window from the ideal sources and the adder's truth table gives each node's level. The test takes swing_out, swing_gdi and the worst delay from those alone (slat/waveform.py) and requires the bench's measures to agree within 0.001 of VDD and 1 ps. It also requires that the bench measures as many delays as numpy finds (108) and that the named worst one matches. A swapped node (s_n for S) or a factor of two fails the swing test, and a delay triggered on the wrong edge of an input meets a crossing at least a vector away.
 
 The same run checks the delay's definition. In every transition each changing output of the GDI adder crosses VDD/2 exactly once within its vector, so its first crossing is its last. S glitches across VDD/2 and back in 8 of the transitions where it keeps its level, each one with two inputs changing, which the study's power figures will include. The mirror adder's glitches are not measured.

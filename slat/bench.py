@@ -5,16 +5,16 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import jinja2
 import networkx
 
+from slat.lef import environment
 from slat.netlist import read_cdl
 from slat.tech import ROOT
 
-TEMPLATES = ROOT / "templates" / "bench"
 RAMP = "50p/0.6"        # 0 to 100% in the time that 20% to 80% takes in 50 ps
 LEVELS = ("0", "{vdd}")
-WINDOW = (100, 50)      # the sample window, ps before the next vector: start and length
+LEAD_PS = 100           # the sample window starts this long before the next vector
+WINDOW_PS = 50          # and is this long
 
 
 class BenchError(Exception):
@@ -62,10 +62,6 @@ def _bits(vector, width):
 
 def _ns(value):
     return f"{value:g}n"
-
-
-def _spaced(value):
-    return f"{value:g} ns"
 
 
 def context(name, spec, circuit):
@@ -123,15 +119,14 @@ def context(name, spec, circuit):
         raise BenchError(f"{name}: no transition changes an output")
 
     names = [d["name"] for d in delays]
-    groups = [{"name": f"delay_group{n + 1}", "members": names[i:i + 8]} for n, i in enumerate(range(0, len(names), 8))]
+    groups = [{"name": f"delay_group{n + 1}", "members": names[i:i + 8]}
+              for n, i in enumerate(range(0, len(names), 8))]
+    order = " + ".join(f"{2 ** (width - 1 - i)}{p}" if width - 1 - i else p for i, p in enumerate(inputs))
 
-    return {"name": name, "groups": groups, "inputs": [p.lower() for p in inputs], "ports": " ".join(p.lower() for p in circuit.ports),
-            "order": " + ".join(f"{2 ** (width - 1 - i)}{p}" if width - 1 - i else p for i, p in enumerate(inputs)),
-            "period": _ns(period), "period_words": _spaced(period), "count": len(vectors), "vectors": vectors, "ramp": RAMP, "sources": sources,
-            "stop": _ns(stop), "sample": f"{period * 1000 - WINDOW[0]}p",
-            "window": f"{WINDOW[1]}p", "window_area": f"{WINDOW[1] + 1}p",
-            "window_words": f"{WINDOW[1]} ps", "lead_words": f"{WINDOW[0]} ps", "area_words": f"{WINDOW[1] + 1} ps", "outputs": levels, "nodes": nodes,
-            "delays": delays, "note": spec.note, "generator": GENERATOR}
+    return {"name": name, "generator": GENERATOR, "note": spec.note, "inputs": [p.lower() for p in inputs],
+            "ports": " ".join(p.lower() for p in circuit.ports), "order": order, "vectors": vectors,
+            "period_ns": period, "stop": _ns(stop), "ramp": RAMP, "sources": sources, "lead_ps": LEAD_PS,
+            "window_ps": WINDOW_PS, "outputs": levels, "nodes": nodes, "delays": delays, "groups": groups}
 
 
 GENERATOR = "Written by python -m slat.bench from its cell table and templates/bench/transitions.sp.j2; do not edit."
@@ -139,9 +134,8 @@ GENERATOR = "Written by python -m slat.bench from its cell table and templates/b
 
 def render(name, root=ROOT):
     circuit = read_cdl(Path(root) / "cells" / f"{name}.cdl")
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
-                                     keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
-    return environment.get_template("transitions.sp.j2").render(context(name, SPECS[name], circuit))
+    template = environment().overlay(trim_blocks=True, lstrip_blocks=True).get_template("bench/transitions.sp.j2")
+    return template.render(context(name, SPECS[name], circuit))
 
 
 def main(argv=None):

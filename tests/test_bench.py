@@ -62,8 +62,8 @@ def test_sequence_holds_every_ordered_pair_once():
 
 
 # SECOND CALCULATION
-# The GDI adder's bench from its schematic at the typical corner, run once by ngspice with a raw file, and its
-# swing and worst delay recomputed with numpy from the waveforms and the adder's truth table.
+# The GDI adder's bench from its schematic at the typical corner, run by ngspice for its measures and for a raw file,
+# and its swing and worst delay recomputed with numpy from the waveforms and the adder's truth table.
 
 def schematic(name):
     """The CDL with each MOSFET called as the kit's subcircuit."""

@@ -12,24 +12,32 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SIGNOFF = signoff
 CONFIG = signoff/slat.toml
 
-# The platform, pin-access, bench and waveform modules draw no cell, so editing them rebuilds no leaf.
-GENERATOR = $(VENV)/stamp $(wildcard tech/*.yaml) \
-	$(filter-out slat/platform.py slat/pin_access.py slat/bench.py slat/waveform.py,$(wildcard slat/*.py)) \
-	$(wildcard templates/*.j2)
+# The modules that draw no cell, so editing them rebuilds no leaf.
+VIEWS = slat/platform.py slat/pin_access.py slat/bench.py slat/waveform.py \
+	slat/characterise.py slat/liberty.py slat/verilog.py slat/datasheet.py
+GENERATOR = $(VENV)/stamp $(wildcard tech/*.yaml) $(filter-out $(VIEWS),$(wildcard slat/*.py)) $(wildcard templates/*.j2)
 
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
 RECORDS = $(CELLS:%=build/leaves/%.csv)
 SITE_LEF = build/lef/slat_site.lef
 
+CORNERS = typ_1p20V_25C slow_1p08V_125C
+EXTRACTED = $(CELLS:%=build/extracted/%.spice)
+DIGESTS = $(CELLS:%=build/extracted/%.digest)
+LIBS = $(CORNERS:%=build/lib/slat_%.lib)
+VERILOG = $(CELLS:%=build/verilog/%.v)
+DATASHEETS = $(CELLS:%=build/datasheets/%.md)
+CHARACTERISER = slat/characterise.py slat/liberty.py $(wildcard templates/characterise/*.j2 templates/liberty/*.j2)
+
 PLATFORM = build/platform
 GDI_CASE = build/cases/gdi_order17
 
-.PHONY: all leaves widths views benches platform pin-access test clean
+.PHONY: all leaves widths models views benches platform pin-access test clean
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
-all: leaves platform
+all: leaves platform models
 
 leaves: $(GDS) $(LEF) $(SITE_LEF) $(RECORDS)
 
@@ -68,6 +76,30 @@ $(GDI_CASE)/gds/slat_fa_gdi_x1.gds $(GDI_CASE)/lef/slat_fa_gdi_x1.lef $(GDI_CASE
 		tests/cases/leaf/gdi_order17.yaml tests/cases/leaf/slat_fa_gdi_x1.cdl $(GENERATOR)
 	$(PYTHON) -m slat.leaf --case tests/cases/leaf/gdi_order17.yaml --out $(GDI_CASE)
 
+# EXTRACTION
+# signoff extract writes a netlist again whenever its layout is newer. The digest moves only with the
+# netlist's content, so a rebuilt leaf that extracts the same is not characterised again.
+build/extracted/%.spice: build/gds/%.gds cells/%.cdl
+	$(SIGNOFF) extract $(CONFIG) $*
+
+build/extracted/%.digest: build/extracted/%.spice
+	sha256sum $< | cut -d' ' -f1 > $@.new
+	if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+# LIBERTY, VERILOG AND DATASHEETS
+# The characteriser keeps each cell's results under build/characterise/ with a digest of its netlists and
+# its own code, and simulates again only the cells whose digest moved.
+models: $(EXTRACTED) $(LIBS) $(VERILOG) $(DATASHEETS)
+
+$(LIBS) &: $(DIGESTS) $(LEF) $(CHARACTERISER) $(VENV)/stamp
+	$(PYTHON) -m slat.characterise $(CORNERS) --cells $(CELLS)
+
+$(VERILOG) &: build/lib/slat_typ_1p20V_25C.lib slat/verilog.py templates/verilog/cell.v.j2
+	$(PYTHON) -m slat.verilog $(CELLS)
+
+$(DATASHEETS) &: $(LIBS) $(LEF) slat/datasheet.py $(wildcard templates/datasheet/*.j2) Makefile
+	$(PYTHON) -m slat.datasheet $(CELLS)
+
 # BLOCK PLATFORM
 # A copy of the kit's ORFS platform with our site, cells, tracks, followpins and taps.
 platform: $(PLATFORM)/config.mk
@@ -89,10 +121,13 @@ build/pin_access/summary.txt: $(PLATFORM)/config.mk $(GDI_CASE)/lef/slat_fa_gdi_
 benches: $(VENV)/stamp
 	$(PYTHON) -m slat.bench
 
-views: $(LEF) $(SITE_LEF) $(RECORDS)
-	mkdir -p lef reports/leaves
+views: $(LEF) $(SITE_LEF) $(RECORDS) $(LIBS) $(VERILOG) $(DATASHEETS)
+	mkdir -p lef reports/leaves lib verilog doc/datasheets
 	cp $(LEF) $(SITE_LEF) lef/
 	cp $(RECORDS) reports/leaves/
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/
+	cp $(DATASHEETS) doc/datasheets/
 
 # TESTS
 # Every step runs even after a failure, so one CI log shows them all. Any non-zero

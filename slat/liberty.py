@@ -1,0 +1,257 @@
+"""Cell functions and the Liberty writer and reader."""
+
+import itertools
+import re
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+from slat.lef import environment
+
+# Liberty syntax, which Verilog reads as it is: ! & | ^ and parentheses. The two languages rank & and ^
+# differently, so a function that mixes operators spells out its parentheses.
+FUNCTIONS = {
+    "slat_inv_x1": {"Y": "!A"},
+    "slat_tap": {},
+    "slat_tie": {"HI": "1", "LO": "0"},
+    "slat_fa_mirror_x1": {"S": "A^B^CI", "CO": "(A&B)|(A&CI)|(B&CI)"},
+    "slat_fa_gdi_x1": {"S": "A^B^CI", "CO": "(A&B)|(A&CI)|(B&CI)"},
+    "slat_mux2_gdi_x1": {"Y": "(!S&A0)|(S&A1)"},
+}
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])|([!&|^()]))")
+
+
+class LibertyError(Exception):
+    pass
+
+
+def _python(expression):
+    words = []
+    at = 0
+    text = expression.strip()
+    while at < len(text):
+        match = TOKEN.match(text, at)
+        if not match:
+            raise LibertyError(f"cannot read the function {expression!r} at {text[at:]!r}")
+        name, constant, operator = match.groups()
+        if name:
+            words.append(f"levels[{name!r}]")
+        elif constant:
+            words.append(constant)
+        else:
+            words.append({"!": "~", "&": " & ", "|": " | ", "^": " ^ "}.get(operator, operator))
+        at = match.end()
+    return "".join(words)
+
+
+def evaluate(expression, levels):
+    """0 or 1 for a function of 0 and 1 levels."""
+    code = _python(expression)
+    try:
+        return int(eval(code, {"__builtins__": {}}, {"levels": levels})) & 1
+    except KeyError as error:
+        raise LibertyError(f"the function {expression!r} names {error.args[0]}, which has no level") from None
+
+
+def cases(cell, inputs):
+    """(switching input, side levels, {output: sense}) for every input and state of the others."""
+    functions = FUNCTIONS[cell]
+    found = []
+    for pin in inputs:
+        others = [other for other in inputs if other != pin]
+        for levels in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, levels))
+            senses = {}
+            for output, function in functions.items():
+                low, high = (evaluate(function, side | {pin: level}) for level in (0, 1))
+                if low != high:
+                    senses[output] = "positive_unate" if high else "negative_unate"
+            found.append((pin, side, senses))
+    return found
+
+
+def when(side):
+    return " & ".join(name if level else f"!{name}" for name, level in side.items()) or "1"
+
+
+def slowest(tables):
+    """The entry-by-entry greatest of equal-shaped tables, for an arc that holds every side state."""
+    if not tables:
+        raise LibertyError("no table to take the slowest of")
+    shapes = {np.shape(table) for table in tables}
+    if len(shapes) != 1:
+        raise LibertyError(f"tables of shapes {sorted(shapes)} cannot be combined")
+    return np.max(np.array(tables, float), axis=0).tolist()
+
+
+def render(context):
+    template = environment().overlay(trim_blocks=True, lstrip_blocks=True).get_template("liberty/library.lib.j2")
+    return template.render(context)
+
+
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such file")
+    try:
+        return parse_liberty(path.read_text())
+    except Exception as error:  # the parser raises lark's own errors
+        raise LibertyError(f"{path}: {error}") from None
+
+
+def values(library, group, name):
+    """A table's values as a 2-D array, and its two indexes, from its template where the table has none."""
+    table = group.get_group(name)
+    if table is None:
+        raise LibertyError(f"{group.group_name} {group.args} has no {name}")
+    template = library.get_group("lu_table_template", str(table.args[0])) or library.get_group("power_lut_template", str(table.args[0]))
+    indexes = []
+    for key in ("index_1", "index_2"):
+        owner = table if table[key] is not None else template
+        if owner is None or owner[key] is None:
+            raise LibertyError(f"{name} of {group.args}: no {key}")
+        indexes.append(np.array(owner.get_array(key), float).ravel())
+    return np.array(table.get_array("values"), float), *indexes
+
+
+def attribute(group, name):
+    value = group[name]
+    if value is None:
+        raise LibertyError(f"{group.group_name} {group.args} has no {name}")
+    return str(value).strip('"')
+
+
+# LIBRARY FILES
+
+def _ns(value):
+    return f"{value * 1e9:.5g}"
+
+
+def _pf(value):
+    return f"{value * 1e12:.5g}"
+
+
+def _pj(value):
+    return f"{value * 1e12:.5g}"
+
+
+def _rows(grid, scale):
+    return [[scale(value) for value in row] for row in grid]
+
+
+def area(lef):
+    found = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(lef).read_text(), re.MULTILINE)
+    if not found:
+        raise LibertyError(f"{lef}: no SIZE")
+    return float(found[1]) * float(found[2])
+
+
+def _output_edge(sense, input_edge):
+    return input_edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[input_edge]
+
+
+def _edge_of(sense, output_edge):
+    """The input edge that makes the output edge."""
+    return _output_edge(sense, output_edge)
+
+
+def timing(cases, output):
+    """Timing groups of one output: one per input and side state, then one for each input over all of them."""
+    groups, by_input = [], {}
+    for case in cases.values():
+        if case["kind"] != "arc" or output not in case["senses"]:
+            continue
+        sense = case["senses"][output]
+        tables = {}
+        for edge in ("rise", "fall"):
+            cause = _edge_of(sense, edge)
+            tables[f"cell_{edge}"] = case["delay"][f"{output.lower()}_{cause}"]
+            tables[f"{edge}_transition"] = case["slew"][f"{output.lower()}_{cause}"]
+        groups.append({"related": case["pin"], "when": when(case["side"]), "sense": sense, "tables": tables,
+                       "sdf": " && ".join(f"{pin} == 1'b{level}" for pin, level in case["side"].items())})
+        by_input.setdefault(case["pin"], []).append(groups[-1])
+    for pin, states in by_input.items():
+        if len(states) == 1 and not states[0]["when"].strip("1"):
+            continue
+        senses = {state["sense"] for state in states}
+        groups.append({"related": pin, "when": "", "sense": senses.pop() if len(senses) == 1 else "non_unate", "sdf": "",
+                       "tables": {name: slowest([state["tables"][name] for state in states]) for name in states[0]["tables"]}})
+    for group in groups:
+        if group["when"] == "1":
+            group["when"] = group["sdf"] = ""
+    return groups
+
+
+def held_pairs(cases, point):
+    """For each held case, each switching output and edge: the delay and energy with ideal side inputs and held ones."""
+    rows = []
+    for case in cases.values():
+        if case["kind"] != "held":
+            continue
+        plain = next(other for other in cases.values() if other["kind"] == "arc" and other["pin"] == case["pin"]
+                     and other["side"] == case["side"])
+        for output, sense in case["senses"].items():
+            for edge in ("rise", "fall"):
+                cause = _edge_of(sense, edge)
+                key = f"{output.lower()}_{cause}"
+                rows.append({"output": output, "edge": edge, "pin": case["pin"], "when": when(case["side"]),
+                             "held": case["held"], "delay": plain["delay"][key][point[0]][point[1]],
+                             "held_delay": case["delay"][key][0][0], "energy": plain["energy"][cause][point[0]][point[1]],
+                             "held_energy": case["energy"][cause][0][0]})
+    return rows
+
+
+def cell_context(cell, circuit, found, corner, lef, slews, loads, point):
+    inputs = [pin for pin in circuit.ports if circuit.directions[pin] == "input"]
+    outputs = [pin for pin in circuit.ports if circuit.directions[pin] == "output"]
+    cases = found["cases"]
+    leakage = cases["leakage"]["leakage"]
+    states = [{"when": when(dict(zip(inputs, bits))), "value": f"{watts * 1e12:.5g}"}
+              for bits, watts in zip(itertools.product((0, 1), repeat=len(inputs)), leakage)]
+    pins = []
+    for pin in inputs:
+        own = [case for case in cases.values() if case["pin"] == pin and case["kind"] in ("arc", "quiet")]
+        if not own:
+            raise LibertyError(f"{cell}: no case switches {pin}")
+        farads = {edge: max(case["charge"][edge][point[0]][0] for case in own) / corner.vdd for edge in ("rise", "fall")}
+        power = [{"when": when(case["side"]), "rise": [_pj(row[0]) for row in case["energy"]["rise"]],
+                  "fall": [_pj(row[0]) for row in case["energy"]["fall"]]} for case in own if case["kind"] == "quiet"]
+        pins.append({"name": pin, "capacitance": _pf(max(farads.values())), "rise": _pf(farads["rise"]),
+                     "fall": _pf(farads["fall"]), "power": power})
+    outs = []
+    for pin in outputs:
+        arcs = [{"related": group["related"], "when": group["when"], "sense": group["sense"], "sdf": group["sdf"],
+                 "tables": [{"name": name, "rows": _rows(grid, _ns)} for name, grid in group["tables"].items()]}
+                for group in timing(cases, pin)]
+        power = []
+        for case in cases.values():
+            if case["kind"] == "arc" and pin in case["senses"]:
+                sense = case["senses"][pin]
+                power.append({"related": case["pin"], "when": when(case["side"]), "tables": [
+                    {"name": f"{edge}_power", "rows": _rows(case["energy"][_edge_of(sense, edge)], _pj)} for edge in ("rise", "fall")]})
+        outs.append({"name": pin, "function": FUNCTIONS[cell][pin], "timing": arcs, "power": power})
+    return {"name": cell, "area": f"{area(lef):.6g}", "leakage": f"{sum(leakage) / len(leakage) * 1e12:.5g}",
+            "states": states if inputs else [], "inputs": pins, "outputs": outs}
+
+
+def write(corner, cells, results, folder, circuits, lefs, slews, loads, point):
+    comment = []
+    for cell in cells:
+        pairs = held_pairs(results[cell]["cases"], point)
+        if pairs and not comment:
+            comment += [f"Side inputs held through slat_inv_x1 (its supply counted) against the tables' ideal sources,",
+                        f"at {slews[point[0]] * 1e12:g} ps and {loads[point[1]] * 1e15:g} fF: delay in ps and energy in fJ, tables then held."]
+        for row in pairs:
+            comment.append(f"{cell} {row['pin']} to {row['output']} {row['edge']} when {row['when']}, {' '.join(row['held'])} held: "
+                           f"{row['delay'] * 1e12:.1f} then {row['held_delay'] * 1e12:.1f} ps, "
+                           f"{row['energy'] * 1e15:.2f} then {row['held_energy'] * 1e15:.2f} fJ")
+    context = {"name": f"slat_{corner.name}", "corner": corner.name, "vdd": f"{corner.vdd:g}", "temp": f"{corner.temp:g}",
+               "slews": [_ns(slew) for slew in slews], "loads": [_pf(load) for load in loads], "comment": comment,
+               "cells": [cell_context(cell, circuits[cell], results[cell], corner, lefs / f"{cell}.lef", slews, loads, point)
+                         for cell in cells]}
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"slat_{corner.name}.lib"
+    path.write_text(render(context))
+    return path

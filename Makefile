@@ -97,7 +97,7 @@ $(LIBS) &: $(DIGESTS) $(LEF) $(CHARACTERISER) $(VENV)/stamp
 $(VERILOG) &: build/lib/slat_typ_1p20V_25C.lib slat/verilog.py templates/verilog/cell.v.j2
 	$(PYTHON) -m slat.verilog $(CELLS)
 
-$(DATASHEETS) &: $(LIBS) $(LEF) slat/datasheet.py $(wildcard templates/datasheet/*.j2) Makefile
+$(DATASHEETS) &: $(LIBS) $(LEF) $(DIGESTS) slat/datasheet.py $(wildcard templates/datasheet/*.j2 benches/*_transitions.sp) Makefile
 	$(PYTHON) -m slat.datasheet $(CELLS)
 
 # BLOCK PLATFORM

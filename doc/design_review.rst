@@ -46,12 +46,12 @@ The architecture was examined by a design review before any layout existed, and 
      - The first carry-chain bench (352 vectors at 10 ns), characterisation and installation already pass 74 minutes on 2 cores.
      - blocker
      - The carry-chain bench is 88 vectors at 2.5 ns, energy comes from a window of 32 additions, the kit adder runs in the study only, ngspice runs one thread, and the architecture carries a CI budget of about 63 CPU minutes.
-     - The wall time that .ci/run prints for each step.
+     - The wall time that .ci/run prints for each step. Characterisation prints its CPU time in the build step, 204 CPU seconds for both corners at commit 977e3cc (doc/characterisation.md).
    * - R8. The router fault rebuilds the whole library inside the sign-off run.
      - A patch to slat/route.py reruns every leaf, all characterisation, the macro and the block within ``signoff run``.
      - major
      - A fault's build regenerates only the cell it touches, and Liberty rules depend on the content of the extracted netlists.
-     - The ``faults`` check of ``signoff run``, whose build of router_spacing_dropped is one call of ``python -m slat.leaf slat_mux2_gdi_x1`` (8 s wall in the run of `make test` at commit 3b6317f). Liberty rules come with characterisation.
+     - The ``faults`` check of ``signoff run``, whose build of router_spacing_dropped is one call of ``python -m slat.leaf slat_mux2_gdi_x1`` (8 s wall in the run of `make test` at commit 3b6317f). Each extracted netlist has a digest file that the Makefile changes only with its content, and the characteriser keeps each cell's results under that digest, so a change to one cell characterises that cell alone (tests/test_characterise.py::test_results_are_kept_until_the_netlist_changes).
    * - R9. A dropped spacing constraint may leave every layout unchanged.
      - Dropping V1.b or M2.b where no cell uses Via1 leaves every GDS as it was, so DRC stays clean and the fault is missed.
      - minor
@@ -61,7 +61,7 @@ The architecture was examined by a design review before any layout existed, and 
      - GDI cells draw their output charge through inputs driven by ideal sources, so GDI power and delay come out too good in the study and in characterisation.
      - major
      - Every input of the cells of both libraries is driven through identical inverters, and their supply current is counted.
-     - The transition benches written by ``python -m slat.bench`` drive each input through two slat_inv_x1 in series, also in ``signoff run`` on the extracted netlists. The study and characterisation are not built yet and stay in signoff/pending.
+     - The transition benches written by ``python -m slat.bench`` drive each input through two slat_inv_x1 in series, also in ``signoff run`` on the extracted netlists. The Liberty tables keep ideal sources, the convention that the ``arcs`` check simulates again, and every arc whose side input reaches a source or drain is simulated beside them with that input held through slat_inv_x1 and its supply counted. The pairs are in the datasheets and the Liberty files (doc/characterisation.md), and tests/test_characterise_point.py simulates one of them again from a hand-written deck. The GDI adder's pairs and the study are not built yet and stay in signoff/pending.
    * - C2. No kit full adder is compared.
      - The SLAT full adders are never compared with a one-bit full adder made of kit cells.
      - major

@@ -48,7 +48,7 @@ START = 1e-9
 LEAD = 0.5e-9
 WINDOWS = {"slat_fa_gdi_x1": 6e-9, "slat_mux2_gdi_x1": 6e-9}
 WINDOW = 3e-9
-TMAX = 50e-12          # 10 ps moved no delay by 0.1% and took twice as long
+TMAX = 50e-12           # 10 ps moved no delay of the mirror adder by 0.1%, and took twice as long
 SETTLED = 0.02          # of VDD: how near its rail an output must end its window
 
 BUDGET_CPU_S = 25 * 60
@@ -109,7 +109,6 @@ def plan(cell, circuit):
 # DECKS
 
 def edges(case, corner):
-    half = corner.vdd / 2
     span = window(case.cell)
     first = START - LEAD
     found = []

@@ -148,13 +148,9 @@ def area(lef):
     return float(found[1]) * float(found[2])
 
 
-def _output_edge(sense, input_edge):
-    return input_edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[input_edge]
-
-
 def _edge_of(sense, output_edge):
     """The input edge that makes the output edge."""
-    return _output_edge(sense, output_edge)
+    return output_edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[output_edge]
 
 
 def timing(cases, output):

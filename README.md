@@ -8,20 +8,21 @@ The library is built up to three larger pieces:
 - an OpenROAD block that uses every row cell
 - a measurement study of the static mirror and modified GDI full adders, compared with the kit's cells on extracted netlists
 
-This release builds `slat_inv_x1`, `slat_tap`, `slat_tie`, the modified GDI multiplexer `slat_mux2_gdi_x1` and the static mirror full adder `slat_fa_mirror_x1`. The two full adders are built from placement files: `make widths` runs each adder's width loop outside CI, on every core, and writes `cells/NAME.place.yaml` with the record `reports/widths/NAME.csv` once every width under the routed one is refuted (doc/generator.md). The mirror adder routes at its 17-site placement bound. The GDI adder is not in the library yet, because its widths 14 and 15 are still open. Its width run resumes from its committed record. It does route in one forced order at 17 sites, which `python -m slat.leaf --case tests/cases/leaf/gdi_order17.yaml --out DIR` builds for tests and for the pin-access run. The block's OpenROAD platform is built under `build/platform/`, and `make pin-access` routes every built row cell in all four orientations with OpenROAD (doc/pin_access.md). Every other cell, view and bench is already named in the sign-off configuration, and what is not built yet is listed in `signoff/pending` with its reason.
+This release builds `slat_inv_x1`, `slat_tap`, `slat_tie`, the modified GDI multiplexer `slat_mux2_gdi_x1` and the static mirror full adder `slat_fa_mirror_x1`. The two full adders are built from placement files: `make widths` runs each adder's width loop outside CI, on every core, and writes `cells/NAME.place.yaml` with the record `reports/widths/NAME.csv` once every width under the routed one is refuted (doc/generator.md). The mirror adder routes at its 17-site placement bound. The GDI adder is not in the library yet, because its widths 14 and 15 are still open. Its width run resumes from its committed record. It does route in one forced order at 17 sites, which `python -m slat.leaf --case tests/cases/leaf/gdi_order17.yaml --out DIR` builds for tests and for the pin-access run. Each built cell is characterised at the typical and slow corners on its extracted netlist, and its Liberty, Verilog and datasheet are committed in `lib/`, `verilog/` and `doc/datasheets/` (doc/characterisation.md). The block's OpenROAD platform is built under `build/platform/`, and `make pin-access` routes every built row cell in all four orientations with OpenROAD (doc/pin_access.md). Every other cell, view and bench is already named in the sign-off configuration, and what is not built yet is listed in `signoff/pending` with its reason.
 
 ## Building and testing
 
 From a fresh clone:
 
 ```
-make             # GDS, LEF and proof record of every leaf, the site LEF and the block platform, under build/
+make             # GDS, LEF and proof record of every leaf, the site LEF, the block platform, and the Liberty,
+                 # Verilog and datasheets of the built cells, under build/
 make pin-access  # OpenROAD routes every row cell in four orientations to IO pins (doc/pin_access.md)
 make test        # pytest, then signoff run signoff/slat.toml, then signoff/pending
 make widths      # the width runs of the adders, never in CI; each resumes from its record in reports/widths/
 ```
 
-`make` creates the Python environment `.venv` from `requirements.txt` on its first run, and again whenever that file changes, so these two commands are all the set-up there is. The environment needs a `python3` of 3.11 or newer on PATH (set `SYSTEM_PYTHON` to use another). `make -j` is safe, and a change to one cell's netlist rebuilds only that cell. After a change to the generator, `make views` copies the rebuilt LEF files and proof records over the committed copies in `lef/` and `reports/leaves/`, which the tests compare with a rebuild. `make clean` removes `build/`.
+`make` creates the Python environment `.venv` from `requirements.txt` on its first run, and again whenever that file changes, so these two commands are all the set-up there is. The environment needs a `python3` of 3.11 or newer on PATH (set `SYSTEM_PYTHON` to use another). `make -j` is safe, and a change to one cell's netlist rebuilds only that cell. After a change to the generator or the characteriser, `make views` copies the rebuilt LEF files, proof records, Liberty files, Verilog models and datasheets over the committed copies in `lef/`, `reports/leaves/`, `lib/`, `verilog/` and `doc/datasheets/`, which the tests and `signoff run` compare with a rebuild. `make clean` removes `build/`.
 
 CI runs `bash .ci/run`, which installs any missing tool that Debian packages, removes `.venv` and `build/`, and then runs `make -j leaves`, `make -j`, `make pin-access` and `make test` with an empty HOME, so the environment is made by `make` as in a fresh clone. It prints the wall time of each step, the leaf step's included, and ends with `signoff/pending`.
 
@@ -44,7 +45,7 @@ The last line of `signoff run` is the verdict. SIGNOFF PASS is the only sign-off
 | Python 3.11 | the generator and the tests, with the packages pinned in `requirements.txt` |
 | `signoff` | the machine's sign-off command |
 
-Every package in `requirements.txt` installs from PyPI under the name and version given there. None has been replaced by another package. The Liberty reader, liberty-parser, joins the list with the characteriser that imports it, because the project installs only what its code uses.
+Every package in `requirements.txt` installs from PyPI under the name and version given there. None has been replaced by another package. The project installs only what its code imports: liberty-parser reads the Liberty files for the Verilog models and the datasheets.
 
 ## Repository
 
@@ -54,10 +55,10 @@ Every package in `requirements.txt` installs from PyPI under the name and versio
 | `.ci/run` | the CI script |
 | `tech/` | `template.yaml` (the 8-track template) and `rules.yaml` (the rule values read from the kit's deck) |
 | `cells/` | transistor netlists, `NAME.cdl` |
-| `slat/` | the Python package (netlist, placement, routing, drawing, LEF and later steps) |
+| `slat/` | the Python package (netlist, placement, routing, drawing, LEF, characterisation, Liberty, Verilog, datasheets and later steps) |
 | `templates/` | jinja2 templates for LEF, decks, Liberty and Verilog |
 | `benches/` | SPICE testbenches that `signoff` runs; the transition benches are written by `python -m slat.bench`, and `make test` fails where a committed one differs |
-| `lef/`, `lib/`, `verilog/` | committed views |
+| `lef/`, `lib/`, `verilog/` | committed views, written by the build |
 | `signoff/` | `slat.toml`, `slat.limits.toml` and `pending` |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` (planted faults) |
 | `reports/` | solver proof records (`leaves/` from the build, `widths/` from the width runs) and study tables |

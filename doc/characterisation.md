@@ -1,0 +1,42 @@
+# Characterisation
+
+`python -m slat.characterise typ_1p20V_25C slow_1p08V_125C --cells ...` characterises each cell on the netlist that `signoff extract` writes to build/extracted/NAME.spice, with the kit's MOS models (`mos_tt` at 1.20 V and 25 C, `mos_ss` at 1.08 V and 125 C). It writes build/lib/slat_CORNER.lib, from which `python -m slat.verilog` writes the Verilog models and `python -m slat.datasheet` the datasheets. `make views` copies all three into lib/, verilog/ and doc/datasheets/, and the `rebuilt` check of `signoff run` compares the copies with a fresh build.
+
+## Method
+
+The tables follow the convention that the `arcs` check of `signoff run` simulates again, so that it can judge them.
+
+- The switching input is a straight ramp from 0 to VDD that lasts slew/0.6, and the other inputs are ideal sources. Delays are taken at 50% of VDD and slews from 20% to 80%.
+- Tables are 5 x 5. Input slews are 10, 50, 120, 250 and 500 ps, from a fast internal net to a long block wire. Loads are 0.5, 2, 5, 12 and 30 fF, from one x1 input to about ten with their wiring. max_capacitance is the last load. The block and the macro are not built yet, so these ranges are not yet checked against the nets they drive (pending row slat-miss:characterise:ranges).
+- Every output carries the same load, as in the `arcs` check.
+- Every input and state of the other inputs (the side state) is one deck. Where the input moves an output, the deck gives a timing group with that side state as its `when`, and the cell also gets one timing group per input without `when`, whose entries are the greatest of its side states. The datasheets mark that group as side state "any".
+- Each deck is one ngspice process with `set num_threads=1`, in a run folder of its own under build/characterise/. It sweeps its 25 points in a `foreach` loop of the control section, with `alterparam` and `reset`. The input rises and then falls, one window apart (3 ns, or 6 ns for the GDI cells). The decks run in a thread pool as wide as the machine.
+- Internal energy is the charge that the VDD source delivers over the edge's window, less its standing current, times VDD, less C_load x VDD^2 for each output that rises. Where two outputs switch together (the full adder's S and CO), each gets half. Input energy is written where the input moves no output (the multiplexer's unselected inputs).
+- Pin capacitance is the charge that the input's source delivers, over VDD, at 50 ps and the lightest load. The cell's value is the greatest over its side states. Leakage is the DC power from VDD in each input state, and cell_leakage_power is their mean.
+- A measure that fails, a missing point or value, a value that is not finite, or an output that ends its window more than 2% of VDD from its rail stops the run with the cell, deck and point. No entry is ever interpolated or filled in.
+
+Each cell's results are kept in build/characterise/CORNER/NAME.json with a digest of its extracted netlist (and of slat_inv_x1's, where it is used), the characteriser and its templates. The Makefile gives each extracted netlist a digest file that changes only with the netlist's content, so a rebuilt leaf that extracts the same characterises nothing, and a changed cell characterises that cell alone (design review R8).
+
+## Held side inputs
+
+An input of a GDI cell that reaches a source or drain charges the cell's inner node itself, and an ideal source does that for free (design review C1). The Liberty tables keep the convention above, so that sign-off can judge them. Beside them, every arc with such a side input is simulated once more with those side inputs driven through slat_inv_x1, and that inverter's supply current is counted. The pairs are taken at 50 ps and 5 fF, and go into the datasheet and a comment at the head of each Liberty file.
+
+For slat_mux2_gdi_x1 the pairs of the run of commit 977e3cc differ most for S with A0 = 1 and A1 = 0. When S falls, Y rises 102 ps after it with ideal side inputs and 129 ps after it with held ones at the typical corner (152 and 198 ps at the slow corner), and the energy goes from 3.9 to 13.8 fJ. The inverter that holds A0 then charges m through the PMOS of the pair, and that charge was free in the table. For S with A0 = 0 and A1 = 1 the held delay is at most 2.8 ps longer and the energy up to 3.1 fJ higher. For the data inputs the pairs agree within 0.3 ps and 0.4 fJ. The GDI adder's pairs come with its layout.
+
+## Results
+
+The run at commit 977e3cc made 72 ngspice runs in 204 CPU seconds at both corners, against the architecture's budget of 25 CPU minutes for the whole library. CI prints this line on every run, in its build step.
+
+| Cell | Delay, typ (ps) | Delay, slow (ps) | Input capacitance, typ (fF) | Leakage, typ (pW) |
+|---|---|---|---|---|
+| slat_inv_x1 | 41.6 to 45.2 | 55.0 to 60.0 | 3.24 | 37 to 53 |
+| slat_fa_mirror_x1 | 109 to 237 | 166 to 369 | 9.9 to 12.9 | 248 to 427 |
+| slat_mux2_gdi_x1 | 89 to 442 | 130 to 828 | 3.3 to 6.4 | 90 to 2926 |
+
+Delays are the timing groups' cell_rise and cell_fall at 50 ps and 5 fF, from the datasheets. The multiplexer's slow arcs pass a weak level through its GDI pair (A0 low through the PMOS, A1 high through the NMOS), and its greatest leakage is in states where m stands a threshold from its rail and the first restoring inverter conducts.
+
+## Tests
+
+- tests/test_characterise_point.py simulates one point again from hand-written decks (tests/cases/characterise/), read from a raw file with numpy: the inverter's delay, slew, input capacitance and energy of both edges at 50 ps and 5 fF, and the multiplexer's held delay and energy for S with A0 = 1 and A1 = 0. They agree within 1% for delays, 2% for slews and 5% for charge and energy, and one Liberty entry is read back in its units.
+- tests/test_characterise.py covers a deck whose delay measure fails (an inverter whose gates sit on VSS), a garbled and a missing netlist, a cell with no function, each way the parser refuses a log, the 2% settling bound on both sides, the greatest of two unequal side states in both orders, and the reuse of results until a netlist changes.
+- `signoff run` judges the tables in its `liberty`, `logic` and `arcs` checks, and the committed views in `rebuilt`. The planted fault mux2_inputs_swapped, a patch to the multiplexer's netlist that swaps its data inputs, must fail `logic`.

@@ -178,7 +178,7 @@ def spiceinit(folder, pdk):
 
 
 def simulate(case, text, folder):
-    """The RESULT lines of one ngspice process, in a run folder of its own."""
+    """The log of one ngspice process, run in a folder of its own."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
     env = dict(os.environ, SPICE_USERINIT_DIR=str(folder.parent.parent))
@@ -288,6 +288,7 @@ def _grid(slews, loads):
 def digest(cell, corner, netlists, held):
     parts = [Path(__file__).read_bytes(), Path(liberty.__file__).read_bytes(), json.dumps([FORMAT, corner.name]).encode()]
     parts += [path.read_bytes() for path in sorted((ROOT / "templates" / "characterise").glob("*.j2"))]
+    parts += [(ROOT / "cells" / f"{cell}.cdl").read_bytes()]
     parts += [(netlists / f"{name}.spice").read_bytes() for name in (cell, *["slat_inv_x1"] * held)]
     return hashlib.sha256(b"\0".join(parts)).hexdigest()
 

@@ -51,11 +51,6 @@ def size(lef):
     return float(found[1]), float(found[2])
 
 
-def _table_at(library, group, name):
-    table, _, _ = liberty.values(library, group, name)
-    return table[POINT]
-
-
 def timing(library, cell):
     """[(output, input, when, sense, delay rise, delay fall, slew rise, slew fall)] at the datasheet's point, in ps."""
     rows = []
@@ -64,7 +59,7 @@ def timing(library, cell):
             condition = str(group["when"]).strip('"') if group["when"] is not None else ""
             rows.append((str(pin.args[0]), liberty.attribute(group, "related_pin"), condition or "any",
                          liberty.attribute(group, "timing_sense"),
-                         *(1e3 * _table_at(library, group, name) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))))
+                         *(1e3 * liberty.entry(library, group, name, POINT, SLEWS, LOADS) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))))
     return rows
 
 

@@ -116,6 +116,15 @@ def values(library, group, name):
     return np.array(table.get_array("values"), float), *indexes
 
 
+def entry(library, group, name, point, slews, loads):
+    """A table's value at an index point, after checking that its index is the characteriser's, in its units."""
+    table, first, second = values(library, group, name)
+    if table.shape != (len(slews), len(loads)) or abs(first[point[0]] - slews[point[0]] * 1e9) > 1e-9 \
+            or abs(second[point[1]] - loads[point[1]] * 1e12) > 1e-12:
+        raise LibertyError(f"{name} of {group.args}: the table's index is not the characteriser's")
+    return float(table[point])
+
+
 def attribute(group, name):
     value = group[name]
     if value is None:

@@ -14,14 +14,6 @@ LIBRARY = "build/lib/slat_typ_1p20V_25C.lib"
 POLARITY = {"positive_unate": "+=>", "negative_unate": "-=>", "non_unate": "=>"}
 
 
-def _at(library, group, name, point):
-    table, slews, loads = liberty.values(library, group, name)
-    if table.shape != (len(SLEWS), len(LOADS)) or abs(slews[point[0]] - SLEWS[point[0]] * 1e9) > 1e-9 \
-            or abs(loads[point[1]] - LOADS[point[1]] * 1e12) > 1e-12:
-        raise liberty.LibertyError(f"{group.args} {name}: the table's index is not the characteriser's")
-    return table[point]
-
-
 def paths(library, cell):
     """Specify paths of a Liberty cell at the datasheet's point, in ns."""
     found = []
@@ -31,9 +23,9 @@ def paths(library, cell):
             if sense not in POLARITY:
                 raise liberty.LibertyError(f"{cell.args[0]} {pin.args[0]}: timing_sense {sense} has no Verilog polarity")
             condition = str(group["when"]).strip('"') if group["when"] is not None else ""
+            rise, fall = (liberty.entry(library, group, name, POINT, SLEWS, LOADS) for name in ("cell_rise", "cell_fall"))
             found.append({"input": liberty.attribute(group, "related_pin"), "output": str(pin.args[0]),
-                          "polarity": POLARITY[sense], "when": condition,
-                          "rise": f"{_at(library, group, 'cell_rise', POINT):.3f}", "fall": f"{_at(library, group, 'cell_fall', POINT):.3f}"})
+                          "polarity": POLARITY[sense], "when": condition, "rise": f"{rise:.3f}", "fall": f"{fall:.3f}"})
     return found
 
 

@@ -13,7 +13,7 @@ from slat import liberty
 from slat.bench import SPECS
 from slat.characterise import CORNERS, LOADS, MODELS, POINT, SLEWS, spiceinit
 from slat.lef import environment
-from slat.netlist import read_cdl
+from slat.netlist import NetlistError, read_cdl
 from slat.tech import ROOT, load_template
 
 STYLES = {
@@ -159,7 +159,7 @@ def main(argv=None):
                 results[name] = json.loads(path.read_text())
             found = context(cell, libraries, results, Path(args.netlists).resolve(), (out / "runs").resolve(), pdk)
             (out / f"{cell}.md").write_text(template.render(found))
-    except (DatasheetError, liberty.LibertyError, KeyError) as error:
+    except (DatasheetError, liberty.LibertyError, NetlistError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

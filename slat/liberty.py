@@ -178,7 +178,7 @@ def timing(cases, output):
                        "sdf": " && ".join(f"{pin} == 1'b{level}" for pin, level in case["side"].items())})
         by_input.setdefault(case["pin"], []).append(groups[-1])
     for pin, states in by_input.items():
-        if len(states) == 1 and not states[0]["when"].strip("1"):
+        if len(states) == 1 and states[0]["when"] == "1":
             continue
         senses = {state["sense"] for state in states}
         groups.append({"related": pin, "when": "", "sense": senses.pop() if len(senses) == 1 else "non_unate", "sdf": "",

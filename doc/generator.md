@@ -204,7 +204,7 @@ The GDI adder. Its run starts at 15 sites (`--start slat_fa_gdi_x1=15` in the Ma
 
 The run was begun at commit e48d371 and resumed once with the same digest, on 6 processes with other jobs beside it, and stopped at commit e9fae0b to be committed as it stood. By then CP-SAT had handed out 2,845 placements at 15 sites in 283 column orders, the first 16 from the ordering search, and every one was unroutable whole, after 8,069,005 to 189,097,177 units (21,153,457 on average), at about 40 placements a minute. CP-SAT had not answered INFEASIBLE, so widths 15 and 14 were open.
 
-The run was resumed at commit ed1c76d with the same digest, on 5 and then 7 processes, and from commit cd01b80 with eight placements in flight per process, where two had left cores idle while one slow placement held back the answers after it (15 to 22 placements a minute on 7 processes before the change, 30 to 50 after). It was stopped after placement 10,239 at 15 sites. Every one of the 10,239 was unroutable whole, after 8,069,005 to 447,262,516 units (25,844,531 on average, 27,649,523 over the 7,394 of this resumption). They fall in 720 column orders, and no new order has appeared since placement 6,348. CP-SAT hands out the flip variants of each order in groups of 8. When the run stopped, 557 orders had 16 variants, 161 had 8, one had 15 and one had 24. If every order ends at 16, width 15 holds about 11,520 placements, but that count is not known, and CP-SAT had not answered INFEASIBLE. So widths 15 and 14 are open, no placement file is written, and the adder stays out of the library. `make widths` resumes from the committed record (2.7 MB) while the digest holds.
+The run was resumed at commit ed1c76d with the same digest, on 5 and then 7 processes, and from commit cd01b80 with eight placements in flight per process, where two had left cores idle while one slow placement held back the answers after it (15 to 22 placements a minute on 7 processes before the change, 30 to 50 after). It was stopped after placement 10,239 at 15 sites. Every one of the 10,239 was unroutable whole, after 8,069,005 to 447,262,516 units (25,844,531 on average, 27,649,523 over the 7,394 of this resumption). They fall in 720 column orders, and no new order has appeared since placement 6,348. CP-SAT hands out the flip variants of each order in groups of 8. When the run stopped, 557 orders had 16 variants, 161 had 8, one had 15 and one had 24. If every order ends at 16, width 15 holds about 11,520 placements, but that count is not known, and CP-SAT had not answered INFEASIBLE. The run was resumed twice more at commit b71fb4c with the same digest, on 5, 7 and 4 processes beside other jobs, and stopped after placement 12,423 to be committed. Every one of the 12,423 was unroutable whole (26,651,844 units on average, 30,436,674 over the 2,184 of these resumptions). They still fall in the same 720 column orders, but CP-SAT has begun handing out more flip variants of orders that had 16: 55 orders now have 32, 663 have 16, and one each has 25 and 30. So the estimate of about 11,520 placements was wrong, and if every order reaches 32, width 15 holds about 23,000. CP-SAT had not answered INFEASIBLE, so widths 15 and 14 are open, no placement file is written, and the adder stays out of the library. `make widths` resumes from the committed record (3.3 MB) while the digest holds.
 
 The run does not check end runs kept at their position at one width, the other cut that would be sound here. In probes of commit 220a147 at 14 sites, ends of 2 and 3 columns routed on all 40 placements sampled, and ends of 4 columns were unroutable on 3 of them, each such end held by 24 placements, so they were not built.
 

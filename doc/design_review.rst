@@ -61,7 +61,7 @@ The architecture was examined by a design review before any layout existed, and 
      - GDI cells draw their output charge through inputs driven by ideal sources, so GDI power and delay come out too good in the study and in characterisation.
      - major
      - Every input of the cells of both libraries is driven through identical inverters, and their supply current is counted.
-     - The transition benches written by ``python -m slat.bench`` drive each input through two slat_inv_x1 in series, also in ``signoff run`` on the extracted netlists. The Liberty tables keep ideal sources, the convention that the ``arcs`` check simulates again, and every arc whose side input reaches a source or drain is simulated beside them with that input held through slat_inv_x1 and its supply counted. The pairs are in the datasheets and the Liberty files (doc/characterisation.md), and tests/test_characterise_point.py simulates one of them again from a hand-written deck. The GDI adder's pairs and the study are not built yet and stay in signoff/pending.
+     - The transition benches written by ``python -m slat.bench`` drive each input through two slat_inv_x1 in series, also in ``signoff run`` on the extracted netlists. The Liberty tables keep ideal sources, the convention that the ``arcs`` check simulates again, and every arc whose side input reaches a source or drain is simulated beside them with that input held through slat_inv_x1 and its supply counted. The pairs are in the datasheets and the Liberty files (doc/characterisation.md), and tests/test_characterise_point.py simulates one of them again from a deck written apart from the characteriser. The GDI adder's pairs and the study are not built yet and stay in signoff/pending.
    * - C2. No kit full adder is compared.
      - The SLAT full adders are never compared with a one-bit full adder made of kit cells.
      - major

@@ -39,6 +39,6 @@ Delays are the timing groups' cell_rise and cell_fall at 50 ps and 5 fF, from th
 
 ## Tests
 
-- tests/test_characterise_point.py simulates one point again from hand-written decks (tests/cases/characterise/), read from a raw file with numpy: the inverter's delay, slew, input capacitance and energy of both edges at 50 ps and 5 fF, and the multiplexer's held delay and energy for S with A0 = 1 and A1 = 0. They agree within 1% for delays, 2% for slews and 5% for charge and energy, and one Liberty entry is read back in its units.
+- tests/test_characterise_point.py simulates one point again from decks written apart from the characteriser and its templates (tests/cases/characterise/), read from a raw file with numpy: the inverter's delay, slew, input capacitance and energy of both edges at 50 ps and 5 fF, and the multiplexer's held delay and energy for S with A0 = 1 and A1 = 0. They agree within 1% for delays, 2% for slews and 5% for charge and energy, and one Liberty entry is read back in its units.
 - tests/test_characterise.py covers a deck whose delay measure fails (an inverter whose gates sit on VSS), a garbled and a missing netlist, a cell with no function, each way the parser refuses a log, the 2% settling bound on both sides, the greatest of two unequal side states in both orders, and the reuse of results until a netlist changes.
 - `signoff run` judges the tables in its `liberty`, `logic` and `arcs` checks, and the committed views in `rebuilt`. The planted fault mux2_inputs_swapped, a patch to the multiplexer's netlist that swaps its data inputs, must fail `logic`.

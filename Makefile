@@ -28,7 +28,8 @@ DIGESTS = $(CELLS:%=build/extracted/%.digest)
 LIBS = $(CORNERS:%=build/lib/slat_%.lib)
 VERILOG = $(CELLS:%=build/verilog/%.v)
 DATASHEETS = $(CELLS:%=build/datasheets/%.md)
-CHARACTERISER = slat/characterise.py slat/liberty.py $(wildcard templates/characterise/*.j2 templates/liberty/*.j2)
+CHARACTERISER = slat/characterise.py slat/liberty.py signoff/slat.limits.toml \
+	$(wildcard templates/characterise/*.j2 templates/liberty/*.j2)
 
 PLATFORM = build/platform
 GDI_CASE = build/cases/gdi_order17

@@ -8,6 +8,7 @@ from pathlib import Path
 import networkx
 
 from slat.lef import environment
+from slat.liberty import FUNCTIONS, evaluate
 from slat.netlist import read_cdl
 from slat.tech import ROOT
 
@@ -23,28 +24,22 @@ class BenchError(Exception):
 
 @dataclass(frozen=True)
 class Spec:
+    """A cell's outputs follow its function in slat.liberty.FUNCTIONS."""
     period_ns: int
-    outputs: dict                       # port -> function of the input bits
-    nodes: dict = field(default_factory=dict)   # GDI node -> its level as a function of the input bits
+    nodes: dict = field(default_factory=dict)   # GDI node -> its level, in the Liberty syntax of FUNCTIONS
     note: tuple = ()
 
 
-def _maj(*bits):
-    return int(sum(bits) >= 2)
-
-
 SPECS = {
-    "slat_inv_x1": Spec(2, {"Y": lambda a: 1 - a}),
-    "slat_fa_mirror_x1": Spec(2, {"S": lambda a, b, ci: a ^ b ^ ci, "CO": _maj}),
+    "slat_inv_x1": Spec(2),
+    "slat_fa_mirror_x1": Spec(2),
     "slat_fa_gdi_x1": Spec(
-        5, {"S": lambda a, b, ci: a ^ b ^ ci, "CO": _maj},
-        {"x": lambda a, b, ci: a ^ b, "s_n": lambda a, b, ci: 1 - (a ^ b ^ ci),
-         "co_n": lambda a, b, ci: 1 - _maj(a, b, ci)},
+        5, {"x": "A^B", "s_n": "!(A^B^CI)", "co_n": "!((A&B)|(A&CI)|(B&CI))"},
         ("At 2 ns a vector the slow corner got six vectors wrong. There s_n and co_n, which take a low level",
          "through a PMOS or a high level through an NMOS, stood between 0.49 and 0.59 V 1.9 ns into the",
          "vector. At 5 ns the slowest output comes within 10% of its rail 2.6 ns into its vector.")),
     "slat_mux2_gdi_x1": Spec(
-        5, {"Y": lambda a0, a1, s: a1 if s else a0}, {"m": lambda a0, a1, s: a1 if s else a0},
+        5, {"m": "(!S&A0)|(S&A1)"},
         ("m takes a low level through the PMOS or a high level through the NMOS, so it is given the",
          "GDI adder's 5 ns a vector.")),
 }
@@ -67,8 +62,13 @@ def _ns(value):
 def context(name, spec, circuit):
     inputs = [p for p in circuit.ports if circuit.directions[p] == "input"]
     outputs = [p for p in circuit.ports if circuit.directions[p] == "output"]
-    if set(outputs) != set(spec.outputs):
-        raise BenchError(f"{name}: the bench names outputs {sorted(spec.outputs)}, the netlist {sorted(outputs)}")
+    functions = FUNCTIONS[name]
+    if set(outputs) != set(functions):
+        raise BenchError(f"{name}: slat.liberty.FUNCTIONS names outputs {sorted(functions)}, the netlist {sorted(outputs)}")
+
+    def value_of(function, bits):
+        return evaluate(function, dict(zip(inputs, bits)))
+
     width = len(inputs)
     vectors = sequence(2 ** width)
     period = spec.period_ns
@@ -86,7 +86,7 @@ def context(name, spec, circuit):
         sources.append({"name": port.lower(), "points": points, "last": LEVELS[level]})
 
     def table(function):
-        return [function(*_bits(v, width)) for v in range(2 ** width)]
+        return [value_of(function, _bits(v, width)) for v in range(2 ** width)]
 
     def minterms(values):
         terms = []
@@ -97,7 +97,7 @@ def context(name, spec, circuit):
                                       for p, b in zip(inputs, bits)))
         return " +\n+ ".join(terms) if terms else "0"
 
-    levels = [{"node": o.lower(), "probe": f"v({o.lower()})", "expected": minterms(table(spec.outputs[o]))}
+    levels = [{"node": o.lower(), "probe": f"v({o.lower()})", "expected": minterms(table(functions[o]))}
               for o in outputs]
     nodes = [{"node": n, "probe": f"v(xdut.{n})", "expected": minterms(table(f))} for n, f in spec.nodes.items()]
 
@@ -106,7 +106,7 @@ def context(name, spec, circuit):
         before, after = _bits(vectors[k - 1], width), _bits(vectors[k], width)
         start = _ns(k * period)
         for o in outputs:
-            old, new = spec.outputs[o](*before), spec.outputs[o](*after)
+            old, new = value_of(functions[o], before), value_of(functions[o], after)
             if old == new:
                 continue
             for i, port in enumerate(inputs):

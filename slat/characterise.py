@@ -10,12 +10,13 @@ import resource
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from slat import liberty
-from slat.lef import environment
+from slat.lef import LefError, environment
 from slat.netlist import NetlistError, read_cdl
 from slat.tech import ROOT
 
@@ -28,10 +29,10 @@ class Corner:
     temp: float
 
 
-CORNERS = {corner.name: corner for corner in (
-    Corner("typ_1p20V_25C", "mos_tt", 1.2, 25),
-    Corner("slow_1p08V_125C", "mos_ss", 1.08, 125),
-)}
+# The specification's corners, which signoff run judges the Liberty files at
+LIMITS = ROOT / "signoff" / "slat.limits.toml"
+CORNERS = {entry["name"]: Corner(entry["name"], f"mos_{entry['process']}", entry["vdd"], entry["temp"])
+           for entry in tomllib.loads(LIMITS.read_text())["corner"]}
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
 
@@ -148,8 +149,7 @@ def deck(case, corner, circuit, netlists, pdk):
               "netlist": str(netlists / f"{case.cell}.spice"), "ports": " ".join(port.lower() for port in circuit.ports)}
     if case.kind == "leakage":
         inputs = [pin for pin in circuit.ports if circuit.directions[pin] == "input"]
-        states = [{"levels": [(pin.lower(), level) for pin, level in zip(inputs, bits)]}
-                  for bits in _states(len(inputs))]
+        states = [{"levels": [(pin.lower(), level) for pin, level in state.items()]} for state in liberty.states(inputs)]
         return env.get_template("characterise/leakage.sp.j2").render(
             common | {"inputs": [pin.lower() for pin in inputs], "states": states})
     edge_list = edges(case, corner)
@@ -164,10 +164,6 @@ def deck(case, corner, circuit, netlists, pdk):
         "tmax": f"{TMAX:g}", "half": f"{corner.vdd / 2:.6g}", "edges": edge_list, "names": names(case, edge_list)})
 
 
-def _states(count):
-    return [tuple((value >> (count - 1 - bit)) & 1 for bit in range(count)) for value in range(2 ** count)]
-
-
 # RUNS
 
 def spiceinit(folder, pdk):
@@ -177,16 +173,22 @@ def spiceinit(folder, pdk):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def simulate(case, text, folder):
-    """The log of one ngspice process, run in a folder of its own."""
+def ngspice(text, folder, init):
+    """(exit code, log) of one ngspice process on deck.sp in a folder of its own, with the .spiceinit in init."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(text)
-    env = dict(os.environ, SPICE_USERINIT_DIR=str(folder.parent.parent))
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "deck.log").write_text(log)
-    if done.returncode != 0:
-        raise CharacteriseError(f"{case.where()}: ngspice exited with {done.returncode}; see {folder / 'deck.log'}")
+    return done.returncode, log
+
+
+def simulate(case, text, folder):
+    """The log of one deck, whose folder lies two below the corner's .spiceinit."""
+    code, log = ngspice(text, folder, folder.parent.parent)
+    if code != 0:
+        raise CharacteriseError(f"{case.where()}: ngspice exited with {code}; see {folder / 'deck.log'}")
     return log
 
 
@@ -286,7 +288,7 @@ def _grid(slews, loads):
 # CELLS
 
 def digest(cell, corner, netlists, held):
-    parts = [Path(__file__).read_bytes(), Path(liberty.__file__).read_bytes(), json.dumps([FORMAT, corner.name]).encode()]
+    parts = [Path(__file__).read_bytes(), Path(liberty.__file__).read_bytes(), json.dumps([FORMAT, repr(corner)]).encode()]
     parts += [path.read_bytes() for path in sorted((ROOT / "templates" / "characterise").glob("*.j2"))]
     parts += [(ROOT / "cells" / f"{cell}.cdl").read_bytes()]
     parts += [(netlists / f"{name}.spice").read_bytes() for name in (cell, *["slat_inv_x1"] * held)]
@@ -369,7 +371,7 @@ def main(argv=None):
         circuits = {cell: read_cdl(ROOT / "cells" / f"{cell}.cdl") for cell in args.cells}
         for corner in corners:
             liberty.write(corner, args.cells, results[corner.name], Path(args.lib), circuits, Path(args.lef), SLEWS, LOADS, POINT)
-    except (CharacteriseError, liberty.LibertyError, NetlistError) as error:
+    except (CharacteriseError, liberty.LibertyError, LefError, NetlistError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -4,15 +4,14 @@ import argparse
 import json
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 
 from slat import liberty
 from slat.bench import SPECS
-from slat.characterise import CORNERS, LOADS, MODELS, POINT, SLEWS, spiceinit
-from slat.lef import environment
+from slat.characterise import CORNERS, LOADS, MODELS, POINT, SLEWS, ngspice, spiceinit
+from slat.lef import LefError, environment, size
 from slat.netlist import NetlistError, read_cdl
 from slat.tech import ROOT, load_template
 
@@ -41,14 +40,6 @@ def generator_call(cell, makefile):
     if placed and cell in placed[1].split():
         call += " --placed"
     return call
-
-
-def size(lef):
-    text = Path(lef).read_text()
-    found = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.MULTILINE)
-    if not found:
-        raise DatasheetError(f"{lef}: no SIZE")
-    return float(found[1]), float(found[2])
 
 
 def timing(library, cell):
@@ -81,15 +72,11 @@ def swing(cell, corner, netlists, folder, pdk):
     header = [lines[0], f'.lib "{pdk}/{MODELS}" {corner.section}', f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}",
               *(f'.include "{netlists / name}.spice"' for name in (cell, "slat_inv_x1"))]
     run = folder / corner.name / cell
-    run.mkdir(parents=True, exist_ok=True)
-    (run / "bench.sp").write_text("\n".join(header + lines[1:]) + "\n")
     spiceinit(folder / corner.name, pdk)
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=run, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder / corner.name)))
-    (run / "bench.log").write_text(done.stdout + done.stderr)
-    found = dict(SWING.findall(done.stdout))
-    if done.returncode != 0 or set(found) != {"swing_out", "swing_gdi"}:
-        raise DatasheetError(f"{cell} at {corner.name}: the transition bench gave no swing; see {run / 'bench.log'}")
+    code, log = ngspice("\n".join(header + lines[1:]) + "\n", run, folder / corner.name)
+    found = dict(SWING.findall(log))
+    if code != 0 or set(found) != {"swing_out", "swing_gdi"}:
+        raise DatasheetError(f"{cell} at {corner.name}: the transition bench gave no swing; see {run / 'deck.log'}")
     return {name: float(value) for name, value in found.items()}
 
 
@@ -159,7 +146,7 @@ def main(argv=None):
                 results[name] = json.loads(path.read_text())
             found = context(cell, libraries, results, Path(args.netlists).resolve(), (out / "runs").resolve(), pdk)
             (out / f"{cell}.md").write_text(template.render(found))
-    except (DatasheetError, liberty.LibertyError, NetlistError, KeyError) as error:
+    except (DatasheetError, liberty.LibertyError, LefError, NetlistError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,5 +1,6 @@
 """LEF abstracts written from the drawn shapes."""
 
+import re
 from pathlib import Path
 
 import jinja2
@@ -28,6 +29,14 @@ def rectangles(region):
             box = piece.bbox()
             rects.append(f"{um(box.left)} {um(box.bottom)} {um(box.right)} {um(box.top)}")
     return sorted(rects, key=lambda r: [float(v) for v in r.split()[::-1]])
+
+
+def size(path):
+    """(width, height) in um of a macro's SIZE."""
+    found = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(path).read_text(), re.MULTILINE)
+    if not found:
+        raise LefError(f"{path}: no SIZE")
+    return float(found[1]), float(found[2])
 
 
 def environment():

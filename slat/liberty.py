@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from slat.lef import environment
+from slat.lef import LefError, environment, size
 
 # Liberty syntax, which Verilog reads as it is: ! & | ^ and parentheses. The two languages rank & and ^
 # differently, so a function that mixes operators spells out its parentheses.
@@ -60,9 +60,7 @@ def cases(cell, inputs):
     functions = FUNCTIONS[cell]
     found = []
     for pin in inputs:
-        others = [other for other in inputs if other != pin]
-        for levels in itertools.product((0, 1), repeat=len(others)):
-            side = dict(zip(others, levels))
+        for side in states([other for other in inputs if other != pin]):
             senses = {}
             for output, function in functions.items():
                 low, high = (evaluate(function, side | {pin: level}) for level in (0, 1))
@@ -70,6 +68,11 @@ def cases(cell, inputs):
                     senses[output] = "positive_unate" if high else "negative_unate"
             found.append((pin, side, senses))
     return found
+
+
+def states(inputs):
+    """Every input state, the first input the most significant, as {pin: level}."""
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
 
 
 def when(side):
@@ -150,13 +153,6 @@ def _rows(grid, scale):
     return [[scale(value) for value in row] for row in grid]
 
 
-def area(lef):
-    found = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", Path(lef).read_text(), re.MULTILINE)
-    if not found:
-        raise LibertyError(f"{lef}: no SIZE")
-    return float(found[1]) * float(found[2])
-
-
 def _edge_of(sense, output_edge):
     """The input edge that makes the output edge."""
     return output_edge if sense == "positive_unate" else {"rise": "fall", "fall": "rise"}[output_edge]
@@ -174,18 +170,15 @@ def timing(cases, output):
             cause = _edge_of(sense, edge)
             tables[f"cell_{edge}"] = case["delay"][f"{output.lower()}_{cause}"]
             tables[f"{edge}_transition"] = case["slew"][f"{output.lower()}_{cause}"]
-        groups.append({"related": case["pin"], "when": when(case["side"]), "sense": sense, "tables": tables,
+        groups.append({"related": case["pin"], "when": when(case["side"]) if case["side"] else "", "sense": sense, "tables": tables,
                        "sdf": " && ".join(f"{pin} == 1'b{level}" for pin, level in case["side"].items())})
         by_input.setdefault(case["pin"], []).append(groups[-1])
-    for pin, states in by_input.items():
-        if len(states) == 1 and states[0]["when"] == "1":
+    for pin, arcs in by_input.items():
+        if len(arcs) == 1 and not arcs[0]["when"]:
             continue
-        senses = {state["sense"] for state in states}
+        senses = {arc["sense"] for arc in arcs}
         groups.append({"related": pin, "when": "", "sense": senses.pop() if len(senses) == 1 else "non_unate", "sdf": "",
-                       "tables": {name: slowest([state["tables"][name] for state in states]) for name in states[0]["tables"]}})
-    for group in groups:
-        if group["when"] == "1":
-            group["when"] = group["sdf"] = ""
+                       "tables": {name: slowest([arc["tables"][name] for arc in arcs]) for name in arcs[0]["tables"]}})
     return groups
 
 
@@ -213,8 +206,7 @@ def cell_context(cell, circuit, found, corner, lef, slews, loads, point):
     outputs = [pin for pin in circuit.ports if circuit.directions[pin] == "output"]
     cases = found["cases"]
     leakage = cases["leakage"]["leakage"]
-    states = [{"when": when(dict(zip(inputs, bits))), "value": f"{watts * 1e12:.5g}"}
-              for bits, watts in zip(itertools.product((0, 1), repeat=len(inputs)), leakage)]
+    rows = [{"when": when(state), "value": f"{watts * 1e12:.5g}"} for state, watts in zip(states(inputs), leakage)]
     pins = []
     for pin in inputs:
         own = [case for case in cases.values() if case["pin"] == pin and case["kind"] in ("arc", "quiet")]
@@ -237,8 +229,9 @@ def cell_context(cell, circuit, found, corner, lef, slews, loads, point):
                 power.append({"related": case["pin"], "when": when(case["side"]), "tables": [
                     {"name": f"{edge}_power", "rows": _rows(case["energy"][_edge_of(sense, edge)], _pj)} for edge in ("rise", "fall")]})
         outs.append({"name": pin, "function": FUNCTIONS[cell][pin], "timing": arcs, "power": power})
-    return {"name": cell, "area": f"{area(lef):.6g}", "leakage": f"{sum(leakage) / len(leakage) * 1e12:.5g}",
-            "states": states if inputs else [], "inputs": pins, "outputs": outs}
+    width, height = size(lef)
+    return {"name": cell, "area": f"{width * height:.6g}", "leakage": f"{sum(leakage) / len(leakage) * 1e12:.5g}",
+            "states": rows if inputs else [], "inputs": pins, "outputs": outs}
 
 
 def write(corner, cells, results, folder, circuits, lefs, slews, loads, point):

@@ -26,6 +26,10 @@ def paths(library, cell):
             rise, fall = (liberty.entry(library, group, name, POINT, SLEWS, LOADS) for name in ("cell_rise", "cell_fall"))
             found.append({"input": liberty.attribute(group, "related_pin"), "output": str(pin.args[0]),
                           "polarity": POLARITY[sense], "when": condition, "rise": f"{rise:.3f}", "fall": f"{fall:.3f}"})
+    # A path over every side state beside conditional ones is Verilog's ifnone
+    conditional = {(path["input"], path["output"]) for path in found if path["when"]}
+    for path in found:
+        path["ifnone"] = not path["when"] and (path["input"], path["output"]) in conditional
     return found
 
 

@@ -53,3 +53,11 @@ def test_port_without_direction_fails(inverter):
                       cell.gate_area)
     with pytest.raises(lef.LefError, match="direction"):
         lef.macro(copy, load_template())
+
+
+def test_size_reads_the_macro_and_fails_without_one(tmp_path):
+    (tmp_path / "cell.lef").write_text("MACRO cell\n  CLASS CORE ;\n  SIZE 1.440 BY 3.360 ;\nEND cell\n")
+    assert lef.size(tmp_path / "cell.lef") == (1.44, 3.36)
+    (tmp_path / "bare.lef").write_text("MACRO cell\n  CLASS CORE ;\nEND cell\n")
+    with pytest.raises(lef.LefError, match="no SIZE"):
+        lef.size(tmp_path / "bare.lef")

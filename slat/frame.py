@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from slat.pins import landing_half, metal2_end, metal2_half, stretches
+from slat.pins import landing_half, metal2_end, metal2_half, pad_margin, stretches
 from slat.place import Spacing, contact_nets, dbu, shares
 
 SUPPLIES = ("VDD", "VSS")
@@ -82,6 +82,8 @@ class Frame:
         self.metal2_half = metal2_half(r)
         self.metal2_end = metal2_end(r)
         self.metal2_space = dbu(r.value("M2.b"))
+        # the block router's Via2 on a pin pad is wider than the pad
+        self.pad_margin = pad_margin(t, r)
         self.width = self.placement.width
         self.packed = self.placement.slots[-1].x + Spacing.from_rules(t, r).edge
         self.slack = self.width - self.packed

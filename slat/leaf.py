@@ -9,24 +9,18 @@ from pathlib import Path
 
 import yaml
 
-from slat import draw, lef
+from slat import draw, lef, runs, widths
 from slat.netlist import NetlistError, read_cdl
 from slat.place import MEASURE, SOLVER as CPSAT, PlaceError, Placer
 from slat.route import COSTS, SOLVER as Z3, Budget, Frame, RouteError, Router
 from slat.tech import ROOT, TechError, load_rules, load_template
 from slat.window import WindowLimit, Windows, describe
 
-SEED = 1
-CONFLICTS = 200_000     # CP-SAT conflicts for one placement query that backs a claim
-ORDERING = 20_000       # CP-SAT conflicts for the search that picks the next placement, a witness only
-RLIMIT = 1_000_000_000  # z3 resource count for one routing or window query
 PLACEMENTS = 64         # placements routed whole, over every width
 WINDOWS = 1_000         # window queries, over every width
-WIDER = 6               # sites past the least width up to the top width of the loop
 TOTAL_UNITS = 1_000_000_000  # z3 resource units over one cell's whole loop in the build
 TOTAL_CONFLICTS = 1_000_000  # CP-SAT conflicts over one cell's whole loop in the build
 FILLER = re.compile(r"slat_fill(\d*)")
-FIELDS = ("step", "width_sites", "placement", "run", "bound", "answer", "count", "seed", "solver", "meaning")
 
 
 class LeafError(Exception):
@@ -38,9 +32,9 @@ def generate(name, root=ROOT, out=None, cells=None, seed=None, rlimit=None, conf
     """Write the GDS, LEF and proof record of one cell. A cell listed as built from a placement file (placed)
     routes the placement of cells/NAME.place.yaml; any other cell runs its width loop under one total count
     (totals: z3 units, CP-SAT conflicts)."""
-    seed = SEED if seed is None else seed
-    rlimit = RLIMIT if rlimit is None else rlimit
-    conflicts = CONFLICTS if conflicts is None else conflicts
+    seed = runs.SEED if seed is None else seed
+    rlimit = runs.RLIMIT if rlimit is None else rlimit
+    conflicts = runs.CONFLICTS if conflicts is None else conflicts
     root = Path(root)
     out = Path(out) if out else root / "build"
     cells = Path(cells or root / "cells")
@@ -156,10 +150,9 @@ def routed_cell(record, frame, router, number):
 def from_file(circuit, template, rules, records, root, cells, reports):
     """The cell from its placement file: the bound proved, the file checked against its width record and the
     model, and its placement routed whole with decided queries."""
-    from slat import widths
     name = circuit.name
-    record = recorder(records, SEED)
-    placer = Placer(circuit, template, rules, seed=SEED, conflicts=CONFLICTS)
+    record = recorder(records, runs.SEED)
+    placer = Placer(circuit, template, rules, seed=runs.SEED, conflicts=runs.CONFLICTS)
     least = prove_bound(placer, circuit, record)
     code = widths.digest(name, root, cells)
     try:
@@ -172,7 +165,7 @@ def from_file(circuit, template, rules, records, root, cells, reports):
            f"cells/{name}.place.yaml, digest {code}, is the result row of reports/widths/{name}.csv, {claim}",
            run=describe(key))
     order, flipped = widths.columns(key)
-    forced = Placer(circuit, template, rules, seed=SEED, conflicts=CONFLICTS, order=order, flipped=flipped)
+    forced = Placer(circuit, template, rules, seed=runs.SEED, conflicts=runs.CONFLICTS, order=order, flipped=flipped)
     placement, answer, count = forced.solve(width, 1)
     if placement is None:
         raise LeafError(f"{name}: the placement of cells/{name}.place.yaml has no place at {width} sites in the "
@@ -180,7 +173,7 @@ def from_file(circuit, template, rules, records, root, cells, reports):
     record("placement", width, 1, "", answer, count, CPSAT, f"the file's placement is a placement of the model at "
                                                            f"{width} sites", run=describe(placement.key))
     frame = Frame(placement, circuit, template, rules)
-    router = Router(frame, seed=SEED, rlimit=RLIMIT)
+    router = Router(frame, seed=runs.SEED, rlimit=runs.RLIMIT)
     start = time.perf_counter()
     routing = routed_cell(record, frame, router, 1)
     print(f"{name}: placement file: model {router.build_seconds:.1f} s, solver {router.solve_seconds:.1f} s, "
@@ -212,7 +205,7 @@ def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, 
                f"so no width is proved")
     else:
         least = prove_bound(placer, circuit, record, timed)
-        top = least + WIDER
+        top = least + runs.WIDER
 
     started = {}
 
@@ -228,7 +221,7 @@ def place_and_route(circuit, template, rules, records, seed, rlimit, conflicts, 
     def place(width, number):
         started.setdefault(width, time.perf_counter())
         placement, answer, count, measure = timed(f"placement {number} at {width} sites",
-                                                  lambda: placer.witness(width, number, ORDERING))
+                                                  lambda: placer.witness(width, number, runs.ORDERING))
         if placement is None:
             record("placement", width, "", "", answer, count, CPSAT,
                    f"width {width} has no placement left that might route")
@@ -328,7 +321,7 @@ def width_loop(least, place, check, route, cut, new_width, limit, name, top=None
 def write_record(path, records):
     path.parent.mkdir(parents=True, exist_ok=True)
     with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, FIELDS, lineterminator="\n")
+        writer = csv.DictWriter(handle, runs.FIELDS, lineterminator="\n")
         writer.writeheader()
         writer.writerows(records)
 

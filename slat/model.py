@@ -437,23 +437,23 @@ class RoutingModel:
             self.constraints.append(t.equal(t.disj(list(owners.values())), t.disj(reserves)))
             self.constraints.append(t.at_most(reserves, 1))
             for s, stretch in enumerate(f.stretches[xt, k]):
-                self._keep_clear(reserves[s], owners, stretch, "Metal2", f.metal2_space)
+                self._keep_clear(reserves[s], owners, stretch, "Metal2", f.metal2_space, f.pad_margin)
             via = (xt - f.via_half, f.y(k) - f.via_half, xt + f.via_half, f.y(k) + f.via_half)
             self._keep_clear(t.disj(reserves), owners, via, "Via1", f.via_space)
 
-    def _keep_clear(self, reserved, owners, target, layer, space):
-        """Other nets' pieces on layer keep space from target; the owner's own may touch it (Metal2) or coincide
-        with it (Via1)."""
+    def _keep_clear(self, reserved, owners, target, layer, space, margin=0):
+        """Other nets' pieces on layer keep space from target widened by margin on either side; the owner's own
+        may touch it (Metal2) or coincide with it (Via1)."""
         f = self.frame
         tx1, ty1, tx2, ty2 = target
         for p in f.layer_pieces[layer]:
             x1, y1, x2, y2 = p.rect
-            if x2 + f.slack <= tx1 - space or x1 >= tx2 + space:
+            if x2 + f.slack <= tx1 - margin - space or x1 >= tx2 + margin + space:
                 continue
             dy = max(ty1 - y2, y1 - ty2, 0)
             if dy >= space:
                 continue
-            need = space if dy == 0 else math.ceil(math.sqrt(space * space - dy * dy))
+            need = margin + (space if dy == 0 else math.ceil(math.sqrt(space * space - dy * dy)))
             # too close while tx1 - need < x2 + offset and x1 + offset < tx2 + need
             low, high = tx1 - need - x2 + 1, tx2 + need - x1 - 1
             if high < 0 or low > f.slack:

@@ -1,8 +1,16 @@
 """Pin access of a drawn leaf: a Via1 landing per signal pin on a Metal2 track of its own."""
 
+import functools
+import re
+from pathlib import Path
+
 import klayout.db as db
 
 from slat.place import dbu
+from slat.tech import TechError, kit_platform
+
+PAD_VIA = "Via2_YX"     # the Via2 that OpenROAD lands first on a pin pad, as its pin-access run showed
+TECHNOLOGY_LEF = "lef/sg13g2_tech.lef"
 
 
 def landing_half(rules):
@@ -19,6 +27,39 @@ def metal2_half(rules):
 def metal2_end(rules):
     """Half length of Metal2 that encloses a Via1 with its end caps."""
     return dbu(rules.value("V1.a")) // 2 + dbu(rules.value("M2.c1"))
+
+
+def technology_lef():
+    return kit_platform() / TECHNOLOGY_LEF
+
+
+@functools.cache
+def via_metal2(path, name=PAD_VIA):
+    """Width and height in dbu of the Metal2 enclosure of a via that the technology LEF defines."""
+    path = Path(path)
+    if not path.is_file():
+        raise TechError(f"{path}: no technology LEF there")
+    text = path.read_text()
+    found = re.search(rf"^\s*VIA\s+{re.escape(name)}\b.*?^\s*END\s+{re.escape(name)}\b", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise TechError(f"{path}: no via {name}")
+    layer = re.search(r"LAYER\s+Metal2\s*;\s*RECT\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*;", found[0])
+    if not layer:
+        raise TechError(f"{path}: via {name} has no Metal2 RECT")
+    try:
+        x1, y1, x2, y2 = (dbu(float(value)) for value in layer.groups())
+    except ValueError:
+        raise TechError(f"{path}: via {name} has a Metal2 RECT that is not four numbers") from None
+    if x2 <= x1 or y2 <= y1:
+        raise TechError(f"{path}: via {name} has an empty Metal2 RECT")
+    return x2 - x1, y2 - y1
+
+
+def pad_margin(template, rules, path=None):
+    """How far the Metal2 of the Via2 that OpenROAD lands on a pin pad reaches past the pad on each side."""
+    width, _ = via_metal2(path or technology_lef())
+    return max(0, (width - stretch_size(template, rules)[0] + 1) // 2)
 
 
 def stretch_size(template, rules):
@@ -128,8 +169,10 @@ def stretch_faults(cell, port, x, y, template, rules):
     for rect, net in cell.shapes.get("Metal2.drawing", []):
         if net != port:
             others.insert(db.Box(*rect))
-    if not (others & region).is_empty() or not others.separation_check(region, metal2_space).is_empty():
-        faults.append(f"{port}: another net's Metal2 lies within M2.b of its stretch")
+    margin = pad_margin(template, rules)
+    enclosure = db.Region(db.Box(x1 - margin, y1, x2 + margin, y2))
+    if not (others & enclosure).is_empty() or not others.separation_check(enclosure, metal2_space).is_empty():
+        faults.append(f"{port}: another net's Metal2 lies within M2.b of a Via2 enclosure on its stretch")
     own = cell.region("Metal2.drawing", port)
     if not (own + region).merged().space_check(metal2_space).is_empty():
         faults.append(f"{port}: its own Metal2 leaves a gap under M2.b beside its stretch")

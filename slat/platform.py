@@ -9,10 +9,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from slat import tech
 from slat.lef import environment
-from slat.tech import ROOT, TechError, load_template
+from slat.tech import KIT, ROOT, TechError, load_template
 
-KIT = "ihp-sg13g2"
 KIT_FILES = (
     "lef/sg13g2_tech.lef",
     "setRC.tcl",
@@ -35,13 +35,10 @@ class PlatformError(Exception):
 
 
 def kit_platform():
-    home = os.environ.get("FLOW_HOME")
-    if not home:
-        raise PlatformError("FLOW_HOME is not set, so the kit's ORFS platform can't be found")
-    path = Path(home) / "platforms" / KIT
-    if not (path / "config.mk").is_file():
-        raise PlatformError(f"{path}: no ORFS platform there")
-    return path
+    try:
+        return tech.kit_platform()
+    except TechError as error:
+        raise PlatformError(str(error)) from None
 
 
 def um(value):

@@ -1,11 +1,13 @@
 """Template and rule table of the SLAT library."""
 
 import math
+import os
 from pathlib import Path
 
 import yaml
 
 ROOT = Path(__file__).resolve().parent.parent
+KIT = "ihp-sg13g2"
 TEMPLATE = ROOT / "tech" / "template.yaml"
 RULES = ROOT / "tech" / "rules.yaml"
 
@@ -193,3 +195,15 @@ def load_rules(path=RULES):
             raise TechError(f"{path}: rule {name}: listed twice")
         rows[name] = dict(row, value=float(value))
     return Rules(rows, Path(path))
+
+
+# KIT'S ORFS PLATFORM
+
+def kit_platform():
+    home = os.environ.get("FLOW_HOME")
+    if not home:
+        raise TechError("FLOW_HOME is not set, so the kit's ORFS platform can't be found")
+    path = Path(home) / "platforms" / KIT
+    if not (path / "config.mk").is_file():
+        raise TechError(f"{path}: no ORFS platform there")
+    return path

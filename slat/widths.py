@@ -11,8 +11,9 @@ from pathlib import Path
 
 import yaml
 
-from slat import leaf
+from slat import runs
 from slat.netlist import NetlistError, read_cdl
+from slat.pins import PAD_VIA, technology_lef, via_metal2
 from slat.place import MEASURE, SOLVER as CPSAT, PlaceError, Placer
 from slat.route import PASSES, ROUNDS, SOLVER as Z3, Frame, RouteError, Router
 from slat.tech import ROOT, TechError, load_rules, load_template
@@ -25,7 +26,7 @@ AHEAD = 8               # placements in flight per process, so a slow one holdin
 
 # Every file whose change can change a placement, a routing or the answer of a query.
 INPUTS = ("tech/template.yaml", "tech/rules.yaml", "slat/netlist.py", "slat/tech.py", "slat/place.py",
-          "slat/pins.py", "slat/frame.py", "slat/model.py", "slat/route.py")
+          "slat/pins.py", "slat/frame.py", "slat/model.py", "slat/route.py", "slat/runs.py", "slat/widths.py")
 FILE_KEYS = {"netlist", "digest", "width", "order", "flipped"}
 
 
@@ -37,14 +38,14 @@ class WidthError(Exception):
 
 def counts(rlimit=RLIMIT, placements=PLACEMENTS, ordered=ORDERED):
     """The counts of the width run and of the build, as they enter the digest and the record."""
-    return dict(seed=leaf.SEED, run_rlimit=rlimit, run_placements=placements, run_ordered=ordered,
-                ordering_conflicts=leaf.ORDERING, conflicts=leaf.CONFLICTS, build_rlimit=leaf.RLIMIT,
+    return dict(seed=runs.SEED, run_rlimit=rlimit, run_placements=placements, run_ordered=ordered,
+                ordering_conflicts=runs.ORDERING, conflicts=runs.CONFLICTS, build_rlimit=runs.RLIMIT,
                 rounds=ROUNDS, passes=PASSES)
 
 
 def digest(name, root=ROOT, cells=None, numbers=None):
-    """SHA-256 over the netlist, the template, the rule table, the placement and routing modules, the solver
-    versions, the seed and the counts."""
+    """SHA-256 over the netlist, the template, the rule table, the placement, routing and width-run modules,
+    the pad Via2's Metal2 from the platform's technology LEF, the solver versions, the seed and the counts."""
     root = Path(root)
     netlist = Path(cells or root / "cells") / f"{name}.cdl"
     hasher = hashlib.sha256()
@@ -55,8 +56,16 @@ def digest(name, root=ROOT, cells=None, numbers=None):
         hasher.update(path.read_bytes())
     for key, value in sorted((numbers or counts()).items()):
         hasher.update(f"{key}={value}\n".encode())
-    hasher.update(f"{CPSAT}\n{Z3}\n".encode())
+    hasher.update(f"{pad_via()}\n{CPSAT}\n{Z3}\n".encode())
     return hasher.hexdigest()
+
+
+def pad_via():
+    try:
+        width, height = via_metal2(technology_lef())
+    except TechError as error:
+        raise WidthError(f"the pad Via2 can't be read, so the digest can't be computed: {error}") from None
+    return f"{PAD_VIA} Metal2 {width} x {height} nm"
 
 
 # PLACEMENT FILES AND WIDTH RECORDS
@@ -132,8 +141,8 @@ def read_record(path, name):
         raise WidthError(f"{name}: the width record {path} is missing")
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
-        if reader.fieldnames != list(leaf.FIELDS):
-            raise WidthError(f"{name}: {path} does not have the columns {', '.join(leaf.FIELDS)}")
+        if reader.fieldnames != list(runs.FIELDS):
+            raise WidthError(f"{name}: {path} does not have the columns {', '.join(runs.FIELDS)}")
         rows = list(reader)
     for number, row in enumerate(rows, 2):
         if None in row or any(value is None for value in row.values()) or not row["width_sites"].isdigit() \
@@ -257,7 +266,7 @@ class Run:
         self.numbers = counts(rlimit, placements, ordered)
         self.code = digest(name, self.root, self.cells, self.numbers)
         # the mirror image of a placement is handed out on its own where it is not the placement reflected
-        self.placer = Placer(self.circuit, self.template, self.rules, seed=leaf.SEED, conflicts=leaf.CONFLICTS,
+        self.placer = Placer(self.circuit, self.template, self.rules, seed=runs.SEED, conflicts=runs.CONFLICTS,
                              mirrored=False)
         self.path = record_path(name, self.reports)
         self.rows = []
@@ -267,13 +276,13 @@ class Run:
     @staticmethod
     def row(step, width, number="", run="", bound="", answer="", count="", solver="", meaning=""):
         return dict(step=step, width_sites=width, placement=number, run=run, bound=bound, answer=answer, count=count,
-                    seed=leaf.SEED if solver else "", solver=solver, meaning=meaning)
+                    seed=runs.SEED if solver else "", solver=solver, meaning=meaning)
 
     def write(self, *rows):
         """Append rows to the record at once, so that a run stopped at any point leaves whole rows to resume from."""
         self.rows += rows
         with self.path.open("a", newline="") as handle:
-            csv.DictWriter(handle, leaf.FIELDS, lineterminator="\n").writerows(rows)
+            csv.DictWriter(handle, runs.FIELDS, lineterminator="\n").writerows(rows)
             handle.flush()
             os.fsync(handle.fileno())
 
@@ -288,11 +297,11 @@ class Run:
                 return
             self.log(f"{self.name}: {self.path} has another digest, so the run starts afresh")
         with self.path.open("w", newline="") as handle:
-            csv.DictWriter(handle, leaf.FIELDS, lineterminator="\n").writeheader()
+            csv.DictWriter(handle, runs.FIELDS, lineterminator="\n").writeheader()
         settings = ", ".join(f"{key} {value}" for key, value in self.numbers.items())
         self.write(self.row("inputs", "", answer=self.code,
-                            meaning=f"SHA-256 of cells/{self.name}.cdl, {', '.join(INPUTS)}, {CPSAT}, {Z3} and "
-                                    f"the counts"),
+                            meaning=f"SHA-256 of cells/{self.name}.cdl, {', '.join(INPUTS)}, {pad_via()}, {CPSAT}, "
+                                    f"{Z3} and the counts"),
                    self.row("counts", "", meaning=settings))
 
     def _answered(self, width):
@@ -312,10 +321,10 @@ class Run:
         self._resume()
         bound = self._bound()
         start = max(self.start or bound, bound)
-        top = self.top if self.top is not None else bound + leaf.WIDER
+        top = self.top if self.top is not None else bound + runs.WIDER
         routed = None
         pool = get_context("spawn").Pool(self.jobs, initializer=_start,
-                                         initargs=(self.name, str(self.root), str(self.cells), leaf.SEED, self.rlimit))
+                                         initargs=(self.name, str(self.root), str(self.cells), runs.SEED, self.rlimit))
         try:
             width = start
             while routed is None:
@@ -404,14 +413,14 @@ class Run:
                                      f"within rlimit {self.rlimit}")
                 if answer == "unsat":
                     meaning = f"placement {number} unroutable here and at every narrower width"
-                elif count > leaf.RLIMIT // 2:
-                    meaning = (f"placement {number} routable, but above half of the build's count of {leaf.RLIMIT}, "
+                elif count > runs.RLIMIT // 2:
+                    meaning = (f"placement {number} routable, but above half of the build's count of {runs.RLIMIT}, "
                                f"so no file is written from it")
                 else:
-                    meaning = f"placement {number} routable within half of the build's count of {leaf.RLIMIT}"
+                    meaning = f"placement {number} routable within half of the build's count of {runs.RLIMIT}"
                 self.write(row, self.row("routing", width, number, run, answer=answer, count=count, solver=Z3,
                                          meaning=meaning))
-                if answer == "sat" and count <= leaf.RLIMIT // 2:
+                if answer == "sat" and count <= runs.RLIMIT // 2:
                     self.write(self.row("width", width, number, run, answer="routed",
                                         meaning=f"placement {number} routes at {width} sites"))
                     return "routed"
@@ -432,7 +441,7 @@ class Run:
     def _hand_out(self, width, number):
         """The next placement and its record row, or None and the row of CP-SAT's INFEASIBLE."""
         if number <= self.ordered:
-            placement, answer, count, measure = self.placer.witness(width, number, leaf.ORDERING)
+            placement, answer, count, measure = self.placer.witness(width, number, runs.ORDERING)
         else:
             if self.feasible is None:
                 self.feasible = self.placer.feasible(width)

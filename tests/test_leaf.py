@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from slat import leaf
+from slat import leaf, runs
 from slat.netlist import NetlistError, read_cdl
 from slat.place import PlaceError
 from slat.route import COSTS
@@ -251,7 +251,7 @@ def test_adder_first_placement_routes(name):
     placer = Placer(circuit, template, rules)
     least, _, _ = placer.least_width()
     placement, _, _ = placer.solve(least, 1)
-    assert Router(Frame(placement, circuit, template, rules), rlimit=leaf.RLIMIT).route() is not None
+    assert Router(Frame(placement, circuit, template, rules), rlimit=runs.RLIMIT).route() is not None
 
 
 def test_summary_counts_each_width():

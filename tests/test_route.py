@@ -72,7 +72,7 @@ def test_query_just_past_its_round_count_is_undecided(tech):
 def test_exhausted_rlimit_stops_the_generator(tmp_path):
     with pytest.raises(RouteError, match="rlimit"):
         leaf.generate("slat_inv_x1", out=tmp_path, rlimit=1000)
-    code = ("import sys; from slat import leaf; leaf.RLIMIT = 1000; "
+    code = ("import sys; from slat import leaf, runs; runs.RLIMIT = 1000; "
             f"sys.exit(leaf.main(['slat_inv_x1', '--out', {str(tmp_path)!r}]))")
     run = subprocess.run([sys.executable, "-c", code], cwd=ROOT, capture_output=True, text=True)
     assert run.returncode != 0
@@ -236,16 +236,25 @@ def with_metal2(cell, rect, net):
     return copy
 
 
-def test_metal2_just_inside_a_stretch_is_a_fault(tech, inverter):
-    """Another net's Metal2 5 nm inside M2.b of a pin's stretch is a fault, exactly at M2.b it is not."""
+def test_pad_via_reaches_5_nm_past_the_pad(tech):
+    """By hand from the kit's technology LEF: Via2_YX has Metal2 from -0.105 to 0.105 um, 0.21 um across a pad of
+    0.20 um."""
+    assert pins.via_metal2(pins.technology_lef()) == (210, 290)
+    assert pins.pad_margin(*tech) == 5
+
+
+def test_metal2_just_inside_the_pad_via_is_a_fault(tech, inverter):
+    """Another net's Metal2 exactly M2.b from the Via2 enclosure on a pin's stretch is accepted, 5 nm closer it
+    is refused, on either side."""
     rules = tech[1]
     x1, y1, x2, y2 = inverter.stretches["A"]
     width = dbu(rules.value("M2.a"))
-    space = dbu(rules.value("M2.b"))
-    for gap, faulty in ((space - 5, True), (space, False)):
-        cell = with_metal2(inverter, (x2 + gap, y1, x2 + gap + width, y2), "Z")
-        faults = [f for f in pins.access_faults(cell, *tech) if f.startswith("A:") and "M2.b of its stretch" in f]
-        assert bool(faults) is faulty, gap
+    reach = dbu(rules.value("M2.b")) + pins.pad_margin(*tech)
+    for gap, faulty in ((reach - 5, True), (reach, False)):
+        for rect in ((x2 + gap, y1, x2 + gap + width, y2), (x1 - gap - width, y1, x1 - gap, y2)):
+            cell = with_metal2(inverter, rect, "Z")
+            faults = [f for f in pins.access_faults(cell, *tech) if f.startswith("A:") and "Via2 enclosure" in f]
+            assert bool(faults) is faulty, (gap, rect)
 
 
 def test_via1_just_inside_a_landing_is_a_fault(tech, inverter):

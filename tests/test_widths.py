@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from slat import leaf, widths
+from slat import leaf, pins, runs, widths
 from slat.netlist import read_cdl
 from slat.place import KINDS, Placer, PlaceError, mirror
 from slat.tech import load_rules, load_template
@@ -114,11 +114,11 @@ def test_file_only_from_a_routing_within_half_the_build_count(unequal, tmp_path,
     folder, (_, key) = unequal
     result = rows(folder / "reports" / "unequal.csv")[-1]
     units, number = int(result["count"]), result["placement"]
-    monkeypatch.setattr(leaf, "RLIMIT", 2 * units)
+    monkeypatch.setattr(runs, "RLIMIT", 2 * units)
     _, (width, at) = width_run(tmp_path / "at", "unequal", jobs=2)
     record = rows(tmp_path / "at" / "reports" / "unequal.csv")
     assert (record[-1]["placement"], record[-1]["count"], at) == (number, str(units), key)
-    monkeypatch.setattr(leaf, "RLIMIT", 2 * units - 1)
+    monkeypatch.setattr(runs, "RLIMIT", 2 * units - 1)
     _, (width, past) = width_run(tmp_path / "past", "unequal", jobs=2)
     record = rows(tmp_path / "past" / "reports" / "unequal.csv")
     passed = next(r for r in record if r["step"] == "routing" and r["width_sites"] == "5" and r["placement"] == number)
@@ -237,6 +237,30 @@ def test_changed_netlist_changes_the_digest(unequal, tmp_path):
     netlist.write_text(netlist.read_text().replace("w=0.40u", "w=0.42u"))
     with pytest.raises(leaf.LeafError, match="unequal: the digest of .*unequal.place.yaml differs"):
         build(tmp_path, cells, reports)
+
+
+def test_width_run_module_and_pad_via_are_in_the_digest(tmp_path, monkeypatch):
+    """The rules of what a refutation may cut live in slat/widths.py, and the pad margin comes from the
+    platform's technology LEF, so a change to either moves the digest."""
+    root = tmp_path / "root"
+    for item in widths.INPUTS:
+        (root / item).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(ROOT / item, root / item)
+    code = widths.digest("slat_inv_x1", root, ROOT / "cells")
+    assert code == widths.digest("slat_inv_x1", ROOT, ROOT / "cells")
+    module = root / "slat" / "widths.py"
+    module.write_text(module.read_text() + "\n")
+    assert widths.digest("slat_inv_x1", root, ROOT / "cells") != code
+    module.write_text(module.read_text()[:-1])
+    lef = tmp_path / "tech.lef"
+    lef.write_text(pins.technology_lef().read_text().replace("RECT -0.105 -0.145 0.105 0.145", "RECT -0.11 -0.145 0.11 0.145"))
+    monkeypatch.setattr(widths, "technology_lef", lambda: lef)
+    assert widths.digest("slat_inv_x1", root, ROOT / "cells") != code
+    garbled = tmp_path / "garbled.lef"
+    garbled.write_text("VIA Via2_YX DEFAULT\n  LAYER Metal2 ;\n    RECT -0.105 -0.145 ;\nEND Via2_YX\n")
+    monkeypatch.setattr(widths, "technology_lef", lambda: garbled)
+    with pytest.raises(widths.WidthError, match="pad Via2 can't be read"):
+        widths.digest("slat_inv_x1", root, ROOT / "cells")
 
 
 def test_record_of_another_digest_fails_the_build(unequal, tmp_path):

@@ -15,7 +15,11 @@ CONFIG = signoff/slat.toml
 # The modules that draw no cell, so editing them rebuilds no leaf.
 VIEW_MODULES = slat/platform.py slat/pin_access.py slat/antenna.py slat/block.py slat/bench.py slat/waveform.py \
 	slat/characterise.py slat/liberty.py slat/verilog.py slat/datasheet.py
-GENERATOR = $(VENV)/stamp $(wildcard tech/*.yaml) $(filter-out $(VIEW_MODULES),$(wildcard slat/*.py)) $(wildcard templates/*.j2)
+# The router keeps in-cell Metal2 clear of the Via2 that OpenROAD lands on a pin pad, as the platform's
+# technology LEF draws it.
+TECH_LEF = $(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
+GENERATOR = $(VENV)/stamp $(wildcard tech/*.yaml) $(filter-out $(VIEW_MODULES),$(wildcard slat/*.py)) $(wildcard templates/*.j2) \
+	$(TECH_LEF)
 
 GDS = $(CELLS:%=build/gds/%.gds)
 LEF = $(CELLS:%=build/lef/%.lef)
@@ -65,9 +69,9 @@ build/gds build/lef build/leaves:
 	mkdir -p $@
 
 # WIDTH RUNS
-# Never in CI: each writes cells/NAME.place.yaml and reports/widths/NAME.csv, and resumes from that record. The GDI
-# adder starts at 15 sites, because every placement at 14 sites is one at 15 and a placement unroutable at 15 is
-# unroutable at 14, so refuting 15 refutes 14 as well.
+# Never in CI: each writes cells/NAME.place.yaml and reports/widths/NAME.csv, and resumes from that record while
+# its digest holds. The GDI adder starts at 15 sites, because every placement at 14 sites is one at 15 and a
+# placement unroutable at 15 is unroutable at 14, so refuting 15 refutes 14 as well.
 widths: $(VENV)/stamp
 	$(PYTHON) -m slat.widths $(PLACED) --start slat_fa_gdi_x1=15
 

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The review of the generator change added G1 to G5 (Review of the generator change, sections G1 to G5), and the rows P1 to P3 are the three causes for which the first generator could not lay out either full adder. The review of the routing and width-loop change added V1 to V5 (Review of the routing and width-loop change, sections V1 to V5), of which the router change has taken V2 and V3 and the width-loop change V1, V4 and the leaf part of V5. The review of the placement-file change added F1 to F5 (Review of the placement-file change, sections F1 to F5). W1 and W2 were found while the windows were built. D1 is a fault that the kit's DRC found in a routing of that change. D2 is a fault that the kit's DRC found at the row ends of the first pin-access run. A1 is a fault that OpenROAD's pin access found when the mirror adder joined the pin-access run. B1 is a fault that the LVS of the first routed block found. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
+The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The review of the generator change added G1 to G5 (Review of the generator change, sections G1 to G5), and the rows P1 to P3 are the three causes for which the first generator could not lay out either full adder. The review of the routing and width-loop change added V1 to V5 (Review of the routing and width-loop change, sections V1 to V5), of which the router change has taken V2 and V3 and the width-loop change V1, V4 and the leaf part of V5. The review of the placement-file change added F1 to F5 (Review of the placement-file change, sections F1 to F5). W1 and W2 were found while the windows were built. D1 is a fault that the kit's DRC found in a routing of that change. D2 is a fault that the kit's DRC found at the row ends of the first pin-access run. A1 is a fault that OpenROAD's pin access found when the mirror adder joined the pin-access run. B1 is a fault that the LVS of the first routed block found. A2, F6 and L1 were found when the library was tried as a new user would, with the kit's technology LEF, the width run's digest and a random fault in the router. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,13 @@ The architecture was examined by a design review before any layout existed, and 
      - major
      - block/dont_touch.tcl runs after pdngen (``POST_PDN_TCL``), so the supply pins are connected before the instances are frozen.
      - The LVS of ``routed`` on the block of ``make block`` (doc/block.md).
+   * - A2. The block router's Via2 on a pin pad reached past the pad.
+     - OpenROAD's first Via2 on a pad, Via2_YX of the kit's technology LEF, has Metal2 0.21 um wide on the 0.20 um pad, so in-cell Metal2 that keeps exactly M2.b from the pad lies 0.205 um from the via's Metal2. No built cell had such a neighbour, so ``make pin-access`` found no violation.
+     - major
+     - The generator reads the via's Metal2 from the platform's technology LEF and keeps other nets' in-cell Metal2 M2.b from it, 5 nm wider than the pad on either side across the track; ``slat.pins`` checks the drawn cell the same way. The via enters the width run's digest, and the mirror adder's run under the new digest routed its first placement at the 17-site bound in 204,694,849 units (doc/generator.md).
+     - tests/test_route.py (the via's Metal2 is 0.21 by 0.29 um by hand, another net's Metal2 exactly M2.b from it on either side is accepted and 5 nm closer is refused); ``make pin-access`` on the rebuilt cells (doc/pin_access.md).
+   * - F6. The width digest left out the rules of what a refutation may cut.
+     - slat/widths.py decides that an unroutable placement is carried down to narrower widths and that a mirror image is cut only where it is the placement reflected, yet a change to it left the committed records' digest as it was. slat/leaf.py and slat/widths.py also imported each other for the seed, the counts and the record's columns.
+     - major
+     - slat/widths.py joins the digest's inputs. The seed, the counts and the columns move to slat/runs.py, which both import and which is in the digest too. The new digest voided the GDI adder's record of 12,423 placements at 15 sites, which was removed; doc/generator.md keeps what it showed.
+     - tests/test_widths.py (a change to the copied slat/widths.py, or to the pad via's Metal2, moves the digest, and a garbled technology LEF fails it); the mirror adder's width run under the new digest (reports/widths/slat_fa_mirror_x1.csv).

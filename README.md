@@ -8,7 +8,7 @@ The library is built up to three larger pieces:
 - an OpenROAD block that uses every row cell
 - a measurement study of the static mirror and modified GDI full adders, compared with the kit's cells on extracted netlists
 
-This release builds `slat_inv_x1`, `slat_tap`, `slat_tie`, the fillers `slat_fill1` and `slat_fill2`, the modified GDI multiplexer `slat_mux2_gdi_x1` and the static mirror full adder `slat_fa_mirror_x1`. The fillers, one and two sites wide, have no devices: they carry the rails and the template's NWell and pSD over their whole width, so that the wells stay continuous across a gap in a row and a row cell beside them keeps NW.c at its side (doc/generator.md). The two full adders are built from placement files: `make widths` runs each adder's width loop outside CI, on every core, and writes `cells/NAME.place.yaml` with the record `reports/widths/NAME.csv` once every width under the routed one is refuted (doc/generator.md). The mirror adder routes at its 17-site placement bound. The GDI adder is not in the library yet, because its widths 14 and 15 are still open. Its width run resumes from its committed record. It does route in one forced order at 17 sites, which `python -m slat.leaf --case tests/cases/leaf/gdi_order17.yaml --out DIR` builds for tests and for the pin-access run. Each built cell is characterised at the typical and slow corners on its extracted netlist, and its Liberty, Verilog and datasheet are committed in `lib/`, `verilog/` and `doc/datasheets/` (doc/characterisation.md). The block's OpenROAD platform is built under `build/platform/`, and `make pin-access` routes every built row cell in all four orientations with OpenROAD (doc/pin_access.md). `make block` places and routes the OpenROAD block, an 8-bit add and subtract unit of our cells, with OpenROAD-flow-scripts on that platform, and checks that it uses every row cell and passes OpenROAD's antenna check (doc/block.md). Every other cell, view and bench is already named in the sign-off configuration, and what is not built yet is listed in `signoff/pending` with its reason.
+This release builds `slat_inv_x1`, `slat_tap`, `slat_tie`, the fillers `slat_fill1` and `slat_fill2`, the modified GDI multiplexer `slat_mux2_gdi_x1` and the static mirror full adder `slat_fa_mirror_x1`. The fillers, one and two sites wide, have no devices: they carry the rails and the template's NWell and pSD over their whole width, so that the wells stay continuous across a gap in a row and a row cell beside them keeps NW.c at its side (doc/generator.md). The two full adders are built from placement files: `make widths` runs each adder's width loop outside CI, on every core, and writes `cells/NAME.place.yaml` with the record `reports/widths/NAME.csv` once every width under the routed one is refuted (doc/generator.md). The mirror adder routes at its 17-site placement bound. The GDI adder is not in the library yet, because its widths 14 and 15 are still open. Its width run begins afresh, since the record of its earlier runs was made under an older digest. It does route in one forced order at 17 sites, which `python -m slat.leaf --case tests/cases/leaf/gdi_order17.yaml --out DIR` builds for tests and for the pin-access run. Each built cell is characterised at the typical and slow corners on its extracted netlist, and its Liberty, Verilog and datasheet are committed in `lib/`, `verilog/` and `doc/datasheets/` (doc/characterisation.md). The block's OpenROAD platform is built under `build/platform/`, and `make pin-access` routes every built row cell in all four orientations with OpenROAD (doc/pin_access.md). `make block` places and routes the OpenROAD block, an 8-bit add and subtract unit of our cells, with OpenROAD-flow-scripts on that platform, and checks that it uses every row cell and passes OpenROAD's antenna check (doc/block.md). Every other cell, view and bench is already named in the sign-off configuration, and what is not built yet is listed in `signoff/pending` with its reason.
 
 ## Building and testing
 

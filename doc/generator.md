@@ -59,7 +59,7 @@ Each signal pin picks one access crossing on a Metal2 track of its own and a pin
 
 The drawing puts the reserved Via1 and the whole stretch into the cell as Metal2 of the pin, so each signal pin is Metal1 with a 0.20 by 0.72 um Metal2 pad at its crossing, and the LEF writes the pad as a Metal2 shape of the pin. OpenROAD then takes the pin on the pad through a Via2, whose Metal3 wire meets nothing of the cell. A pin of Metal1 alone was not enough once the mirror adder joined the pin-access run (design review A1). OpenROAD accepts a Via1 on a Metal1 pin only when the via (Via1_XY) and a Metal2 check wire from the cut, 3 widths (0.60 um) long with its end, keep M2.b from every other shape of the cell in at least one direction. The mirror adder's pin B had in-cell Metal2 crossing its track 0.74 um above and below its crossing, so OpenROAD took B only beside CO and found no access pattern for the two (DRT-0087 and DRT-0085 in all four orientations). In probes of OpenROAD 26Q2 on that LEF, with B left one crossing, moving the Metal2 above so that its lower edge lay 0.885 um above the cut let OpenROAD accept the crossing and 0.880 um did not, moving the Metal2 below to 0.89 um did and 0.84 um did not, and with the track clear to the right up to Metal2 0.91 um from the cut it did and at 0.90 um it did not. A router rule that reserved the check wire instead was tried in two width runs of an uncommitted change, both stopped: with a 0.845 um stretch along the track (landing at either end) the mirror adder's first 104 placements at 17 sites were unroutable, and with stretches across the track as well its first 4, among them the placement that routes under the 0.72 um stretch, which itself routed again (307,958,338 units) in a probe of the second rule's model with the 0.72 um stretches put back. So the pads are drawn instead, which leaves the routing model and its width records as they were.
 
-Every other net's Metal2 keeps M2.b from the reserved stretch and every other net's Via1 keeps V1.b from the reserved Via1. The pin's own Metal2 may touch or overlap its stretch, or keep M2.b from it, since a gap under M2.b would leave a notch beside the block router's Metal2. Its own Via1 may only coincide with the reserved one. These constraints are built only for pieces that come within M2.b or V1.b of a stretch at some offset. The LEF writes the pin's own Metal2 that touches its stretch as a Metal2 shape of the pin, and every other Metal2 as an obstruction. `slat.pins` checks the drawn cell for the same rules with the stretch the router reserved.
+Every other net's Metal2 keeps M2.b from the Metal2 of the Via2 that OpenROAD lands on the pad, and every other net's Via1 keeps V1.b from the reserved Via1. That Via2 is Via2_YX, the first that the pin-access run used, and its Metal2 in the platform's technology LEF is 0.21 by 0.29 um, so it reaches 5 nm past the 0.20 um pad on either side across the track. The generator reads the via from that LEF and widens the keep-clear across the track by the difference. Along the track the pad is 0.72 um long and the via's Metal2 0.29 um, so no margin is needed there. The pin's own Metal2 may touch or overlap its stretch, or keep M2.b from it, since a gap under M2.b would leave a notch beside the block router's Metal2. Its own Via1 may only coincide with the reserved one. These constraints are built only for pieces that come within M2.b or V1.b of a stretch at some offset. The LEF writes the pin's own Metal2 that touches its stretch as a Metal2 shape of the pin, and every other Metal2 as an obstruction. `slat.pins` checks the drawn cell for the same rules with the stretch the router reserved, widened by the same margin.
 
 The rule that replaced this one kept every in-cell Via1 and Metal2, the pin's own included, clear of the pin's whole Metal2 track (design review G1). With it the fanout case needed 5 sites, and with the stretch it routes at 4.
 
@@ -146,7 +146,7 @@ The width run does not take a placement and its mirror image as one layout. A lo
 | CP-SAT conflicts per feasibility query | 200,000, one worker, seed 1 |
 | top width | the placement bound and 6 sites |
 
-The record begins with the SHA-256 digest of the run's inputs: the netlist, `tech/template.yaml`, `tech/rules.yaml`, the modules `slat/netlist.py`, `slat/tech.py`, `slat/place.py`, `slat/pins.py`, `slat/frame.py`, `slat/model.py` and `slat/route.py`, the versions of OR-Tools and z3, the seed and the counts of both the run and the build. Every later row is appended as its answer is taken, so a run that is stopped leaves whole rows, and the next run with the same digest resumes from them. The cuts are rebuilt from the record in the same order, so the resumed run hands out the placements that the first one would have. A record of another digest is begun afresh. One row gives the CP-SAT answer for each placement and the next its routing, with the placement's columns. A `width` row states each width refuted or routed, and the `result` row gives the file's placement.
+The record begins with the SHA-256 digest of the run's inputs: the netlist, `tech/template.yaml`, `tech/rules.yaml`, the modules `slat/netlist.py`, `slat/tech.py`, `slat/place.py`, `slat/pins.py`, `slat/frame.py`, `slat/model.py` and `slat/route.py`, the width run's own modules `slat/runs.py` (the seed, the counts and the record's columns, which the build's loop shares) and `slat/widths.py` (the rules of what a refutation may cut), the Metal2 of the pad Via2 read from the platform's technology LEF, the versions of OR-Tools and z3, the seed and the counts of both the run and the build. Every later row is appended as its answer is taken, so a run that is stopped leaves whole rows, and the next run with the same digest resumes from them. The cuts are rebuilt from the record in the same order, so the resumed run hands out the placements that the first one would have. A record of another digest is begun afresh. One row gives the CP-SAT answer for each placement and the next its routing, with the placement's columns. A `width` row states each width refuted or routed, and the `result` row gives the file's placement.
 
 ### The build of a file-built cell
 
@@ -198,15 +198,17 @@ The router of commit 8dfca93 (island cuts, every pin's whole Metal2 track kept c
 
 ## Width runs of the adders
 
-Runs of `make widths` (`python -m slat.widths`) at commit e48d371 and later commits with the same digest, seed 1.
+Runs of `make widths` (`python -m slat.widths`) at commit e48d371 and later commits with the same digest, seed 1, unless a paragraph names another run.
 
-The mirror adder. Its run proved the 17-site bound (OPTIMAL after 129 conflicts, 16 sites INFEASIBLE) and routed the ordering search's first placement at 17 sites (passing 6, span 56, ties 10, FEASIBLE after 38,878 conflicts): sat after 314,323,580 units, 70.4 s of solver time, in 203 s wall on 7 processes. Without mirror symmetry breaking the search hands out the order that was placement 3 of the loop run below, whose placements 1 and 2 took over 1,000,000,000 units each to refute. The placement lies at its bound, so no width needs refuting. The build routes it under its own count of 1,000,000,000 units in 124 s (3.9 s model build, 120.6 s of solver time for the routing query and 82 reroutes) and 131 s wall, to Via1 16, Metal2 4890 and Metal1 6819. With the pin pads drawn, `signoff run` found no error in its drc, lvs (28 devices and 7 ports), pex (13.2 fF of wiring, 12.66 fF before the pads), lef, original and abutment checks, its transition bench gave 0 errors on the extracted netlist at both corners, and `make pin-access` reached its five pins in all four orientations (doc/pin_access.md).
+The mirror adder under the digest of commit 80f80d8, which added `slat/widths.py`, `slat/runs.py` and the pad Via2 to the inputs and keeps in-cell Metal2 M2.b from that Via2's Metal2 (Pin access, below). `python -m slat.widths slat_fa_mirror_x1 --jobs 3` began a new record, proved the 17-site bound again (OPTIMAL after 129 conflicts, 16 sites INFEASIBLE), and routed the same first placement of the ordering search at 17 sites: sat after 204,694,849 units, 98.7 s of solver time and 5.2 s of model build, 286 s wall. That is within half of the build's count, so it is the file's placement, as before.
+
+The mirror adder under the digest of commit e48d371. Its run proved the 17-site bound (OPTIMAL after 129 conflicts, 16 sites INFEASIBLE) and routed the ordering search's first placement at 17 sites (passing 6, span 56, ties 10, FEASIBLE after 38,878 conflicts): sat after 314,323,580 units, 70.4 s of solver time, in 203 s wall on 7 processes. Without mirror symmetry breaking the search hands out the order that was placement 3 of the loop run below, whose placements 1 and 2 took over 1,000,000,000 units each to refute. The placement lies at its bound, so no width needs refuting. The build routes it under its own count of 1,000,000,000 units in 124 s (3.9 s model build, 120.6 s of solver time for the routing query and 82 reroutes) and 131 s wall, to Via1 16, Metal2 4890 and Metal1 6819. With the pin pads drawn, `signoff run` found no error in its drc, lvs (28 devices and 7 ports), pex (13.2 fF of wiring, 12.66 fF before the pads), lef, original and abutment checks, its transition bench gave 0 errors on the extracted netlist at both corners, and `make pin-access` reached its five pins in all four orientations (doc/pin_access.md).
 
 The GDI adder. Its run starts at 15 sites (`--start slat_fa_gdi_x1=15` in the Makefile), because refuting 15 refutes 14 as well. A probe first counted the placements at 15 sites, handing them out from the feasibility query with cuts and routing none: after 37 minutes and 5,000 placements in 720 column orders CP-SAT still had more, so width 15 holds more than 5,000 placements under the mirror symmetry breaking of the build's placer, and at least as many for the width run's, which has none. Six placements at 15 sites routed whole in a probe took 11.8 to 45.4 million units, 4.0 to 15.6 s of solver time and 2.9 to 3.9 s of model build. At about 8 s of one core each, more than 5,000 placements need more than 11 CPU hours, more than 2 hours on 6 processes, and how many more is not known.
 
 The run was begun at commit e48d371 and resumed once with the same digest, on 6 processes with other jobs beside it, and stopped at commit e9fae0b to be committed as it stood. By then CP-SAT had handed out 2,845 placements at 15 sites in 283 column orders, the first 16 from the ordering search, and every one was unroutable whole, after 8,069,005 to 189,097,177 units (21,153,457 on average), at about 40 placements a minute. CP-SAT had not answered INFEASIBLE, so widths 15 and 14 were open.
 
-The run was resumed at commit ed1c76d with the same digest, on 5 and then 7 processes, and from commit cd01b80 with eight placements in flight per process, where two had left cores idle while one slow placement held back the answers after it (15 to 22 placements a minute on 7 processes before the change, 30 to 50 after). It was stopped after placement 10,239 at 15 sites. Every one of the 10,239 was unroutable whole, after 8,069,005 to 447,262,516 units (25,844,531 on average, 27,649,523 over the 7,394 of this resumption). They fall in 720 column orders, and no new order has appeared since placement 6,348. CP-SAT hands out the flip variants of each order in groups of 8. When the run stopped, 557 orders had 16 variants, 161 had 8, one had 15 and one had 24. If every order ends at 16, width 15 holds about 11,520 placements, but that count is not known, and CP-SAT had not answered INFEASIBLE. The run was resumed twice more at commit b71fb4c with the same digest, on 5, 7 and 4 processes beside other jobs, and stopped after placement 12,423 to be committed. Every one of the 12,423 was unroutable whole (26,651,844 units on average, 30,436,674 over the 2,184 of these resumptions). They still fall in the same 720 column orders, but CP-SAT has begun handing out more flip variants of orders that had 16: 55 orders now have 32, 663 have 16, and one each has 25 and 30. So the estimate of about 11,520 placements was wrong, and if every order reaches 32, width 15 holds about 23,000. CP-SAT had not answered INFEASIBLE, so widths 15 and 14 are open, no placement file is written, and the adder stays out of the library. `make widths` resumes from the committed record (3.3 MB) while the digest holds.
+The run was resumed at commit ed1c76d with the same digest, on 5 and then 7 processes, and from commit cd01b80 with eight placements in flight per process, where two had left cores idle while one slow placement held back the answers after it (15 to 22 placements a minute on 7 processes before the change, 30 to 50 after). It was stopped after placement 10,239 at 15 sites. Every one of the 10,239 was unroutable whole, after 8,069,005 to 447,262,516 units (25,844,531 on average, 27,649,523 over the 7,394 of this resumption). They fall in 720 column orders, and no new order has appeared since placement 6,348. CP-SAT hands out the flip variants of each order in groups of 8. When the run stopped, 557 orders had 16 variants, 161 had 8, one had 15 and one had 24. If every order ends at 16, width 15 holds about 11,520 placements, but that count is not known, and CP-SAT had not answered INFEASIBLE. The run was resumed twice more at commit b71fb4c with the same digest, on 5, 7 and 4 processes beside other jobs, and stopped after placement 12,423 to be committed. Every one of the 12,423 was unroutable whole (26,651,844 units on average, 30,436,674 over the 2,184 of these resumptions). They still fall in the same 720 column orders, but CP-SAT has begun handing out more flip variants of orders that had 16: 55 orders now have 32, 663 have 16, and one each has 25 and 30. So the estimate of about 11,520 placements was wrong, and if every order reaches 32, width 15 holds about 23,000. CP-SAT had not answered INFEASIBLE, so widths 15 and 14 are open, no placement file is written, and the adder stays out of the library. The digest of commit 80f80d8 voids that record, so it was removed from the repository, and the next run of `make widths` begins the GDI adder's record afresh. Its figures stay in this section.
 
 The run does not check end runs kept at their position at one width, the other cut that would be sound here. In probes of commit 220a147 at 14 sites, ends of 2 and 3 columns routed on all 40 placements sampled, and ends of 4 columns were unroutable on 3 of them, each such end held by 24 placements, so they were not built.
 

@@ -370,7 +370,10 @@ def main(argv=None):
         results = characterise(args.cells, corners, Path(args.netlists).resolve(), Path(args.out).resolve(), pdk, args.jobs)
         circuits = {cell: read_cdl(ROOT / "cells" / f"{cell}.cdl") for cell in args.cells}
         for corner in corners:
-            liberty.write(corner, args.cells, results[corner.name], Path(args.lib), circuits, Path(args.lef), SLEWS, LOADS, POINT)
+            path = liberty.write(corner, args.cells, results[corner.name], Path(args.lib), circuits, Path(args.lef),
+                                 SLEWS, LOADS, POINT)
+            if faults := liberty.check(path):
+                raise liberty.LibertyError(f"{path} breaks the library conventions:\n  " + "\n  ".join(faults))
     except (CharacteriseError, liberty.LibertyError, LefError, NetlistError) as error:
         print(f"characterisation failed: {error}", file=sys.stderr)
         return 1

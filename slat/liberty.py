@@ -22,6 +22,23 @@ FUNCTIONS = {
     "slat_fill2": {},
 }
 
+# One footprint per function and drive family, named as the kit names its own, so that a tool which swaps cells
+# in place swaps only cells of one function.
+FOOTPRINTS = {
+    "slat_inv_x1": "inv",
+    "slat_tap": "tap",
+    "slat_tie": "tie",
+    "slat_fa_mirror_x1": "fa",
+    "slat_fa_gdi_x1": "fa",
+    "slat_mux2_gdi_x1": "mux2",
+    "slat_fill1": "fill",
+    "slat_fill2": "fill",
+}
+
+MAX_FANOUT = 8          # the kit's typical library, with a fanout load of 1
+DEFAULTS = ("default_max_capacitance", "default_max_transition", "default_fanout_load", "default_max_fanout")
+LOAD = "total_output_net_capacitance"
+
 TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])|([!&|^()]))")
 
 
@@ -78,7 +95,14 @@ def states(inputs):
 
 
 def when(side):
-    return " & ".join(name if level else f"!{name}" for name, level in side.items()) or "1"
+    """The when of a side state; empty for none, so that a one-input cell's groups carry no when."""
+    return " & ".join(name if level else f"!{name}" for name, level in side.items())
+
+
+def footprint(cell):
+    if cell not in FOOTPRINTS:
+        raise LibertyError(f"{cell}: no footprint in slat.liberty.FOOTPRINTS")
+    return FOOTPRINTS[cell]
 
 
 def slowest(tables):
@@ -172,7 +196,7 @@ def timing(cases, output):
             cause = _edge_of(sense, edge)
             tables[f"cell_{edge}"] = case["delay"][f"{output.lower()}_{cause}"]
             tables[f"{edge}_transition"] = case["slew"][f"{output.lower()}_{cause}"]
-        groups.append({"related": case["pin"], "when": when(case["side"]) if case["side"] else "", "sense": sense, "tables": tables,
+        groups.append({"related": case["pin"], "when": when(case["side"]), "sense": sense, "tables": tables,
                        "sdf": " && ".join(f"{pin} == 1'b{level}" for pin, level in case["side"].items())})
         by_input.setdefault(case["pin"], []).append(groups[-1])
     for pin, arcs in by_input.items():
@@ -232,8 +256,10 @@ def cell_context(cell, circuit, found, corner, lef, slews, loads, point):
                     {"name": f"{edge}_power", "rows": _rows(case["energy"][_edge_of(sense, edge)], _pj)} for edge in ("rise", "fall")]})
         outs.append({"name": pin, "function": FUNCTIONS[cell][pin], "timing": arcs, "power": power})
     width, height = size(lef)
-    return {"name": cell, "area": f"{width * height:.6g}", "leakage": f"{sum(leakage) / len(leakage) * 1e12:.5g}",
-            "states": rows if inputs else [], "inputs": pins, "outputs": outs}
+    # A cell that drives nothing, the tap and the fillers, must never be picked by synthesis or repair
+    return {"name": cell, "area": f"{width * height:.6g}", "footprint": footprint(cell), "dont_use": not outputs,
+            "leakage": f"{sum(leakage) / len(leakage) * 1e12:.5g}", "states": rows if inputs else [], "inputs": pins,
+            "outputs": outs}
 
 
 def write(corner, cells, results, folder, circuits, lefs, slews, loads, point):
@@ -249,9 +275,116 @@ def write(corner, cells, results, folder, circuits, lefs, slews, loads, point):
                            f"{row['energy'] * 1e15:.2f} then {row['held_energy'] * 1e15:.2f} fJ")
     context = {"name": f"slat_{corner.name}", "corner": corner.name, "vdd": f"{corner.vdd:g}", "temp": f"{corner.temp:g}",
                "slews": [_ns(slew) for slew in slews], "loads": [_pf(load) for load in loads], "comment": comment,
+               "max_fanout": MAX_FANOUT,
                "cells": [cell_context(cell, circuits[cell], results[cell], corner, lefs / f"{cell}.lef", slews, loads, point)
                          for cell in cells]}
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"slat_{corner.name}.lib"
     path.write_text(render(context))
     return path
+
+
+# CONVENTIONS
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def _text(group, name):
+    value = group[name]
+    return "" if value is None else str(value).strip('"')
+
+
+def _number(value):
+    try:
+        return float(str(value).strip('"'))
+    except ValueError:
+        return None
+
+
+def _load_index(library, table):
+    """The last load index of a table, from its own index or else its template's; None for a template without load."""
+    name = str(table.args[0]) if table.args else ""
+    found = [group for group in library.get_groups("lu_table_template") if group.args and str(group.args[0]) == name]
+    if len(found) != 1:
+        raise LibertyError(f"{table.group_name} has {len(found) or 'no'} templates of its name in the library")
+    template = found[0]
+    for number in (1, 2, 3):
+        if _text(template, f"variable_{number}") == LOAD:
+            key = f"index_{number}"
+            owner = table if table[key] is not None else template
+            if owner[key] is None:
+                raise LibertyError(f"{table.group_name} has no {key}")
+            try:
+                return float(np.array(owner.get_array(key), float).ravel()[-1])
+            except (ValueError, IndexError):
+                raise LibertyError(f"{table.group_name}: cannot read {key}") from None
+    return None
+
+
+def conventions(library):
+    """Every way in which a library breaks the conventions that OpenSTA, Yosys and OpenROAD read, as sentences."""
+    faults = []
+    for name in DEFAULTS:
+        if library[name] is None:
+            faults.append(f"the library has no {name}")
+        elif _number(library[name]) is None:
+            faults.append(f"the library's {name} is {library[name]}, not a number")
+
+    # The least last load over the delay templates judges an output without a table of its own
+    try:
+        template_loads = [index for template in library.get_groups("lu_table_template")
+                          if (index := _load_index(library, template)) is not None]
+    except LibertyError as error:
+        faults.append(f"the library's templates: {error}")
+        template_loads = []
+    library_load = min(template_loads, default=None)
+
+    for cell in library.get_groups("cell"):
+        name = str(cell.args[0])
+        pins = cell.get_groups("pin")
+        inputs = [pin for pin in pins if _text(pin, "direction") == "input"]
+        outputs = [pin for pin in pins if _text(pin, "direction") == "output"]
+        if not _text(cell, "cell_footprint"):
+            faults.append(f"{name} has no cell_footprint")
+        if not outputs and _text(cell, "dont_use") != "true":
+            faults.append(f"{name} drives no output and is not dont_use : true")
+
+        # LOAD LIMITS
+        for pin in outputs:
+            where = f"{name} {pin.args[0]}"
+            if pin["max_capacitance"] is None:
+                faults.append(f"{where} has no max_capacitance")
+                continue
+            limit = _number(pin["max_capacitance"])
+            if limit is None:
+                faults.append(f"{where}: max_capacitance {pin['max_capacitance']} is not a number")
+                continue
+            try:
+                loads = [index for group in pin.get_groups("timing") for table in group.groups
+                         if table.group_name in TABLES and (index := _load_index(library, table)) is not None]
+            except LibertyError as error:
+                faults.append(f"{where}: {error}")
+                continue
+            if loads:
+                last, owner = min(loads), "its tables' last load index"
+            elif library_load is not None:
+                last, owner = library_load, "the library's last load index"
+            else:
+                faults.append(f"{where}: no table or template gives a load index for max_capacitance")
+                continue
+            if limit > last:
+                faults.append(f"{where}: max_capacitance {limit:g} lies past {owner} {last:g}")
+
+        # WHEN OF A ONE-INPUT CELL
+        if len(inputs) == 1:
+            for pin in pins:
+                for group in pin.get_groups("timing") + pin.get_groups("internal_power"):
+                    if group["when"] is not None:
+                        faults.append(f"{name} {pin.args[0]}: {group.group_name} with when {group['when']}, "
+                                      f"in a cell of one input")
+    return faults
+
+
+def check(path):
+    """The convention faults of a Liberty file, which raises LibertyError where it is missing or unreadable."""
+    return conventions(read(path))

@@ -14,6 +14,7 @@ The tables follow the convention that the `arcs` check of `signoff run` simulate
 - Internal energy is the charge that the VDD source delivers over the edge's window, less its standing current, times VDD, less C_load x VDD^2 for each output that rises. Where two outputs switch together (the full adder's S and CO), each gets half. Input energy is written where the input moves no output (the multiplexer's unselected inputs).
 - Pin capacitance is the charge that the input's source delivers, over VDD, at 50 ps and the lightest load. The cell's value is the greatest over its side states. Leakage is the DC power from VDD in each input state, and cell_leakage_power is their mean.
 - A measure that fails, a missing point or value, a value that is not finite, or an output that ends its window more than 2% of VDD from its rail stops the run with the cell, deck and point. No entry is ever interpolated or filled in.
+- Each Liberty file is checked as soon as it is written (`slat.liberty.conventions`). A missing default (`default_max_capacitance`, `default_max_transition`, `default_fanout_load`, `default_max_fanout`), an output without `max_capacitance` or with one past the last load index of its tables, a cell that drives nothing without `dont_use`, a cell without `cell_footprint` and a `when` on an arc or power group of a one-input cell each fail the run. An output without tables, such as the tie's, is judged by the last load index of the library's delay template.
 
 Each cell's results are kept in build/characterise/CORNER/NAME.json with a digest of its extracted netlist (and of slat_inv_x1's, where it is used), the characteriser and its templates. The Makefile gives each extracted netlist a digest file that changes only with the netlist's content, so a rebuilt leaf that extracts the same characterises nothing, and a changed cell characterises that cell alone (design review R8).
 

@@ -22,7 +22,11 @@ def paths(library, cell):
             sense = liberty.attribute(group, "timing_sense")
             if sense not in POLARITY:
                 raise liberty.LibertyError(f"{cell.args[0]} {pin.args[0]}: timing_sense {sense} has no Verilog polarity")
-            condition = str(group["when"]).strip('"') if group["when"] is not None else ""
+            # The condition is the arc's sdf_cond, which OpenSTA's write_sdf copies into COND, so that a simulator
+            # which matches COND finds this path. Icarus 13 matches none: its SDF reader drops every COND entry
+            # ("COND not supported" under -sdf-warn) and puts each unconditional IOPATH, the arc over every side
+            # state and so the slowest, on every path between the same two pins, the conditional ones included.
+            condition = liberty.attribute(group, "sdf_cond") if group["when"] is not None else ""
             rise, fall = (liberty.entry(library, group, name, POINT, SLEWS, LOADS) for name in ("cell_rise", "cell_fall"))
             found.append({"input": liberty.attribute(group, "related_pin"), "output": str(pin.args[0]),
                           "polarity": POLARITY[sense], "when": condition, "rise": f"{rise:.3f}", "fall": f"{fall:.3f}"})

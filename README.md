@@ -34,6 +34,45 @@ After a change to a cell's netlist or to `slat/bench.py` and its template (`temp
 
 The last line of `signoff run` is the verdict. SIGNOFF PASS is the only sign-off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
+## Using the views
+
+A design that uses the library loads these views:
+
+| Tool | Views |
+|---|---|
+| OpenSTA | a Liberty file of `lib/` and a netlist of our cells |
+| Yosys | the Liberty file, read with `read_liberty -lib`, so that a structural netlist finds its cells |
+| OpenROAD | `lef/slat_site.lef`, then `lef/NAME.lef` of every cell, and the Liberty files; `make platform` puts them into an ORFS platform under `build/platform/` |
+| Icarus Verilog | `verilog/NAME.v` of every cell, compiled with `-gspecify`, and an SDF file that OpenSTA writes |
+| Verilator | `verilog/NAME.v` of every cell; it skips the specify blocks |
+
+The Liberty files carry the limits and attributes that these tools read from a kit's library. Each has `default_max_capacitance`, `default_max_transition`, `default_fanout_load` and `default_max_fanout` (8, as in the kit). Every output has a `max_capacitance` at the last load index of its tables, the tie's outputs included. Every cell has a `cell_footprint` of its function (both full adders share `fa`), and the tap and the fillers are `dont_use`. The characteriser checks these conventions on each file as it writes it, and fails the build on a fault. Since OpenROAD's repair may swap cells of one footprint, the block marks its instances dont_touch (doc/block.md).
+
+`tests/test_views.py` runs the views in each simulator and in OpenSTA, on a ripple chain of four `slat_fa_mirror_x1` in `tests/cases/views/`. OpenSTA writes the SDF at the datasheet's input slew and load (50 ps and 5 fF) and reports the chain's delay:
+
+```
+read_liberty lib/slat_typ_1p20V_25C.lib
+read_verilog tests/cases/views/chain.v
+link_design chain
+set_input_transition 0.05 [all_inputs]
+set_load 0.005 [all_outputs]
+write_sdf -digits 4 -no_timestamp -no_version chain.sdf
+report_checks -unconstrained -from [get_ports {a[0]}] -rise_to [get_ports co] -digits 4
+```
+
+The test runs that script with `sta -no_init -no_splash -threads 1 -exit`, and then Icarus on the annotated chain:
+
+```
+iverilog -gspecify -ginterconnect -Tmax -o chain.vvp tests/cases/views/chain_tb.v tests/cases/views/chain.v verilog/slat_fa_mirror_x1.v
+vvp -n chain.vvp +sdf=chain.sdf -sdf-warn
+```
+
+The delay from a[0] to co that Icarus prints must lie within 2% of OpenSTA's, for a rising and a falling edge. OpenSTA writes each delay as min::max with no typical value, so Icarus needs `-Tmax` (or `-Tmin`). Under its default of typical values it leaves every path at the model's own delay and gives no warning.
+
+Each conditional path of a Verilog model has the `sdf_cond` expression of its Liberty arc as its condition, and OpenSTA's `write_sdf` copies that expression into COND, so each COND names the condition of its path in the same text. Icarus 13 matches no COND at all. Its SDF reader drops every COND entry, whatever its expression, and says "COND not supported" for each one under `-sdf-warn`. It puts each unconditional IOPATH on every path between the same two pins, the conditional paths included. OpenSTA writes that IOPATH from the arc over all side states, which is the slowest, so an annotated Icarus run gives each arc its worst delay. The test requires those COND warnings and nothing else in the log of vvp.
+
+The same test lints every model with `verilator --lint-only verilog/NAME.v` and its default flags. The models wrap their specify blocks in `/* verilator lint_off SPECIFYIGN */`, because Verilator ignores specify blocks and would otherwise warn. A third case, `tests/cases/views/fanout.v`, has one adder's carry driving the A inputs of three others. `report_check_types -max_capacitance -violators` in OpenSTA must name that carry alone, with the Liberty's own limit.
+
 ## Requirements
 
 | Tool | Use |
@@ -43,6 +82,7 @@ The last line of `signoff run` is the verdict. SIGNOFF PASS is the only sign-off
 | Magic and Netgen | extraction and LVS in `signoff` |
 | ngspice | schematic and extracted benches, characterisation |
 | OpenROAD and Yosys | the pin-access run, the platform test, the block's flow and antenna check, and later the macro |
+| OpenSTA (`sta`), Icarus Verilog 13 and Verilator 5.046 | the tests of the Liberty and Verilog views |
 | OpenROAD-flow-scripts in `$FLOW_HOME` | its ihp-sg13g2 platform, which `slat.platform` copies for the block, and its flow, which `make block` runs |
 | Python 3.11 | the generator and the tests, with the packages pinned in `requirements.txt` |
 | `signoff` | the machine's sign-off command |

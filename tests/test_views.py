@@ -119,3 +119,14 @@ def test_opensta_finds_the_overloaded_carry(tmp_path):
 
     log = _sta(tmp_path, CASES / "chain.v", "chain", ["report_check_types -max_capacitance -violators -digits 4"])
     assert "max capacitance" not in log and not rows.findall(log), log
+
+
+@pytest.mark.xfail(strict=True, reason="slat-miss:views:yosys_abc: yosys-abc stops in &nf on a library with no "
+                                       "buffer and no two-input gate")
+def test_yosys_maps_an_adder_onto_the_library(tmp_path):
+    script = (f"read_verilog {CASES / 'add4.v'}; synth -top add4; abc -liberty {TYPICAL}; opt_clean; "
+              f"tee -q -o stat.txt stat -liberty {TYPICAL}")
+    code, log = _run([_tool("yosys"), "-q", "-p", script], tmp_path)
+    assert code == 0, log
+    stat = (tmp_path / "stat.txt").read_text()
+    assert "slat_" in stat and "$_" not in stat, stat

@@ -47,6 +47,8 @@ The run of the commit that added the pads, before the multiplexer, had 56 signal
 
 The detailed router laid no Via1 of its own, so it reached every pin on its Metal2 pad. In the run that added the pads it did so through a Via2 each.
 
+The first Via2 that OpenROAD lands on a pad is Via2_YX, whose Metal2 is 0.21 um wide, 5 nm wider than the pad on either side. Since commit 80f80d8 the generator keeps other nets' in-cell Metal2 M2.b from that via's Metal2, not from the pad (design review A2). `make pin-access` on the cells rebuilt with that rule, at commit b1f2c65, passed with the same 72 signal pins and counts as the table above, 0 pins without an access point, 0 unrouted nets, 0 detailed-routing violations and 39 s of wall time.
+
 The run of commit b083ddb, before the mirror adder and the pads, reached the 36 signal pins of the inverter, the tie and the GDI adder's forced order on Metal1, with 208 valid access points, all via access points, 0 violations and 62 s of wall time.
 
 The run does not cover every rule. The detailed router skips the kit's LEF58_ENCLOSURE rules for Cont, Via1 to Via4 and the top vias (warning DRT-0349), and the run writes no GDS. The kit's DRC and LVS of a routed design are the `routed` check of `signoff`, which comes with the block.

@@ -1,0 +1,197 @@
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import pytest
+import z3
+
+from slat.netlist import read_cdl
+from slat.place import Placer, dbu
+from slat.route import Frame, Router, rect_distance
+from slat.tech import Rules, load_rules, load_template
+
+ROOT = Path(__file__).parent.parent
+STEP = 5        # nm past each limit
+
+
+@pytest.fixture(scope="module")
+def tech():
+    return load_template(), load_rules()
+
+
+@pytest.fixture(scope="module")
+def inverter(tech):
+    """The inverter's first placement one site wider than its least width, so that its nets have room around the
+    pieces that a case forces."""
+    circuit = read_cdl(ROOT / "cells" / "slat_inv_x1.cdl")
+    placer = Placer(circuit, *tech)
+    least, _, _ = placer.least_width()
+    placement, _, _ = placer.solve(least, 1)
+    return circuit, placer.build(placement.key, least + 1, 1)
+
+
+@pytest.fixture(scope="module")
+def routers(tech, inverter):
+    """One router per rule table, shared by the cases that ask the same model. Island cuts that one query adds hold
+    for every routing, so they change no later answer."""
+    built = {}
+
+    def router(values=None):
+        key = tuple(sorted((values or {}).items()))
+        if key not in built:
+            built[key] = Router(frame(tech, inverter, values))
+        return built[key]
+    return router
+
+
+def table(rules, values):
+    """A copy of the rule table with some values changed, in um (um2 for areas)."""
+    rows = {name: dict(row) for name, row in rules.rows.items()}
+    for name, value in values.items():
+        rows[name]["value"] = float(value)
+    return Rules(rows, rules.path)
+
+
+def frame(tech, inverter, values=None, template=None):
+    circuit, placement = inverter
+    return Frame(placement, circuit, template or tech[0], table(tech[1], values or {}))
+
+
+def piece(frame, layer, kind, *points, turn=0):
+    """The piece of a layer and kind on grid points given as (x, track), x in placement coordinates; turn picks a
+    landing's end caps, along x (0) or along y (1)."""
+    column = {x: c for c, x in enumerate(frame.columns)}
+    anchors = tuple((column[x], track) for x, track in points)
+    found = [p for p in frame.pieces if (p.layer, p.kind, p.anchors) == (layer, kind, anchors)]
+    return found[turn]
+
+
+def answer(router, used, unused=(), scope=()):
+    """z3's answer whether the cell routes with every (piece, net) of used in use for its net and no piece of
+    unused in use."""
+    model = router.model
+    terms = list(scope)
+    for p, net in used:
+        terms += [router.used[p.index], model.carries(p, net)]
+    terms += [z3.Not(router.used[p.index]) for p in unused]
+    return router._check(terms, "limit case")[0]
+
+
+def um(nm):
+    return nm / dbu(1)
+
+
+# PAIRS OF PIECES
+
+@dataclass
+class Scene:
+    pair: list                                      # two (piece, net) whose distance the rule limits
+    held: list = field(default_factory=list)        # more (piece, net) in use with them
+    unused: list = field(default_factory=list)
+
+
+def stacked(f):
+    """Two vertical wires of Y on adjacent columns with their ends joined along tracks 2 and 3: a ring whose hole
+    no wire along a track fills."""
+    return Scene([(piece(f, "Metal1", "v", (x, 2), (x, 3)), "Y") for x in (255, 510)],
+                 [(piece(f, "Metal1", "h", (255, k), (510, k)), "Y") for k in (2, 3)])
+
+
+def touching(f):
+    """Via1 landings of Y and A on adjacent columns, their end caps along the track overlapping."""
+    return Scene([(piece(f, "Metal1", "land", (255, 2)), "Y"), (piece(f, "Metal1", "land", (510, 2)), "A")])
+
+
+def bridged(f):
+    """Wire ends of Y and A on adjacent columns of track 2, which no bridge of one net can join."""
+    return Scene([(piece(f, "Metal1", "node", (255, 2)), "Y"), (piece(f, "Metal1", "node", (510, 2)), "A")])
+
+
+def unbridged(f):
+    """Two wire ends of Y on adjacent columns of track 2 with the wire between them left out."""
+    return Scene([(piece(f, "Metal1", "node", (255, 2)), "Y"), (piece(f, "Metal1", "node", (510, 2)), "Y")],
+                 unused=[piece(f, "Metal1", "h", (255, 2), (510, 2))])
+
+
+def notch(f):
+    """A landing of Y with its end caps along y and a vertical wire of Y on the next column, joined by a wire
+    along track 6 that is lower than the landing, which leaves the notch that the kit's DRC found in an early
+    routing of the GDI adder."""
+    landing, wire = piece(f, "Metal1", "land", (255, 6), turn=1), piece(f, "Metal1", "v", (510, 5), (510, 6))
+    return Scene([(landing, "Y"), (wire, "Y")], [(piece(f, "Metal1", "h", (255, 6), (510, 6)), "Y")])
+
+
+def parallel(f):
+    """Two vertical Metal2 wires of Y on adjacent columns with their ends joined along tracks 2 and 3."""
+    return Scene([(piece(f, "Metal2", "v", (x, 2), (x, 3)), "Y") for x in (255, 510)],
+                 [(piece(f, "Metal2", "h", (255, k), (510, k)), "Y") for k in (2, 3)])
+
+
+def offset_runs(f):
+    """Vertical Metal2 wires of Y and A on adjacent columns, one track apart, corner to corner."""
+    left, right = piece(f, "Metal2", "v", (255, 2), (255, 3)), piece(f, "Metal2", "v", (510, 3), (510, 4))
+    return Scene([(left, "Y"), (right, "A")])
+
+
+def cuts(f):
+    """Two Via1 cuts of Y on adjacent columns of track 2."""
+    return Scene([(piece(f, "Via1", "cut", (255, 2)), "Y"), (piece(f, "Via1", "cut", (510, 2)), "Y")])
+
+
+# rule, scene, and values held in both tables so that they do not decide the case
+PAIRS = {
+    "M1.b-stacked": ("M1.b", stacked, {}),
+    "M1.b-bridged": ("M1.b", bridged, {}),
+    "M1.b-unbridged": ("M1.b", unbridged, {}),
+    "M1.b-notch": ("M1.b", notch, {}),
+    "M2.b-parallel": ("M2.b", parallel, {}),
+    "M2.b-bridged": ("M2.b", offset_runs, {}),
+    "V1.b": ("V1.b", cuts, {}),
+}
+
+
+def limit_routers(tech, inverter, routers, rule, scene, held_values):
+    """Routers at the scene's distance and 5 nm past it, with the scene of each frame."""
+    base = scene(frame(tech, inverter, held_values))
+    distance = rect_distance(base.pair[0][0].rect, base.pair[1][0].rect)
+    found = []
+    for value in (distance, distance + STEP):
+        router = routers(dict(held_values, **{rule: um(value)}))
+        each = scene(router.frame)
+        assert [p.rect for p, _ in each.pair] == [p.rect for p, _ in base.pair]
+        found.append((router, each))
+    return distance, found
+
+
+@pytest.mark.parametrize("name", PAIRS)
+def test_pair_at_its_limit(tech, inverter, routers, name):
+    """With the rule at the pieces' distance both may be used; with the rule 5 nm larger they may not, though
+    each may alone."""
+    rule, scene, held_values = PAIRS[name]
+    _, ((at, near), (past, far)) = limit_routers(tech, inverter, routers, rule, scene, held_values)
+    assert answer(at, near.pair + near.held, near.unused) == "sat"
+    assert answer(past, far.pair + far.held, far.unused) == "unsat"
+    for alone in far.pair:
+        assert answer(past, [alone] + far.held, far.unused) == "sat", alone
+
+
+def test_touching_landings_of_one_net(routers):
+    """Landings that overlap may both be used for one net and not for two. Each also comes 0.03 um from the wire
+    end under the other, so M1.b is held at that distance, and V1.b and M2.b under the distances of the cuts and
+    the Metal2 beneath them, which leaves the overlap alone to decide."""
+    router = routers({"M1.b": 0.03, "V1.b": 0.065, "M2.b": 0.055})
+    f = router.frame
+    first, second = (p for p, _ in touching(f).pair)
+    assert rect_distance(first.rect, second.rect) == 0
+    for landing, end in ((first, second.anchors[0]), (second, first.anchors[0])):
+        assert rect_distance(landing.rect, f.node[end].rect) == 30
+    assert answer(router, [(first, "Y"), (second, "Y")]) == "sat"
+    assert answer(router, [(first, "Y"), (second, "A")]) == "unsat"
+
+
+def test_bridge_joins_wire_ends_past_the_limit(tech, inverter, routers):
+    """Past M1.b, the two wire ends of one net that may not stand apart may be used once the wire between them
+    fills the gap."""
+    distance, (_, (past, far)) = limit_routers(tech, inverter, routers, "M1.b", unbridged, {})
+    assert distance == 95
+    wire = far.unused[0]
+    assert answer(past, far.pair + [(wire, "Y")]) == "sat"

@@ -6,7 +6,7 @@ import z3
 
 from slat.netlist import read_cdl
 from slat.place import Placer, dbu
-from slat.route import Frame, Router, rect_distance
+from slat.route import Frame, Router, rect_distance, union_area
 from slat.tech import Rules, load_rules, load_template
 
 ROOT = Path(__file__).parent.parent
@@ -195,3 +195,87 @@ def test_bridge_joins_wire_ends_past_the_limit(tech, inverter, routers):
     assert distance == 95
     wire = far.unused[0]
     assert answer(past, far.pair + [(wire, "Y")]) == "sat"
+
+
+# AREAS
+
+@dataclass
+class Island:
+    used: list          # (piece, net)
+    unused: list        # pieces that the island may not use
+    only: dict          # net -> the only Metal1 grid points it may hold
+    rects: list         # the rectangles whose union is the area at the limit
+    wire: int           # width of the wire whose 5 nm is the step past the limit
+
+
+def net_area(f):
+    """A's Metal1 held to its gate pad and one wire along track 4 to the next column."""
+    pad, wire, end = (piece(f, "Metal1", "node", (510, 4)), piece(f, "Metal1", "h", (510, 4), (765, 4)),
+                      piece(f, "Metal1", "node", (765, 4)))
+    return Island([(pad, "A"), (wire, "A"), (end, "A")], [], {"A": {pad.anchors[0], end.anchors[0]}},
+                  [pad.rect, wire.rect, end.rect], wire.rect[3] - wire.rect[1])
+
+
+def cut_island(f):
+    """A cut of Y on track 2 whose landing, with its end caps along x, reaches M1.d only down to Y's contact."""
+    cut, landing, wire, contact = (piece(f, "Via1", "cut", (255, 2)), piece(f, "Metal1", "land", (255, 2)),
+                                   piece(f, "Metal1", "v", (255, 1), (255, 2)), piece(f, "Metal1", "node", (255, 1)))
+    others = [piece(f, "Metal1", "land", (255, 2), turn=1), piece(f, "Metal1", "h", (-85, 2), (255, 2)),
+              piece(f, "Metal1", "h", (255, 2), (510, 2)), piece(f, "Metal1", "v", (255, 2), (255, 3))]
+    return Island([(cut, "Y"), (landing, "Y"), (wire, "Y")], others, {}, [landing.rect, wire.rect, contact.rect],
+                  wire.rect[2] - wire.rect[0])
+
+
+def pad_island(f):
+    """A cut of A on its gate pad whose landing and pad together are the island, every wire from the pad left
+    out."""
+    cut, landing, pad = (piece(f, "Via1", "cut", (510, 4)), piece(f, "Metal1", "land", (510, 4)),
+                         piece(f, "Metal1", "node", (510, 4)))
+    others = [piece(f, "Metal1", "land", (510, 4), turn=1), piece(f, "Metal1", "h", (255, 4), (510, 4)),
+              piece(f, "Metal1", "h", (510, 4), (765, 4)), piece(f, "Metal1", "v", (510, 3), (510, 4)),
+              piece(f, "Metal1", "v", (510, 4), (510, 5))]
+    return Island([(cut, "A"), (landing, "A")], others, {}, [landing.rect, pad.rect], f.wire_half * 2)
+
+
+def metal2_island(f):
+    """A cut of Y on track 3 whose Metal2 landing, with its end caps along y, reaches M2.d two wires up its
+    column."""
+    cut, landing = piece(f, "Via1", "cut", (255, 3)), piece(f, "Metal2", "land", (255, 3), turn=1)
+    wires = [piece(f, "Metal2", "v", (255, 3), (255, 4)), piece(f, "Metal2", "v", (255, 4), (255, 5))]
+    top = piece(f, "Metal2", "node", (255, 5))
+    others = [piece(f, "Metal2", "land", (255, 3)), piece(f, "Metal2", "h", (-85, 3), (255, 3)),
+              piece(f, "Metal2", "h", (255, 3), (510, 3)), piece(f, "Metal2", "v", (255, 2), (255, 3)),
+              piece(f, "Metal2", "v", (255, 5), (255, 6))]
+    return Island([(cut, "Y"), (landing, "Y")] + [(wire, "Y") for wire in wires], others, {},
+                  [landing.rect] + [wire.rect for wire in wires] + [top.rect], 2 * f.metal2_half)
+
+
+AREAS = {
+    "M1.d-net": ("M1.d", net_area),
+    "M1.d-cut": ("M1.d", cut_island),
+    "M1.d-pad": ("M1.d", pad_island),
+    "M2.d-cut": ("M2.d", metal2_island),
+}
+
+
+def only(router, held):
+    model = router.model
+    return [z3.Not(bools[net]) for net, keys in held.items()
+            for key, bools in model.net1.items() if key not in keys and net in bools]
+
+
+@pytest.mark.parametrize("name", AREAS)
+def test_area_at_its_limit(tech, inverter, routers, name):
+    """With the rule at the island's area the cell routes; with the rule larger by 5 nm of the island's wire it
+    does not, and it does again once the island may grow."""
+    rule, scene = AREAS[name]
+    base = scene(frame(tech, inverter))
+    area = union_area(base.rects)
+    answers = []
+    for value in (area, area + STEP * base.wire):
+        router = routers({rule: value / dbu(1) ** 2})
+        island = scene(router.frame)
+        assert island.rects == base.rects
+        answers.append(answer(router, island.used, island.unused, only(router, island.only)))
+    answers.append(answer(router, island.used))
+    assert answers == ["sat", "unsat", "sat"]

@@ -279,3 +279,113 @@ def test_area_at_its_limit(tech, inverter, routers, name):
         answers.append(answer(router, island.used, island.unused, only(router, island.only)))
     answers.append(answer(router, island.used))
     assert answers == ["sat", "unsat", "sat"]
+
+
+# CLEARANCE FROM PIN CROSSINGS
+
+def shifted(rect, offset):
+    return rect[0] + offset, rect[1], rect[2] + offset, rect[3]
+
+
+def clear_offsets(f, rect, target, space):
+    """The offset at which rect, in cell coordinates, is the least far from target that still keeps space, and
+    the next offset step toward target."""
+    toward = f.grid if rect[2] <= target[0] else -f.grid
+    for offset in range(0, f.slack + 1, f.grid):
+        here, nearer = (rect_distance(shifted(rect, step), target) for step in (offset, offset + toward))
+        if here >= space > nearer:
+            return offset, offset + toward
+    raise AssertionError(f"no offset puts {rect} at {space} from {target}")
+
+
+@dataclass
+class Clearance:
+    crossing: tuple     # A's Metal2 track, Metal1 track and stretch number
+    layer: str
+    kind: str
+    point: tuple
+    net: str = "Y"
+    held_values: dict = field(default_factory=dict)
+
+
+CLEARANCES = {
+    # M2.b from the Metal2 of the Via2 that OpenROAD lands on A's pad, on either side and past its corner
+    "M2.b-pad-via-left": Clearance((720, 4, 0), "Metal2", "node", (-85, 4)),
+    "M2.b-pad-via-right": Clearance((1200, 4, 0), "Metal2", "node", (1105, 4)),
+    "M2.b-pad-via-corner": Clearance((1200, 5, 2), "Metal2", "node", (510, 3)),
+    # M1.b and M2.b held low, since a cut that near A's landing on its track would break them first
+    "V1.b-landing": Clearance((1200, 4, 0), "Via1", "cut", (255, 4), held_values={"M1.b": 0.03, "M2.b": 0.03}),
+}
+
+
+def clearance_case(router, case):
+    f = router.frame
+    track_x, track, number = case.crossing
+    if case.layer == "Metal2":
+        x1, y1, x2, y2 = f.stretches[track_x, track][number]
+        target, space = (x1 - f.pad_margin, y1, x2 + f.pad_margin, y2), f.metal2_space
+    else:
+        half = f.via_half
+        target, space = (track_x - half, f.y(track) - half, track_x + half, f.y(track) + half), f.via_space
+    other = piece(f, case.layer, case.kind, case.point)
+    return f, other, target, space
+
+
+@pytest.mark.parametrize("name", CLEARANCES)
+def test_clearance_from_a_pin_at_its_limit(routers, name):
+    """Y's piece at the offset that puts it at the rule from A's reserved crossing is accepted, one offset step
+    nearer it is refused, and that offset without the piece is accepted."""
+    case = CLEARANCES[name]
+    router = routers(case.held_values)
+    f, other, target, space = clearance_case(router, case)
+    offset, nearer = clear_offsets(f, other.rect, target, space)
+    if not name.endswith("corner"):
+        assert rect_distance(shifted(other.rect, offset), target) == space
+    if case.layer == "Metal2" and not name.endswith("corner"):
+        # the refused step is M2.b from the pad itself, which the router kept before the Via2 margin
+        pad = f.stretches[case.crossing[0], case.crossing[1]][case.crossing[2]]
+        assert f.pad_margin == STEP
+        assert rect_distance(shifted(other.rect, nearer), pad) == space
+    model = router.model
+    track_x, track, number = case.crossing
+    crossing = [model.crossing[track_x, track]["A"], model.reserve[track_x, track][number]]
+    at = [model.offset == offset // f.grid]
+    near = [model.offset == nearer // f.grid]
+    assert answer(router, [(other, case.net)], scope=crossing + at) == "sat"
+    assert answer(router, [(other, case.net)], scope=crossing + near) == "unsat"
+    assert answer(router, [], scope=crossing + near) == "sat"
+
+
+# CELL EDGES
+
+EDGES = {
+    "M1.b-left": ("Metal1", "node", -425, "Y"),
+    "M1.b-right": ("Metal1", "node", 1445, "A"),
+    "V1.b-left": ("Via1", "cut", -425, "Y"),
+    "V1.b-right": ("Via1", "cut", 1445, "A"),
+    "M2.b-left": ("Metal2", "node", -425, "Y"),
+    "M2.b-right": ("Metal2", "node", 1445, "A"),
+}
+
+
+@pytest.mark.parametrize("name", EDGES)
+def test_cell_edge_at_its_limit(tech, routers, name):
+    """A piece on the outermost column, track 3, at the offset that puts it half its layer's space from the cell
+    edge is accepted, one offset step nearer it is refused, and that offset without it is accepted."""
+    layer, kind, x, net = EDGES[name]
+    router = routers()
+    f = router.frame
+    keep = {"Metal1": f.space, "Via1": f.via_space, "Metal2": f.metal2_space}[layer] // 2
+    assert keep == dbu(tech[1].value(name.split("-")[0])) // 2
+    other = piece(f, layer, kind, (x, 3))
+    if name.endswith("left"):
+        offset = keep - other.rect[0]
+        nearer = offset - f.grid
+    else:
+        offset = f.width - keep - other.rect[2]
+        nearer = offset + f.grid
+    assert 0 < offset < f.slack
+    at, near = router.offset == offset // f.grid, router.offset == nearer // f.grid
+    assert answer(router, [(other, net)], scope=[at]) == "sat"
+    assert answer(router, [(other, net)], scope=[near]) == "unsat"
+    assert answer(router, [], scope=[near]) == "sat"

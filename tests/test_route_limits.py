@@ -4,10 +4,11 @@ from pathlib import Path
 import pytest
 import z3
 
+from slat import pins
 from slat.netlist import read_cdl
 from slat.place import Placer, dbu
-from slat.route import Frame, Router, rect_distance, union_area
-from slat.tech import Rules, load_rules, load_template
+from slat.route import Frame, RouteError, Router, rect_distance, union_area
+from slat.tech import Rules, Template, load_rules, load_template
 
 ROOT = Path(__file__).parent.parent
 STEP = 5        # nm past each limit
@@ -389,3 +390,234 @@ def test_cell_edge_at_its_limit(tech, routers, name):
     assert answer(router, [(other, net)], scope=[at]) == "sat"
     assert answer(router, [(other, net)], scope=[near]) == "unsat"
     assert answer(router, [], scope=[near]) == "sat"
+
+
+# WIDTHS
+
+WIDTHS = {"M1.a": "Metal1", "M2.a": "Metal2", "V1.a": "Via1"}
+
+
+def narrowest(f, layer):
+    return min(min(p.rect[2] - p.rect[0], p.rect[3] - p.rect[1]) for p in f.layer_pieces[layer])
+
+
+@pytest.mark.parametrize("rule", WIDTHS)
+def test_width_is_the_rule(tech, inverter, rule):
+    assert narrowest(frame(tech, inverter), WIDTHS[rule]) == dbu(tech[1].value(rule))
+
+
+HALVED = ("miss slat-miss:generator:odd_width_halved: the frame halves a width with floor division, so a rule 5 nm "
+          "wider than the kit's draws pieces 1 nm under it")
+
+
+@pytest.mark.xfail(strict=True, reason=HALVED)
+@pytest.mark.parametrize("rule", WIDTHS)
+def test_width_follows_a_rule_5_nm_wider(tech, inverter, rule):
+    value = dbu(tech[1].value(rule)) + STEP
+    assert narrowest(frame(tech, inverter, {rule: um(value)}), WIDTHS[rule]) >= value
+
+
+# ENCLOSURES
+
+def enclosures(pairs):
+    """Least side and end enclosure over pairs of (outer, inner) rectangles, the side of a pair being the narrower
+    of its enclosures along x and y and the end the wider."""
+    sides, ends = [], []
+    for outer, inner in pairs:
+        along_x = min(inner[0] - outer[0], outer[2] - inner[2])
+        along_y = min(inner[1] - outer[1], outer[3] - inner[3])
+        sides.append(min(along_x, along_y))
+        ends.append(max(along_x, along_y))
+    return min(sides), min(ends)
+
+
+def square(x, y, size):
+    return x - size // 2, y - size // 2, x + size // 2, y + size // 2
+
+
+def contacts(f, gate):
+    """Gate pads or diffusion contacts, each with its contact."""
+    return [(f.node[c, k].rect, square(f.columns[c], f.y(k), f.contact)) for c, k in sorted(f.contact_nodes)
+            if (k == f.gate_track) == gate]
+
+
+def landings(f, layer):
+    table = f.land if layer == "Metal1" else f.land2
+    return [(landing.rect, f.cut[key].rect) for key, both in sorted(table.items()) for landing in both]
+
+
+def activ(f):
+    """Each diffusion contact in the Activ of its devices, across the rows; along the row the placement spaces
+    them."""
+    width = {device.kind: dbu(device.w) for device in f.circuit.devices}
+    found = []
+    for junction in f.junctions:
+        bottom, top = f.activ(junction.kind, width[junction.kind])
+        for k in junction.tracks:
+            contact = square(junction.x, f.y(k), f.contact)
+            found.append(((-f.width, bottom, 2 * f.width, top), contact))
+    return found
+
+
+ENCLOSURES = {
+    "M1.c-pad": ("M1.c", lambda f: contacts(f, True), 0),
+    "M1.c1-pad": ("M1.c1", lambda f: contacts(f, True), 1),
+    "M1.c1-contact": ("M1.c1", lambda f: contacts(f, False), 1),
+    "V1.c": ("V1.c", lambda f: landings(f, "Metal1"), 0),
+    "V1.c1": ("V1.c1", lambda f: landings(f, "Metal1"), 1),
+    "M2.c": ("M2.c", lambda f: landings(f, "Metal2"), 0),
+    "M2.c1": ("M2.c1", lambda f: landings(f, "Metal2"), 1),
+    "Cnt.c": ("Cnt.c", activ, 0),
+}
+CONTACT_SIDE = ("miss slat-miss:generator:contact_side_enclosure: a diffusion contact's Metal1 takes the half "
+                "height of its track and never reads M1.c, so on tracks 1 and 7 it encloses the contact by 0.01 um "
+                "whatever M1.c says")
+
+
+@pytest.mark.parametrize("rule, pairs, which", [pytest.param(*case, id=name) for name, case in ENCLOSURES.items()]
+                         + [pytest.param("M1.c", lambda f: contacts(f, False), 0, id="M1.c-contact",
+                                         marks=pytest.mark.xfail(strict=True, reason=CONTACT_SIDE))])
+def test_enclosure_at_its_limit(tech, inverter, rule, pairs, which):
+    """The rule at the least enclosure that the frame draws gives that enclosure, and the rule 5 nm larger gives
+    one at least as large."""
+    least = enclosures(pairs(frame(tech, inverter)))[which]
+    assert enclosures(pairs(frame(tech, inverter, {rule: um(least)})))[which] == least
+    assert enclosures(pairs(frame(tech, inverter, {rule: um(least + STEP)})))[which] >= least + STEP
+
+
+def test_enclosures_of_the_kit_table_are_its_rules(tech, inverter):
+    """With the kit's table each enclosure is exactly its rule, but for the sides of the diffusion contacts, which
+    the height of their track gives."""
+    f = frame(tech, inverter)
+    for name, (rule, pairs, which) in ENCLOSURES.items():
+        assert enclosures(pairs(f))[which] == dbu(tech[1].value(rule)), name
+    assert enclosures(contacts(f, False))[0] == dbu(tech[1].value("M1.c")) + 10
+
+
+# RAILS
+
+def rail_clearance(f):
+    rails = [(-f.width, -f.rail_half, 2 * f.width, f.rail_half),
+             (-f.width, f.height - f.rail_half, 2 * f.width, f.height + f.rail_half)]
+    return min(rect_distance(p.rect, rail) for p in f.layer_pieces["Metal1"] if p.kind != "drop" for rail in rails)
+
+
+def test_rails_at_the_m1e_width_keep_m1b(tech, inverter):
+    """Rails exactly M1.e.width wide take M1.b, since the deck's comparison is strict; 5 nm wider they take
+    M1.e."""
+    rails = dbu(tech[0]["rails.width"])
+    assert rails == dbu(tech[1].value("M1.e.width"))
+    assert frame(tech, inverter).rail_space == dbu(tech[1].value("M1.b"))
+    wider = frame(tech, inverter, {"M1.e.width": um(rails - STEP)})
+    assert wider.rail_space == dbu(tech[1].value("M1.e"))
+
+
+def test_rail_space_at_its_limit(tech, inverter):
+    """M1.b at the least distance the frame keeps from a rail gives that distance, and 5 nm larger at least as
+    much."""
+    least = rail_clearance(frame(tech, inverter))
+    assert least == dbu(tech[1].value("M1.b"))
+    assert rail_clearance(frame(tech, inverter, {"M1.b": um(least + STEP)})) >= least + STEP
+
+
+@pytest.mark.xfail(strict=True, reason="miss slat-miss:generator:m1e_rail_tracks: beside rails wider than "
+                                       "M1.e.width the half height of tracks 1 and 7 never drops under a wire's, so "
+                                       "past 0.19 um their Metal1 comes nearer the rail than M1.e")
+def test_wide_rail_space_at_its_limit(tech, inverter):
+    """Beside rails 5 nm wider than M1.e.width, M1.e at the least distance the frame keeps gives that distance,
+    and 5 nm larger at least as much."""
+    wide = {"M1.e.width": um(dbu(tech[0]["rails.width"]) - STEP)}
+    least = rail_clearance(frame(tech, inverter, dict(wide, **{"M1.e": 0.19})))
+    assert least == 190
+    assert rail_clearance(frame(tech, inverter, dict(wide, **{"M1.e": um(least + STEP)}))) >= least + STEP
+
+
+def via_track_one(tech):
+    template = tech[0]
+    return Template(dict(template.values, **{"metal1_tracks.via_first": 1}), template.path)
+
+
+def test_landing_track_beside_a_rail_at_its_limit(tech, inverter):
+    """Via1 on track 1 is accepted with M1.b at the room a landing with its end caps along x leaves there, and
+    refused with M1.b 5 nm larger."""
+    f = frame(tech, inverter)
+    room = f.y(1) - f.rail_half - f.landing_half_y
+    frame(tech, inverter, {"M1.b": um(room)}, via_track_one(tech))
+    with pytest.raises(RouteError, match="track 1 would come within M1.b of a rail"):
+        frame(tech, inverter, {"M1.b": um(room + STEP)}, via_track_one(tech))
+
+
+@pytest.mark.xfail(strict=True, reason="miss slat-miss:generator:landing_track_check: the check of the Via1 "
+                                       "tracks measures a landing with its end caps along x, while the frame also "
+                                       "offers landings with their end caps along y, which come 0.04 um nearer the "
+                                       "rail")
+def test_landings_beside_a_rail_keep_m1b(tech, inverter):
+    """Where the frame accepts Via1 on track 1, every landing it offers there keeps M1.b from the rail."""
+    f = frame(tech, inverter)
+    room = f.y(1) - f.rail_half - f.landing_half_y
+    assert rail_clearance(frame(tech, inverter, {"M1.b": um(room)}, via_track_one(tech))) >= room
+
+
+# PIN STRETCHES
+
+def test_stretch_area_at_its_limit(tech, inverter):
+    """Every stretch is M2.d with the kit's table, and at least M2.d larger by 5 nm of its width."""
+    def areas(f):
+        return {(x2 - x1) * (y2 - y1) for rects in f.stretches.values() for x1, y1, x2, y2 in rects}
+
+    rules = tech[1]
+    least = round(dbu(1) ** 2 * rules.value("M2.d"))
+    assert areas(frame(tech, inverter)) == {least}
+    width, _ = pins.stretch_size(*tech)
+    larger = least + STEP * width
+    assert min(areas(frame(tech, inverter, {"M2.d": larger / dbu(1) ** 2}))) >= larger
+
+
+def via2_enclosures(f):
+    """Least (side, end) enclosure of a Via2 of V2.a on each stretch's landing."""
+    size = dbu(f.rules.value("V2.a"))
+    pairs = []
+    for (x, k), rects in f.stretches.items():
+        via = (x - size / 2, f.y(k) - size / 2, x + size / 2, f.y(k) + size / 2)
+        pairs += [(rect, via) for rect in rects]
+    return enclosures(pairs)
+
+
+def held_via2(f):
+    side, end = via2_enclosures(f)
+    return side >= dbu(f.rules.value("V2.c")) and end >= dbu(f.rules.value("V2.c1"))
+
+
+def test_stretch_holds_the_via2_at_the_kit_rules(tech, inverter):
+    """With the kit's table a Via2 on the landing has exactly V2.c at its sides and V2.c1 at its ends."""
+    rules = tech[1]
+    assert via2_enclosures(frame(tech, inverter)) == (dbu(rules.value("V2.c")), dbu(rules.value("V2.c1")))
+
+
+VIA2_END = ("miss slat-miss:generator:stretch_via2_end: a stretch with the landing at its end gives the landing "
+            "M2.c1 past the Via1, not V2.c1 past a stacked Via2")
+STACKED = ["V2.c",
+           pytest.param("V2.c1", marks=pytest.mark.xfail(strict=True, reason=VIA2_END)),
+           pytest.param("V2.a", marks=pytest.mark.xfail(strict=True, reason=f"{HALVED}; {VIA2_END}"))]
+
+
+@pytest.mark.parametrize("rule", STACKED)
+def test_stretch_holds_a_via2_past_its_rule(tech, inverter, rule):
+    """With V2.a, V2.c or V2.c1 5 nm larger, a Via2 on each stretch's landing still has V2.c at its sides and
+    V2.c1 at its ends."""
+    assert held_via2(frame(tech, inverter, {rule: tech[1].value(rule) + um(STEP)}))
+
+
+def test_stretch_band_at_its_limit(tech, inverter):
+    """The stretch of pin track 2 with the landing at its top end is offered with M2.b at its distance from
+    Metal2 of the rails' width on the VSS line, and not with M2.b 5 nm larger."""
+    f = frame(tech, inverter)
+    lowest = 2 * f.pitch + f.metal2_end - pins.stretch_size(*tech)[1]
+    assert all(rect[1] > lowest for rects in f.stretches.values() for rect in rects)
+    distance = lowest - f.rail_half
+
+    def bottoms(values):
+        return {rect[1] for rects in frame(tech, inverter, values).stretches.values() for rect in rects}
+
+    assert lowest in bottoms({"M2.b": um(distance)})
+    assert min(bottoms({"M2.b": um(distance + STEP)})) > lowest

@@ -207,3 +207,8 @@ The architecture was examined by a design review before any layout existed, and 
      - major
      - slat/widths.py joins the digest's inputs. The seed, the counts and the columns move to slat/runs.py, which both import and which is in the digest too. The new digest voided the GDI adder's record of 12,423 placements at 15 sites, which was removed; doc/generator.md keeps what it showed.
      - tests/test_widths.py (a change to the copied slat/widths.py, or to the pad via's Metal2, moves the digest, and a garbled technology LEF fails it); the mirror adder's width run under the new digest (reports/widths/slat_fa_mirror_x1.csv).
+   * - L1. A router constraint was tied to its rule by no test.
+     - A random fault drawn with seed 20261221 on a copy deleted the stacked-pieces M1.b constraint from the router's model. The rebuilt inverter's Metal1, Via1 and Metal2 changed, and drc and abutment still passed. Only the rebuild test's record comparison failed, and ``make views`` would have silenced it.
+     - major
+     - Every spacing, width, enclosure and area constraint that the router builds from the rule table has a case at its limit: with the rule at the pieces' distance or area the model routes, and with the rule 5 nm past it the model refuses. The cases share one model per rule table on the inverter at 4 sites. Five latent faults of the frame's geometry that the kit's values do not reach are listed as misses under slat-miss:generator.
+     - tests/test_route_limits.py (42 cases and 8 expected failures, which name the five misses). 13 single-constraint deletions on copies, among them the stacked-pieces one, each failed its case.

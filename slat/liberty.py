@@ -106,12 +106,20 @@ def read(path):
         raise LibertyError(f"{path}: {error}") from None
 
 
+def subgroup(owner, kind, name=None):
+    """The one group of a kind (and name) in owner, or None. The parser's own get_group asserts where none is found."""
+    found = owner.get_groups(kind, name)
+    if len(found) > 1:
+        raise LibertyError(f"{owner.group_name} {owner.args} has {len(found)} {kind} groups{f' named {name}' if name else ''}")
+    return found[0] if found else None
+
+
 def values(library, group, name):
     """A table's values as a 2-D array, and its two indexes, from its template where the table has none."""
-    table = group.get_group(name)
+    table = subgroup(group, name)
     if table is None:
         raise LibertyError(f"{group.group_name} {group.args} has no {name}")
-    template = library.get_group("lu_table_template", str(table.args[0])) or library.get_group("power_lut_template", str(table.args[0]))
+    template = subgroup(library, "lu_table_template", str(table.args[0])) or subgroup(library, "power_lut_template", str(table.args[0]))
     indexes = []
     for key in ("index_1", "index_2"):
         owner = table if table[key] is not None else template

@@ -214,10 +214,11 @@ def test_unreadable_liberty_fails(tmp_path):
         liberty.read(tmp_path / "none.lib")
 
 
-def test_datasheet_fails_without_results(tmp_path):
+def test_datasheet_fails_without_results(tmp_path, capsys):
     shutil.copytree(ROOT / "lib", tmp_path / "lib")
     assert datasheet.main(["slat_inv_x1", "--lib", str(tmp_path / "lib"), "--results", str(tmp_path / "none"),
-                           "--out", str(tmp_path / "out")]) == 1
+                           "--out", str(tmp_path / "out"), "--inputs", "cells/slat_inv_x1.cdl"]) == 1
+    assert "no characterisation results" in capsys.readouterr().err
 
 
 def test_function_reader():

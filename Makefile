@@ -31,6 +31,12 @@ DATASHEETS = $(CELLS:%=build/datasheets/%.md)
 CHARACTERISER = slat/characterise.py slat/liberty.py signoff/slat.limits.toml \
 	$(wildcard templates/characterise/*.j2 templates/liberty/*.j2)
 
+# The datasheets name the last commit that changed the characterisation's inputs, and any uncommitted change to
+# them. HEAD's reflog grows with each commit and checkout, so a commit alone makes them again.
+RUN_INPUTS = $(CELLS:%=cells/%.cdl) $(wildcard $(CELLS:%=cells/%.place.yaml) $(CELLS:%=reports/widths/%.csv)) \
+	$(filter-out $(VENV)/stamp,$(GENERATOR)) $(CHARACTERISER)
+HEAD_LOG = $(wildcard $(shell git rev-parse --git-path logs/HEAD 2>/dev/null))
+
 PLATFORM = build/platform
 GDI_CASE = build/cases/gdi_order17
 
@@ -98,8 +104,11 @@ $(LIBS) &: $(DIGESTS) $(LEF) $(CHARACTERISER) $(VENV)/stamp
 $(VERILOG) &: build/lib/slat_typ_1p20V_25C.lib slat/verilog.py templates/verilog/cell.v.j2
 	$(PYTHON) -m slat.verilog $(CELLS)
 
-$(DATASHEETS) &: $(LIBS) $(LEF) $(DIGESTS) slat/datasheet.py $(wildcard templates/datasheet/*.j2 benches/*_transitions.sp) Makefile
-	$(PYTHON) -m slat.datasheet $(CELLS)
+# Each page is written with the delay plots of its arcs beside it, build/datasheets/NAME_INPUT_OUTPUT_load.svg
+# and _slew.svg.
+$(DATASHEETS) &: $(LIBS) $(LEF) $(DIGESTS) $(RUN_INPUTS) $(HEAD_LOG) slat/datasheet.py \
+		$(wildcard templates/datasheet/*.j2 benches/*_transitions.sp) Makefile $(VENV)/stamp
+	$(PYTHON) -m slat.datasheet $(CELLS) --inputs $(RUN_INPUTS)
 
 # BLOCK PLATFORM
 # A copy of the kit's ORFS platform with our site, cells, tracks, followpins and taps.
@@ -143,7 +152,8 @@ views: $(LEF) $(SITE_LEF) $(RECORDS) $(LIBS) $(VERILOG) $(DATASHEETS)
 	cp $(RECORDS) reports/leaves/
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/
-	cp $(DATASHEETS) doc/datasheets/
+	rm -f doc/datasheets/*.svg
+	cp $(DATASHEETS) build/datasheets/*.svg doc/datasheets/
 
 # TESTS
 # Every step runs even after a failure, so one CI log shows them all. Any non-zero

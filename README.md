@@ -24,7 +24,7 @@ make test        # pytest, then signoff run signoff/slat.toml, then signoff/pend
 make widths      # the width runs of the adders, never in CI; each resumes from its record in reports/widths/
 ```
 
-`make` creates the Python environment `.venv` from `requirements.txt` on its first run, and again whenever that file changes, so these two commands are all the set-up there is. The environment needs a `python3` of 3.11 or newer on PATH (set `SYSTEM_PYTHON` to use another). `make -j` is safe, and a change to one cell's netlist rebuilds only that cell. After a change to the generator or the characteriser, `make views` copies the rebuilt LEF files, proof records, Liberty files, Verilog models and datasheets over the committed copies in `lef/`, `reports/leaves/`, `lib/`, `verilog/` and `doc/datasheets/`, which the tests and `signoff run` compare with a rebuild. `make clean` removes `build/`.
+`make` creates the Python environment `.venv` from `requirements.txt` on its first run, and again whenever that file changes, so these two commands are all the set-up there is. The environment needs a `python3` of 3.11 or newer on PATH (set `SYSTEM_PYTHON` to use another). The build needs git and the clone's whole history, because each datasheet names the last commit that changed the characterisation's inputs. A shallow clone stops it. `make -j` is safe, and a change to one cell's netlist rebuilds only that cell. After a change to the generator or the characteriser, `make views` copies the rebuilt LEF files, proof records, Liberty files, Verilog models and datasheets over the committed copies in `lef/`, `reports/leaves/`, `lib/`, `verilog/` and `doc/datasheets/`, which the tests and `signoff run` compare with a rebuild. `make clean` removes `build/`.
 
 CI runs `bash .ci/run`, which installs any missing tool that Debian packages, removes `.venv` and `build/`, and then runs `make -j leaves`, `make -j platform models`, `make block`, `make pin-access` and `make test` with an empty HOME, so the environment is made by `make` as in a fresh clone. It prints the wall time of each step, the leaf step's included, and ends with `signoff/pending`.
 
@@ -47,7 +47,7 @@ The last line of `signoff run` is the verdict. SIGNOFF PASS is the only sign-off
 | Python 3.11 | the generator and the tests, with the packages pinned in `requirements.txt` |
 | `signoff` | the machine's sign-off command |
 
-Every package in `requirements.txt` installs from PyPI under the name and version given there. None has been replaced by another package. The project installs only what its code imports: liberty-parser reads the Liberty files for the Verilog models and the datasheets.
+Every package in `requirements.txt` installs from PyPI under the name and version given there. None has been replaced by another package. The project installs only what its code imports: liberty-parser reads the Liberty files for the Verilog models and the datasheets, and matplotlib draws the datasheets' delay plots.
 
 ## Repository
 

@@ -42,7 +42,7 @@ PLOT = re.compile(r"[A-Za-z0-9]+_[A-Za-z0-9]+_(load|slew)\.svg")
 # PLOT STYLE
 # Matplotlib's own copy of the font, text left as text and fixed ids, so that a rebuild writes the same bytes.
 FONT = "DejaVu Sans"
-STYLE = {"svg.hashsalt": "slat", "svg.fonttype": "none", "font.family": FONT, "font.size": 8}
+STYLE = {"svg.hashsalt": "slat", "svg.fonttype": "none", "font.family": "sans-serif", "font.sans-serif": [FONT], "font.size": 8}
 SHOWN_SLEWS = (0, POINT[0], len(SLEWS) - 1)
 SHOWN_LOADS = (0, POINT[1], len(LOADS) - 1)
 COLOURS = ("tab:blue", "tab:orange", "tab:green")
@@ -181,7 +181,8 @@ def write_svg(drawing, path):
 def _check_font():
     """Fails unless the plots' font is matplotlib's own copy, which no system font can replace."""
     try:
-        found = Path(font_manager.findfont(font_manager.FontProperties(family=FONT), fallback_to_default=False))
+        with matplotlib.rc_context(STYLE):
+            found = Path(font_manager.findfont(font_manager.FontProperties(), fallback_to_default=False))
     except ValueError as error:
         raise DatasheetError(f"no font {FONT} for the plots: {error}") from None
     own = Path(matplotlib.get_data_path()).resolve()
@@ -366,6 +367,8 @@ def context(cell, libraries, results, netlists, out, pdk, run):
                        for output, related, condition, values in energy(cell, libraries, groups)],
             "default_transition": default_transition, "limits": limit_rows, "files": operating_conditions(libraries),
             "models": MODELS.split("/")[-1], "commit": run[0], "changed": run[1],
+            "signals": any(direction != "inout" for direction in circuit.directions.values()),
+            "shared": len({row["output"] for row in timing_rows}) > 1,
             "plots": plots(cell, libraries, groups, out)}
 
 

@@ -274,6 +274,12 @@ def limits(cell, libraries, groups):
     return [f"{value:g}" for value in defaults], rows
 
 
+def fanout(libraries):
+    """The library's default_max_fanout and default_fanout_load at each corner."""
+    return [{"corner": name, "max": f"{_number(library, 'default_max_fanout', _file(name)):g}",
+             "load": f"{_number(library, 'default_fanout_load', _file(name)):g}"} for name, library in libraries.items()]
+
+
 def operating_conditions(libraries):
     """Each Liberty file's operating conditions, checked against the corner its name gives."""
     rows = []
@@ -365,7 +371,8 @@ def context(cell, libraries, results, netlists, out, pdk, run):
             "held": held, "swings": swings, "nodes": sorted(SPECS[cell].nodes) if cell in SPECS else [],
             "energy": [{"output": output, "input": related, "when": condition, "values": [f"{value:.2f}" for value in values]}
                        for output, related, condition, values in energy(cell, libraries, groups)],
-            "default_transition": default_transition, "limits": limit_rows, "files": operating_conditions(libraries),
+            "default_transition": default_transition, "limits": limit_rows, "fanout": fanout(libraries),
+            "files": operating_conditions(libraries),
             "models": MODELS.split("/")[-1], "commit": run[0], "changed": run[1],
             "signals": any(direction != "inout" for direction in circuit.directions.values()),
             "shared": len({row["output"] for row in timing_rows}) > 1,

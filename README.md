@@ -41,7 +41,7 @@ A design that uses the library loads these views:
 | Tool | Views |
 |---|---|
 | OpenSTA | a Liberty file of `lib/` and a netlist of our cells |
-| Yosys | the Liberty file, read with `read_liberty -lib`, so that a structural netlist finds its cells |
+| Yosys | the Liberty file, read with `read_liberty -lib`, so that a structural netlist finds its cells; `abc -liberty` can't map RTL onto the library yet (slat-miss:views:yosys_abc) |
 | OpenROAD | `lef/slat_site.lef`, then `lef/NAME.lef` of every cell, and the Liberty files; `make platform` puts them into an ORFS platform under `build/platform/` |
 | Icarus Verilog | `verilog/NAME.v` of every cell, compiled with `-gspecify`, and an SDF file that OpenSTA writes |
 | Verilator | `verilog/NAME.v` of every cell; it skips the specify blocks |

@@ -36,9 +36,10 @@ CHARACTERISER = slat/characterise.py slat/liberty.py signoff/slat.limits.toml \
 	$(wildcard templates/characterise/*.j2 templates/liberty/*.j2)
 
 # The datasheets name the last commit that changed the characterisation's inputs, and any uncommitted change to
-# them. HEAD's reflog grows with each commit and checkout, so a commit alone makes them again.
+# them in the repository (the technology LEF lies outside it). HEAD's reflog grows with each commit and checkout, so
+# a commit alone makes them again.
 RUN_INPUTS = $(CELLS:%=cells/%.cdl) $(wildcard $(CELLS:%=cells/%.place.yaml) $(CELLS:%=reports/widths/%.csv)) \
-	$(filter-out $(VENV)/stamp,$(GENERATOR)) $(CHARACTERISER)
+	$(filter-out $(VENV)/stamp $(TECH_LEF),$(GENERATOR)) $(CHARACTERISER)
 HEAD_LOG = $(wildcard $(shell git rev-parse --git-path logs/HEAD 2>/dev/null))
 
 PLATFORM = build/platform

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The review of the generator change added G1 to G5 (Review of the generator change, sections G1 to G5), and the rows P1 to P3 are the three causes for which the first generator could not lay out either full adder. The review of the routing and width-loop change added V1 to V5 (Review of the routing and width-loop change, sections V1 to V5), of which the router change has taken V2 and V3 and the width-loop change V1, V4 and the leaf part of V5. The review of the placement-file change added F1 to F5 (Review of the placement-file change, sections F1 to F5). W1 and W2 were found while the windows were built. D1 is a fault that the kit's DRC found in a routing of that change. D2 is a fault that the kit's DRC found at the row ends of the first pin-access run. A1 is a fault that OpenROAD's pin access found when the mirror adder joined the pin-access run. B1 is a fault that the LVS of the first routed block found. A2, F6 and L1 were found when the library was tried as a new user would, with the kit's technology LEF, the width run's digest and a random fault in the router. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
+The architecture was examined by a design review before any layout existed, and its findings R1 to R9 are described in the Design review of the architecture, sections R1 to R9. A second review added the cases C1 to C4. The review of the generator change added G1 to G5 (Review of the generator change, sections G1 to G5), and the rows P1 to P3 are the three causes for which the first generator could not lay out either full adder. The review of the routing and width-loop change added V1 to V5 (Review of the routing and width-loop change, sections V1 to V5), of which the router change has taken V2 and V3 and the width-loop change V1, V4 and the leaf part of V5. The review of the placement-file change added F1 to F5 (Review of the placement-file change, sections F1 to F5). W1 and W2 were found while the windows were built. D1 is a fault that the kit's DRC found in a routing of that change. D2 is a fault that the kit's DRC found at the row ends of the first pin-access run. A1 is a fault that OpenROAD's pin access found when the mirror adder joined the pin-access run. B1 is a fault that the LVS of the first routed block found. A2, F6, L1 and U1 were found when the library was tried as a new user would, with its views in OpenSTA, Icarus and Verilator, the kit's technology LEF, the width run's digest and a random fault in the router. The table gives, for each finding, the case that fails, its severity, the fix we made and the test or run that covers it. Where that test or run is not built yet, the row says so.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ The architecture was examined by a design review before any layout existed, and 
      - major
      - Every spacing, width, enclosure and area constraint that the router builds from the rule table has a case at its limit: with the rule at the pieces' distance or area the model routes, and with the rule 5 nm past it the model refuses. The cases share one model per rule table on the inverter at 4 sites. Five latent faults of the frame's geometry that the kit's values do not reach are listed as misses under slat-miss:generator.
      - tests/test_route_limits.py (42 cases and 8 expected failures, which name the five misses). 13 single-constraint deletions on copies, among them the stacked-pieces one, each failed its case.
+   * - U1. The views did not read as a kit's do.
+     - OpenSTA extrapolated the delay of a full adder driving three A inputs with no limit from the library's defaults, the tie had no max_capacitance and the tap no dont_use. The Verilog conditions read ``B & !CI`` where the SDF that OpenSTA writes reads ``B == 1'b1 && CI == 1'b0``, Verilator's lint stopped on every specify block, and the datasheets gave no energy, limits, corners, run or plots.
+     - minor
+     - The Liberty files carry default_max_capacitance, default_max_transition, default_fanout_load and default_max_fanout, a max_capacitance on every output, cell_footprint and dont_use, and the characteriser fails on a file without them. Each specify condition is its arc's sdf_cond, and the specify blocks are wrapped in Verilator's lint_off comments. The datasheets give the energy at the specify point, the limits, the corners, the commit of the characterisation's inputs and two delay plots per arc. Icarus 13 drops every COND, so an annotated run gives each arc its slowest delay (slat-miss:views:icarus_cond), and Yosys's ABC can't map onto a library with no buffer or two-input gate (slat-miss:views:yosys_abc).
+     - tests/test_liberty.py (each default removed, a tie output without a limit, a limit 1e-7 pF past the last index, a tap without dont_use, each fail); tests/test_views.py (Icarus with OpenSTA's SDF within 2% of OpenSTA on a 4-bit chain, Verilator lint of every model, OpenSTA's max_capacitance violation on a carry driving three A inputs); tests/test_datasheet.py (a missing table, a missing plot, a plotted point and an energy against its Liberty entry).

@@ -7,8 +7,10 @@ module slat_inv_x1 (A, Y);
 
   assign Y = !A;
 
+  /* verilator lint_off SPECIFYIGN */
   specify
-    (A -=> Y) = (0.045, 0.042);
+    (A -=> Y) = (0.046, 0.042);
   endspecify
+  /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine

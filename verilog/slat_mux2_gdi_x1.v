@@ -9,16 +9,18 @@ module slat_mux2_gdi_x1 (A0, A1, S, Y);
 
   assign Y = (!S&A0)|(S&A1);
 
+  /* verilator lint_off SPECIFYIGN */
   specify
-    if (!A1 & !S) (A0 +=> Y) = (0.099, 0.399);
-    if (A1 & !S) (A0 +=> Y) = (0.099, 0.399);
-    if (!A0 & S) (A1 +=> Y) = (0.413, 0.089);
-    if (A0 & S) (A1 +=> Y) = (0.413, 0.089);
-    if (!A0 & A1) (S +=> Y) = (0.442, 0.351);
-    if (A0 & !A1) (S -=> Y) = (0.102, 0.098);
-    ifnone (A0 +=> Y) = (0.099, 0.399);
-    ifnone (A1 +=> Y) = (0.413, 0.089);
-    ifnone (S => Y) = (0.442, 0.351);
+    if (A1 == 1'b0 && S == 1'b0) (A0 +=> Y) = (0.098, 0.386);
+    if (A1 == 1'b1 && S == 1'b0) (A0 +=> Y) = (0.098, 0.386);
+    if (A0 == 1'b0 && S == 1'b1) (A1 +=> Y) = (0.385, 0.086);
+    if (A0 == 1'b1 && S == 1'b1) (A1 +=> Y) = (0.385, 0.086);
+    if (A0 == 1'b0 && A1 == 1'b1) (S +=> Y) = (0.423, 0.302);
+    if (A0 == 1'b1 && A1 == 1'b0) (S -=> Y) = (0.102, 0.097);
+    ifnone (A0 +=> Y) = (0.098, 0.386);
+    ifnone (A1 +=> Y) = (0.385, 0.086);
+    ifnone (S => Y) = (0.423, 0.302);
   endspecify
+  /* verilator lint_on SPECIFYIGN */
 endmodule
 `endcelldefine

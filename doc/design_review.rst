@@ -198,10 +198,10 @@ The architecture was examined by a design review before any layout existed, and 
      - block/dont_touch.tcl runs after pdngen (``POST_PDN_TCL``), so the supply pins are connected before the instances are frozen.
      - The LVS of ``routed`` on the block of ``make block`` (doc/block.md).
    * - A2. The block router's Via2 on a pin pad reached past the pad.
-     - OpenROAD's first Via2 on a pad, Via2_YX of the kit's technology LEF, has Metal2 0.21 um wide on the 0.20 um pad, so in-cell Metal2 that keeps exactly M2.b from the pad lies 0.205 um from the via's Metal2. No built cell had such a neighbour, so ``make pin-access`` found no violation.
+     - OpenROAD's first Via2 on a pad, Via2_YX of the kit's technology LEF, has Metal2 0.21 um wide on the 0.20 um pad, so in-cell Metal2 that keeps exactly M2.b from the pad lies 0.205 um from the via's Metal2. No library cell had such a neighbour, so ``make pin-access`` found no violation, but the committed routing of the GDI adder's forced order, from the router of commit 5528505, is one that the via's Metal2 refuses and the pad alone accepts.
      - major
      - The generator reads the via's Metal2 from the platform's technology LEF and keeps other nets' in-cell Metal2 M2.b from it, 5 nm wider than the pad on either side across the track; ``slat.pins`` checks the drawn cell the same way. The via enters the width run's digest, and the mirror adder's run under the new digest routed its first placement at the 17-site bound in 204,694,849 units (doc/generator.md).
-     - tests/test_route.py (the via's Metal2 is 0.21 by 0.29 um by hand, another net's Metal2 exactly M2.b from it on either side is accepted and 5 nm closer is refused); ``make pin-access`` on the rebuilt cells (doc/pin_access.md).
+     - tests/test_route.py (the via's Metal2 is 0.21 by 0.29 um by hand, another net's Metal2 exactly M2.b from it on either side is accepted and 5 nm closer is refused, and the GDI adder's routing of commit 5528505 is refused with the via and accepted without it); tests/test_route_limits.py (the model's case on both sides and past the corner); ``make pin-access`` on the rebuilt cells (doc/pin_access.md). The committed routing of the forced order in tests/cases/route/ now comes from the router of commit 80f80d8.
    * - F6. The width digest left out the rules of what a refutation may cut.
      - slat/widths.py decides that an unroutable placement is carried down to narrower widths and that a mirror image is cut only where it is the placement reflected, yet a change to it left the committed records' digest as it was. slat/leaf.py and slat/widths.py also imported each other for the seed, the counts and the record's columns.
      - major

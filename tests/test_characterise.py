@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -81,8 +82,8 @@ def test_held_cases_are_the_side_inputs_that_reach_a_diffusion():
 def test_failed_measure_stops_the_run(tmp_path):
     # Both gates on VSS: Y never falls, so the first delay measure fails
     text = (EXTRACTED / "slat_inv_x1.spice").read_text()
-    stuck = text.replace("X0 Y A VSS VSS", "X0 Y VSS VSS VSS").replace("X1 Y A VDD VDD", "X1 Y VSS VDD VDD")
-    assert stuck != text
+    stuck, count = re.subn(r"^(X\d+ Y) A ", r"\1 VSS ", text, flags=re.MULTILINE)
+    assert count == 2
     with pytest.raises(CharacteriseError, match=r"slat_inv_x1, A, slew 10 ps, load 0.5 fF: .*d_y_rise.*failed"):
         _run(tmp_path, _netlists(tmp_path, stuck))
 

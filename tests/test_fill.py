@@ -111,11 +111,12 @@ def test_tap_is_told_by_the_template(tmp_path):
 
 
 # A FILLER BESIDE A ROW CELL
-# The inverter's P+ Activ lies 0.27 um inside its left side and 0.36 um inside its right, so the filler goes on the
-# left of the inverter as drawn (N) and on the right of its mirror image (FN).
+# The filler goes on the side where the inverter's P+ Activ lies nearer the cell's side than NW.c, as drawn (N) and
+# in its mirror image (FN). Which side that is follows the routing's offset, so it is measured, not assumed.
 
-def row(inverter_gds, filler_gds, mirrored, filled):
-    """The inverter at x = 0, with or without the filler at its near side, flattened: (P+ Activ, NWell, near x)."""
+def row(inverter_gds, filler_gds, mirrored, filled, right):
+    """The inverter at x = 0, with or without the filler on its right or left, flattened: (P+ Activ, NWell, the
+    x of that side)."""
     layout = db.Layout()
     layout.read(str(inverter_gds))
     layout.read(str(filler_gds))
@@ -127,14 +128,14 @@ def row(inverter_gds, filler_gds, mirrored, filled):
     placed = db.Trans(db.Trans.M90, width, 0) if mirrored else db.Trans(0, 0)
     top.insert(db.CellInstArray(inverter.cell_index(), placed))
     if filled:
-        x = width if mirrored else -filler.bbox().width()
+        x = width if right else -filler.bbox().width()
         top.insert(db.CellInstArray(filler.cell_index(), db.Trans(x, 0)))
     layers = draw.kit_layers()
 
     def region(name):
         return db.Region(top.begin_shapes_rec(layout.layer(*layers[name]))).merged()
 
-    return region("Activ.drawing") & region("pSD.drawing"), region("NWell.drawing"), width if mirrored else 0
+    return region("Activ.drawing") & region("pSD.drawing"), region("NWell.drawing"), width if right else 0
 
 
 @pytest.mark.parametrize("name", FILLERS)
@@ -144,18 +145,22 @@ def test_filler_keeps_nw_c_at_the_cells_side(name, mirrored, built, inverter):
     _, gds = inverter
     filler = built[0] / "gds" / f"{name}.gds"
 
-    # alone, the inverter's NWell ends less than NW.c past its P+ Activ, and the kit's measure finds that side
-    p_activ, nwell, side = row(gds, filler, mirrored, filled=False)
+    # the near side
+    p_activ, _, width = row(gds, filler, mirrored, filled=False, right=True)
     box = p_activ.bbox()
-    inside = side - box.right if mirrored else box.left - side
+    right = width - box.right < box.left
+
+    # alone, the inverter's NWell ends less than NW.c past its P+ Activ, and the kit's measure finds that side
+    p_activ, nwell, side = row(gds, filler, mirrored, filled=False, right=right)
+    inside = side - box.right if right else box.left - side
     assert 0 < inside < enclosure
     errors = nwell.enclosing_check(p_activ, enclosure)
     assert errors.count() == 1 and side in (errors.bbox().left, errors.bbox().right)
 
     # with the filler its NWell carries on, one or two sites past the side
-    p_activ, nwell, side = row(gds, filler, mirrored, filled=True)
+    p_activ, nwell, side = row(gds, filler, mirrored, filled=True, right=right)
     well = nwell.bbox()
-    reach = well.right - box.right if mirrored else box.left - well.left
+    reach = well.right - box.right if right else box.left - well.left
     assert reach == inside + FILLERS[name] * 480
     assert reach >= enclosure
     assert nwell.enclosing_check(p_activ, enclosure).is_empty()

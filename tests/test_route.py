@@ -7,6 +7,7 @@ import pytest
 import z3
 
 from slat import draw, leaf, lef, pins, route
+from slat import frame as frame_module
 from slat.draw import Cell
 from slat.place import dbu
 from slat.route import Frame, RouteError, Router, rect_distance, union_area
@@ -366,6 +367,20 @@ def test_earlier_routing_is_accepted(tech, path):
     """The routing that the router of commit 8dfca93 (island cuts, whole-track pin clearance) returned is a
     routing of the commodity model with every piece and the offset fixed."""
     _, _, router = fixed_routing(tech, path)
+    assert router._check([], "fixed routing")[0] == "sat"
+
+
+def test_earlier_gdi_routing_is_refused_for_its_pad_via_alone(tech, monkeypatch):
+    """The GDI adder's forced order as the router of commit 5528505 routed it: no choice of stretches keeps every
+    other net's Metal2 M2.b from the Metal2 of the Via2 that OpenROAD lands on a pad, and with that Via2 no wider
+    than the pad the same routing is accepted."""
+    path = ROOT / "tests" / "cases" / "pad_via" / "gdi_order17_5528505.json"
+    _, frame, router = fixed_routing(tech, path)
+    assert frame.pad_margin == 5
+    assert router._check([], "fixed routing")[0] == "unsat"
+    monkeypatch.setattr(frame_module, "pad_margin", lambda template, rules: 0)
+    _, frame, router = fixed_routing(tech, path)
+    assert frame.pad_margin == 0
     assert router._check([], "fixed routing")[0] == "sat"
 
 

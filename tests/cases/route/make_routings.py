@@ -1,7 +1,7 @@
 """Write the routings that the router of commit 8dfca93 (island cuts, whole-track pin clearance) returns for
-every cell and leaf case that it routes, and the routing that the router of commit 5528505 (commodity
-connectivity, reserved pin stretches) returns for the GDI adder's forced order, one JSON file each, beside this
-script.
+every cell and leaf case that it routes, and the routing that the router of commit 80f80d8 (commodity
+connectivity, reserved pin stretches clear of the pad's Via2) returns for the GDI adder's forced order, one JSON
+file each, beside this script.
 
 Run from the repository root with the project's Python: python tests/cases/route/make_routings.py
 """
@@ -20,7 +20,7 @@ CASES = [("slat_inv_x1", "cells", "", "8dfca93"), ("slat_tie", "cells", "", "8df
          ("buf2", "tests/cases/leaf", "", "8dfca93"), ("fanout", "tests/cases/leaf", "", "8dfca93"),
          ("fingers", "tests/cases/leaf", "", "8dfca93"), ("nand3", "tests/cases/leaf", "", "8dfca93"),
          ("stack3", "tests/cases/leaf", "", "8dfca93"), ("unequal", "tests/cases/leaf", "", "8dfca93"),
-         ("slat_fa_gdi_x1", "tests/cases/leaf", "gdi_order17.yaml", "5528505")]
+         ("slat_fa_gdi_x1", "tests/cases/leaf", "gdi_order17.yaml", "80f80d8")]
 
 CAPTURE = """
 import json, sys

@@ -166,12 +166,15 @@ It then forces the file's columns and flips into the placement model, which name
 
 | Cell | Sites | Area | Placements routed | Via1, Metal2, Metal1 cost |
 |---|---|---|---|---|
-| slat_inv_x1 | 3 | 4.8384 um2 | 1 | 0, 0, 910 |
-| slat_tie | 4 | 6.4512 um2 | 1 | 0, 0, 1112 |
+| slat_inv_x1 | 3 | 4.8384 um2 | 1 | 0, 0, 1114 |
+| slat_tie | 4 | 6.4512 um2 | 1 | 0, 0, 1282 |
+| slat_mux2_gdi_x1 | 7 | 11.2896 um2 | 9, the first 8 unroutable at 6 sites | 8, 960, 2718 |
 | slat_tap | 3 | 4.8384 um2 | drawn from the rule table | none |
 | slat_fill1 | 1 | 1.6128 um2 | drawn from the rule table | none |
 | slat_fill2 | 2 | 3.2256 um2 | drawn from the rule table | none |
-| slat_fa_mirror_x1 | 17 | 27.4176 um2 | 1, from its placement file | 16, 4890, 6819 |
+| slat_fa_mirror_x1 | 17 | 27.4176 um2 | 1, from its placement file | 14, 4410, 7131 |
+
+The Via2 margin of commit 80f80d8 changed the router's model, so z3 gave each routed cell another first answer on the same placement. The improvement net by net then settled the inverter and the tie at higher Metal1 costs than the 910 and 1112 of commit 28726cf, and the mirror adder at fewer Via1 and less Metal2 than its 16 and 4890. The claim stays the same, that no single net can be rerouted more cheaply with the others fixed, and no cell changed its width.
 
 These are the last rows of the committed proof records, which `python -m slat.leaf NAME` wrote and `tests/test_leaf.py` reproduces on every CI run (the mirror adder's in `tests/test_widths.py`, from the record that `make` built). The generator prints the wall time of every call, and the record leaves it out, so that a rebuild reproduces the record exactly.
 

@@ -67,8 +67,7 @@ def timing(library, cell):
     rows = []
     for pin in cell.get_groups("pin"):
         for group in pin.get_groups("timing"):
-            condition = str(group["when"]).strip('"') if group["when"] is not None else ""
-            rows.append((str(pin.args[0]), liberty.attribute(group, "related_pin"), condition or "any",
+            rows.append((str(pin.args[0]), liberty.attribute(group, "related_pin"), _condition(group) or "any",
                          liberty.attribute(group, "timing_sense"),
                          *(1e3 * liberty.entry(library, group, name, POINT, SLEWS, LOADS) for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))))
     return rows
@@ -105,8 +104,7 @@ def _file(corner):
 
 
 def _condition(group):
-    text = str(group["when"]).strip('"') if group["when"] is not None else ""
-    return "" if text == "1" else text
+    return str(group["when"]).strip('"') if group["when"] is not None else ""
 
 
 def _number(group, name, where):

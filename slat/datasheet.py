@@ -248,6 +248,26 @@ def energy(cell, libraries, groups):
     return rows
 
 
+def input_energy(cell, libraries, groups):
+    """[(input, side state, [rise, fall at each corner])] of input transitions that move no output, at the
+    datasheet's slew, in fJ."""
+    found = {}
+    for name, group in groups.items():
+        for pin in group.get_groups("pin"):
+            if liberty.attribute(pin, "direction") != "input":
+                continue
+            for power in pin.get_groups("internal_power"):
+                key = (str(pin.args[0]), _condition(power) or "any")
+                found.setdefault(key, {})[name] = [
+                    1e3 * liberty.slew_entry(libraries[name], power, f"{edge}_power", POINT[0], SLEWS) for edge in ("rise", "fall")]
+    rows = []
+    for key, values in found.items():
+        if set(values) != set(groups):
+            raise DatasheetError(f"{cell}: input {key[0]} when {key[1]} has internal_power in only some Liberty files")
+        rows.append((*key, [value for name in groups for value in values[name]]))
+    return rows
+
+
 def limits(cell, libraries, groups):
     """The library's default_max_transition at each corner, in ps, and each output's max_capacitance in fF."""
     defaults = [1e3 * _number(library, "default_max_transition", _file(name)) for name, library in libraries.items()]
@@ -369,6 +389,8 @@ def context(cell, libraries, results, netlists, out, pdk, run):
             "held": held, "swings": swings, "nodes": sorted(SPECS[cell].nodes) if cell in SPECS else [],
             "energy": [{"output": output, "input": related, "when": condition, "values": [f"{value:.2f}" for value in values]}
                        for output, related, condition, values in energy(cell, libraries, groups)],
+            "input_energy": [{"input": related, "when": condition, "values": [f"{value:.2f}" for value in values]}
+                             for related, condition, values in input_energy(cell, libraries, groups)],
             "default_transition": default_transition, "limits": limit_rows, "fanout": fanout(libraries),
             "files": operating_conditions(libraries),
             "models": MODELS.split("/")[-1], "commit": run[0], "changed": run[1],

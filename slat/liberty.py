@@ -153,6 +153,22 @@ def values(library, group, name):
     return np.array(table.get_array("values"), float), *indexes
 
 
+def slew_entry(library, group, name, index, slews):
+    """A one-index table's value at a slew index, after checking that its index is the characteriser's slews."""
+    table = subgroup(group, name)
+    if table is None:
+        raise LibertyError(f"{group.group_name} {group.args} has no {name}")
+    template = subgroup(library, "power_lut_template", str(table.args[0]))
+    owner = table if table["index_1"] is not None else template
+    if owner is None or owner["index_1"] is None:
+        raise LibertyError(f"{name} of {group.args}: no index_1")
+    first = np.array(owner.get_array("index_1"), float).ravel()
+    row = np.array(table.get_array("values"), float).ravel()
+    if len(first) != len(slews) or len(row) != len(slews) or abs(first[index] - slews[index] * 1e9) > 1e-9:
+        raise LibertyError(f"{name} of {group.args}: the table's index is not the characteriser's slews")
+    return float(row[index])
+
+
 def entry(library, group, name, point, slews, loads):
     """A table's value at an index point, after checking that its index is the characteriser's, in its units."""
     table, first, second = values(library, group, name)

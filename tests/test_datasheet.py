@@ -178,6 +178,31 @@ def test_energy_at_the_point_is_the_liberty_entry():
     assert len(rows) == 6 and all(len(values) == 4 for values in rows.values())
 
 
+def test_input_energy_at_the_slew_is_the_liberty_value():
+    libraries = _libraries()
+    rows = {row[:2]: row[2] for row in datasheet.input_energy("slat_mux2_gdi_x1", libraries,
+                                                               _groups(libraries, "slat_mux2_gdi_x1"))}
+    text = (ROOT / "lib" / f"slat_{TYP}.lib").read_text()
+    cell = text[text.index("cell (slat_mux2_gdi_x1)"):]
+    found = re.search(r'pin \(A0\) \{.*?when : "A1 & S";.*?fall_power \(energy_5\) \{\s*values \("([^"]*)"\)', cell, re.DOTALL)
+    assert rows["A0", "A1 & S"][1] == pytest.approx(1e3 * float(found[1].split(",")[POINT[0]]))
+    assert len(rows) == 6 and all(len(values) == 4 for values in rows.values())
+    assert datasheet.input_energy("slat_inv_x1", libraries, _groups(libraries, "slat_inv_x1")) == []
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: re.sub(r'(rise_power \(energy_5\) \{\s*values \("[^",]*),[^",]*', r"\1", text, count=1), "not the characteriser's"),
+    (lambda text: re.sub(r"rise_power \(energy_5\) \{[^}]*\}\n", "", text, count=1), "has no rise_power")])
+def test_input_energy_of_a_short_or_missing_table_fails(change, message):
+    text = (ROOT / "lib" / f"slat_{TYP}.lib").read_text()
+    start = text.index("cell (slat_mux2_gdi_x1)")
+    changed = text[:start] + change(text[start:])
+    assert changed != text
+    libraries = {TYP: parse_liberty(changed)}
+    with pytest.raises(liberty.LibertyError, match=message):
+        datasheet.input_energy("slat_mux2_gdi_x1", libraries, _groups(libraries, "slat_mux2_gdi_x1"))
+
+
 def test_output_arc_without_internal_power_fails(tmp_path):
     text = (ROOT / "lib" / f"slat_{TYP}.lib").read_text()
     cut = _cut(text, "slat_inv_x1", r"^( *)internal_power \(\) \{\n *related_pin : \"A\";.*?\n\1\}\n")

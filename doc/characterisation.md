@@ -42,7 +42,7 @@ Delays are the timing groups' cell_rise and cell_fall at 50 ps and 5 fF, from th
 
 `python -m slat.datasheet` writes a page for each cell into build/datasheets/, and beside it two delay plots of each arc over every side state, NAME_INPUT_OUTPUT_load.svg and NAME_INPUT_OUTPUT_slew.svg. The plots are drawn by matplotlib from the Liberty tables, against load at input slews of 10, 50 and 500 ps and against input slew at loads of 0.5, 5 and 30 fF, for both edges at both corners.
 
-- Each page gives the energy per output transition at 50 ps and 5 fF from the internal_power tables, each output's max_capacitance and the files' default_max_transition, and each file's operating conditions with the model section it was simulated with.
+- Each page gives the energy per output transition at 50 ps and 5 fF from the internal_power tables, the energy of each input transition that moves no output at 50 ps (the multiplexer's unselected inputs), each output's max_capacitance, the files' default_max_transition and default_max_fanout, and each file's operating conditions with the model section it was simulated with.
 - It names the last commit that changed the characterisation's inputs, which the Makefile passes as `--inputs`: the cell netlists, placement files and width records, the technology files, the leaf generator and the characteriser. Where these have uncommitted changes, the page says so and names them. The name needs the clone's history, so a shallow clone, a tree outside git or a missing git stops the run.
 - The plots use matplotlib's own DejaVu Sans, keep their text as text and have fixed ids and no date, so that a rebuild writes the same bytes and the `rebuilt` check compares them as it does the pages.
 - A page that links a file which is not beside it stops the run, and an output without max_capacitance or an arc without its tables stops it too.
@@ -51,5 +51,5 @@ Delays are the timing groups' cell_rise and cell_fall at 50 ps and 5 fF, from th
 
 - tests/test_characterise_point.py simulates one point again from decks written apart from the characteriser and its templates (tests/cases/characterise/), read from a raw file with numpy: the inverter's delay, slew, input capacitance and energy of both edges at 50 ps and 5 fF, and the multiplexer's held delay and energy for S with A0 = 1 and A1 = 0. They agree within 1% for delays, 2% for slews and 5% for charge and energy, and one Liberty entry is read back in its units.
 - tests/test_characterise.py covers a deck whose delay measure fails (an inverter whose gates sit on VSS), a garbled and a missing netlist, a cell with no function, each way the parser refuses a log, the 2% settling bound on both sides, the greatest of two unequal side states in both orders, and the reuse of results until a netlist changes.
-- tests/test_datasheet.py reads one plotted point and one energy back and compares each with its Liberty entry. It covers a page whose plot is not written, a copy of the pages with one plot removed, a Liberty file that is missing, garbled or lacks a table, an output without max_capacitance, operating conditions of another corner, a plot font from the system, and the commit of the inputs in a small repository, clean, with a changed input, shallow and outside git.
+- tests/test_datasheet.py reads one plotted point, one output energy and one input energy back and compares each with its Liberty entry. It covers a page whose plot is not written, a copy of the pages with one plot removed, a Liberty file that is missing, garbled or lacks a table, an output without max_capacitance, operating conditions of another corner, a plot font from the system, and the commit of the inputs in a small repository, clean, with a changed input, shallow and outside git.
 - `signoff run` judges the tables in its `liberty`, `logic` and `arcs` checks, and the committed views in `rebuilt`. The planted fault mux2_inputs_swapped, a patch to the multiplexer's netlist that swaps its data inputs, must fail `logic`.

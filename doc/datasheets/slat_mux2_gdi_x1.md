@@ -33,7 +33,7 @@ Every figure below is given for each Liberty file. Each file was simulated by ng
 | slat_typ_1p20V_25C.lib | typ_1p20V_25C | 1 | 1.2 | 25 | mos_tt |
 | slat_slow_1p08V_125C.lib | slow_1p08V_125C | 1 | 1.08 | 125 | mos_ss |
 
-Both files were written by `python -m slat.characterise typ_1p20V_25C slow_1p08V_125C` on the netlists of `signoff extract`, from the inputs of commit 19396f6. That is the last commit that changed the cell netlists, placement files, width records, technology files, leaf generator or characteriser.
+Both files were written by `python -m slat.characterise typ_1p20V_25C slow_1p08V_125C` on the netlists of `signoff extract`, from the inputs of commit bfef108. That is the last commit that changed the cell netlists, placement files, width records, technology files, leaf generator or characteriser.
 
 ## Timing
 
@@ -74,6 +74,17 @@ Energy per output transition at 50 ps and 5 fF, from the internal_power tables (
 | Y | A1 | A0 & S | 14.39, 9.66 | 9.32, 7.65 |
 | Y | S | !A0 & A1 | 14.87, 17.83 | 9.72, 12.24 |
 | Y | S | A0 & !A1 | 3.81, 9.26 | 3.15, 7.54 |
+
+An input transition that moves no output draws energy too, from the internal_power tables of the input pins, at 50 ps.
+
+| Input | Side state | Energy rise, fall, typ_1p20V_25C (fJ) | Energy rise, fall, slow_1p08V_125C (fJ) |
+|---|---|---|---|
+| A0 | !A1 & S | -0.70, 0.70 | -0.63, 0.63 |
+| A0 | A1 & S | -0.71, 0.71 | -0.63, 0.64 |
+| A1 | !A0 & !S | -0.70, 0.70 | -0.57, 0.57 |
+| A1 | A0 & !S | -0.11, 0.11 | -0.09, 0.09 |
+| S | !A0 & !A1 | 0.13, 0.62 | 0.11, 0.54 |
+| S | A0 & A1 | -0.39, 0.39 | -0.35, 0.34 |
 
 ## Limits
 

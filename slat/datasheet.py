@@ -240,12 +240,7 @@ def energy(cell, libraries, groups):
                     raise DatasheetError(f"{cell} in {_file(name)}: {related} to {output}{state} has no internal_power")
             for (related, condition), values in powers.items():
                 found.setdefault((output, related, condition or "any"), {})[name] = values
-    rows = []
-    for key, values in found.items():
-        if set(values) != set(groups):
-            raise DatasheetError(f"{cell}: {key[1]} to {key[0]} has internal_power in only some Liberty files")
-        rows.append((*key, [value for name in groups for value in values[name]]))
-    return rows
+    return _across_corners(found, groups, lambda key: f"{cell}: {key[1]} to {key[0]}")
 
 
 def input_energy(cell, libraries, groups):
@@ -260,11 +255,16 @@ def input_energy(cell, libraries, groups):
                 key = (str(pin.args[0]), _condition(power) or "any")
                 found.setdefault(key, {})[name] = [
                     1e3 * liberty.slew_entry(libraries[name], power, f"{edge}_power", POINT[0], SLEWS) for edge in ("rise", "fall")]
+    return _across_corners(found, groups, lambda key: f"{cell}: input {key[0]} when {key[1]}")
+
+
+def _across_corners(found, groups, name):
+    """Rows of each key with its values at every corner in turn; a key that some Liberty files lack fails."""
     rows = []
     for key, values in found.items():
         if set(values) != set(groups):
-            raise DatasheetError(f"{cell}: input {key[0]} when {key[1]} has internal_power in only some Liberty files")
-        rows.append((*key, [value for name in groups for value in values[name]]))
+            raise DatasheetError(f"{name(key)} has internal_power in only some Liberty files")
+        rows.append((*key, [value for corner in groups for value in values[corner]]))
     return rows
 
 

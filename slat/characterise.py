@@ -43,8 +43,9 @@ LOADS = (0.5e-15, 2e-15, 5e-15, 12e-15, 30e-15)
 POINT = (1, 2)          # 50 ps and 5 fF, as in the transition benches
 
 # TIMES
-# The input rises at START and falls one window later. Each edge's figures are taken over one window
-# from LEAD before its centre, which is before the slowest ramp starts.
+# Each edge is a transient of its own from the operating point at the input's first level, so it starts from a
+# settled state, and its ramp is centred on START. Its figures are taken over one window from LEAD before the
+# centre, which is before the slowest ramp starts.
 START = 1e-9
 LEAD = 0.5e-9
 WINDOWS = {"slat_fa_gdi_x1": 6e-9, "slat_mux2_gdi_x1": 6e-9}
@@ -111,27 +112,28 @@ def plan(cell, circuit):
 
 def edges(case, corner):
     span = window(case.cell)
-    first = START - LEAD
+    start = START - LEAD
     found = []
-    for at, name in enumerate(("rise", "fall")):
-        start = first + at * span
+    for name in ("rise", "fall"):
         arcs = []
         for output, sense in case.senses.items():
             rising = (sense == "positive_unate") == (name == "rise")
             low, high = 0.2 * corner.vdd, 0.8 * corner.vdd
             arcs.append({"output": output.lower(), "edge": "rise" if rising else "fall",
                          "from": f"{low if rising else high:.6g}", "to": f"{high if rising else low:.6g}"})
-        found.append({"name": name, "start": f"{start:.6g}", "end": f"{start + span:.6g}", "arcs": arcs})
+        edge = {"name": name, "start": f"{start:.6g}", "end": f"{start + span:.6g}", "arcs": arcs}
+        found.append(edge | {"names": _edge_names(case, edge)})
     return found
 
 
-def names(case, edge_list):
-    found = []
-    for edge in edge_list:
-        found += [f"{kind}_{edge['name']}" for kind in ("qdd", "idd", "qin", "iin")]
-        found += [f"{kind}_{edge['name']}" for kind in ("qdrv", "idrv")] * bool(case.held)
-        found += [f"{kind}_{arc['output']}_{edge['name']}" for arc in edge["arcs"] for kind in ("d", "t", "v")]
-    return found
+def _edge_names(case, edge):
+    found = [f"{kind}_{edge['name']}" for kind in ("qdd", "idd", "qin", "iin")]
+    found += [f"{kind}_{edge['name']}" for kind in ("qdrv", "idrv")] * bool(case.held)
+    return found + [f"{kind}_{arc['output']}_{edge['name']}" for arc in edge["arcs"] for kind in ("d", "t", "v")]
+
+
+def names(edge_list):
+    return [name for edge in edge_list for name in edge["names"]]
 
 
 def points(case):
@@ -160,8 +162,8 @@ def deck(case, corner, circuit, netlists, pdk):
         "sides": [{"pin": pin.lower(), "level": level, "held": pin in case.held} for pin, level in case.side.items()],
         "outputs": [pin.lower() for pin in circuit.ports if circuit.directions[pin] == "output"],
         "slews": [f"{slew:g}" for slew in slews], "loads": [f"{load:g}" for load in loads],
-        "t1": f"{START:.6g}", "t2": f"{START + span:.6g}", "stop": f"{START - LEAD + 2 * span:.6g}",
-        "tmax": f"{TMAX:g}", "half": f"{corner.vdd / 2:.6g}", "edges": edge_list, "names": names(case, edge_list)})
+        "t1": f"{START:.6g}", "stop": f"{START - LEAD + span:.6g}",
+        "tmax": f"{TMAX:g}", "half": f"{corner.vdd / 2:.6g}", "edges": edge_list, "names": names(edge_list)})
 
 
 # RUNS
@@ -251,7 +253,7 @@ def measure(case, corner, circuit, netlists, pdk, folder):
         return {"leakage": [rows[state]["power"] for state in range(count)]}
     slews, loads = points(case)
     edge_list = edges(case, corner)
-    wanted = names(case, edge_list)
+    wanted = names(edge_list)
     span = window(case.cell)
     result = {"delay": {}, "slew": {}, "energy": {}, "charge": {}}
     for i, slew in enumerate(slews):

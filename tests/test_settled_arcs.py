@@ -34,14 +34,6 @@ CENTRE, STOP = 0.5e-9, 5.5e-9    # the edge's centre, and the end of the run
 RELATIVE, ABSOLUTE = 0.05, 2e-12
 SETTLED = 0.02                   # of VDD: how near its rail an output must end the run
 
-# Each falling-input entry is taken 3 ns (6 ns for the GDI cells) after the input rose. The multiplexer's m and
-# the mirror adder's sum stack have not settled by then, and from a settled state these items are slower than
-# their tables: each is an expected failure under its row of signoff/pending.
-UNSETTLED = {("slat_mux2_gdi_x1", corner, "fall"): "slat-characterise:settled_arcs" for corner in CORNERS} | \
-    {("slat_fa_mirror_x1", corner, "fall"): "slat-miss:characterise:settled_adder_arcs" for corner in CORNERS}
-UNSETTLED_ANY = {("slat_mux2_gdi_x1", corner): "slat-characterise:settled_arcs" for corner in CORNERS}
-
-
 class SettledError(Exception):
     pass
 
@@ -223,10 +215,8 @@ def settled(tmp_path_factory):
 @pytest.mark.parametrize("direction", ["rise", "fall"])
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 @pytest.mark.parametrize("cell", CELLS)
-def test_arcs_hold_from_a_settled_state(request, settled, cell, corner, direction):
+def test_arcs_hold_from_a_settled_state(settled, cell, corner, direction):
     """Each timing group of one side state, or of a one-input cell, against the runs of one input edge."""
-    if (cell, corner, direction) in UNSETTLED:
-        request.applymarker(pytest.mark.xfail(reason=UNSETTLED[cell, corner, direction], strict=True))
     library, found, simulated = settled(cell, corner)
     named = {pin for pin, _, side, _ in found if side is not None}
     wrong = []
@@ -247,10 +237,8 @@ def test_arcs_hold_from_a_settled_state(request, settled, cell, corner, directio
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 @pytest.mark.parametrize("cell", [cell for cell in CELLS if cell != "slat_inv_x1"])
-def test_arcs_over_all_side_states_hold_from_a_settled_state(request, settled, cell, corner):
+def test_arcs_over_all_side_states_hold_from_a_settled_state(settled, cell, corner):
     """Each timing group without `when` against the slowest run of its input that moves its output that way."""
-    if (cell, corner) in UNSETTLED_ANY:
-        request.applymarker(pytest.mark.xfail(reason=UNSETTLED_ANY[cell, corner], strict=True))
     library, found, simulated = settled(cell, corner)
     wrong = []
     for arc in found:

@@ -10,7 +10,7 @@ The tables follow the convention that the `arcs` check of `signoff run` simulate
 - Tables are 5 x 5. Input slews are 10, 50, 120, 250 and 500 ps, from a fast internal net to a long block wire. Loads are 0.5, 2, 5, 12 and 30 fF, from one x1 input to about ten with their wiring. max_capacitance is the last load. The block and the macro are not built yet, so these ranges are not yet checked against the nets they drive (pending row slat-miss:characterise:ranges).
 - Every output carries the same load, as in the `arcs` check.
 - Every input and state of the other inputs (the side state) is one deck. Where the input moves an output, the deck gives a timing group with that side state as its `when`, and the cell also gets one timing group per input without `when`, whose entries are the greatest of its side states. The datasheets mark that group as side state "any".
-- Each deck is one ngspice process with `set num_threads=1`, in a run folder of its own under build/characterise/. It sweeps its 25 points in a `foreach` loop of the control section, with `alterparam` and `reset`. The input rises and then falls, one window apart (3 ns, or 6 ns for the GDI cells). The decks run in a thread pool as wide as the machine.
+- Each deck is one ngspice process with `set num_threads=1`, in a run folder of its own under build/characterise/. It sweeps its 25 points in a `foreach` loop of the control section, with `alterparam` and `reset`. At each point it runs one transient for the rising input and one for the falling input, each from the DC operating point with the input at its first level, so that every edge starts from a settled state. Each edge's figures are taken over a window of 3 ns, or 6 ns for the GDI cells, from 0.5 ns before the ramp's centre. The decks run in a thread pool as wide as the machine.
 - Internal energy is the charge that the VDD source delivers over the edge's window, less its standing current, times VDD, less C_load x VDD^2 for each output that rises. Where two outputs switch together (the full adder's S and CO), each gets half. Input energy is written where the input moves no output (the multiplexer's unselected inputs).
 - Pin capacitance is the charge that the input's source delivers, over VDD, at 50 ps and the lightest load. The cell's value is the greatest over its side states. Leakage is the DC power from VDD in each input state, and cell_leakage_power is their mean.
 - A measure that fails, a missing point or value, a value that is not finite, or an output that ends its window more than 2% of VDD from its rail stops the run with the cell, deck and point. No entry is ever interpolated or filled in.
@@ -50,6 +50,7 @@ Delays are the timing groups' cell_rise and cell_fall at 50 ps and 5 fF, from th
 ## Tests
 
 - tests/test_characterise_point.py simulates one point again from decks written apart from the characteriser and its templates (tests/cases/characterise/), read from a raw file with numpy: the inverter's delay, slew, input capacitance and energy of both edges at 50 ps and 5 fF, and the multiplexer's held delay and energy for S with A0 = 1 and A1 = 0. They agree within 1% for delays, 2% for slews and 5% for charge and energy, and one Liberty entry is read back in its units.
+- tests/test_settled_arcs.py simulates every arc of the inverter, the mirror adder and the multiplexer at both corners from decks of its own, each edge from the operating point with the input at its first level, and compares each cell_rise, cell_fall and transition entry at 50 ps and 5 fF within 5% or 2 ps, each group without `when` against the slowest side state.
 - tests/test_characterise.py covers a deck whose delay measure fails (an inverter whose gates sit on VSS), a garbled and a missing netlist, a cell with no function, each way the parser refuses a log, the 2% settling bound on both sides, the greatest of two unequal side states in both orders, and the reuse of results until a netlist changes.
 - tests/test_datasheet.py reads one plotted point, one output energy and one input energy back and compares each with its Liberty entry. It covers a page whose plot is not written, a copy of the pages with one plot removed, a Liberty file that is missing, garbled or lacks a table, an output without max_capacitance, operating conditions of another corner, a plot font from the system, and the commit of the inputs in a small repository, clean, with a changed input, shallow and outside git.
 - `signoff run` judges the tables in its `liberty`, `logic` and `arcs` checks, and the committed views in `rebuilt`. The planted fault mux2_inputs_swapped, a patch to the multiplexer's netlist that swaps its data inputs, must fail `logic`.

@@ -46,7 +46,7 @@ The architecture was examined by a design review before any layout existed, and 
      - The first carry-chain bench (352 vectors at 10 ns), characterisation and installation already pass 74 minutes on 2 cores.
      - blocker
      - The carry-chain bench is 88 vectors at 2.5 ns, energy comes from a window of 32 additions, the kit adder runs in the study only, ngspice runs one thread, and the architecture carries a CI budget of about 63 CPU minutes.
-     - The wall time that .ci/run prints for each step. Characterisation prints its CPU time in the build step, 204 CPU seconds for both corners at commit 977e3cc (doc/characterisation.md).
+     - The wall time that .ci/run prints for each step. Characterisation prints its CPU time in the build step, 337 CPU seconds for both corners with the inputs of commit 8b81c04 (doc/characterisation.md).
    * - R8. The router fault rebuilds the whole library inside the sign-off run.
      - A patch to slat/route.py reruns every leaf, all characterisation, the macro and the block within ``signoff run``.
      - major
@@ -217,3 +217,8 @@ The architecture was examined by a design review before any layout existed, and 
      - minor
      - The Liberty files carry default_max_capacitance, default_max_transition, default_fanout_load and default_max_fanout, a max_capacitance on every output, cell_footprint and dont_use, and the characteriser fails on a file without them. Each specify condition is its arc's sdf_cond, and the specify blocks are wrapped in Verilator's lint_off comments. The datasheets give the energy at the specify point, the limits, the corners, the commit of the characterisation's inputs and two delay plots per arc. Icarus 13 drops every COND, so an annotated run gives each arc its slowest delay (slat-miss:views:icarus_cond), and Yosys's ABC can't map onto a library with no buffer or two-input gate (slat-miss:views:yosys_abc).
      - tests/test_liberty.py (each default removed, a tie output without a limit, a limit 1e-7 pF past the last index, a tap without dont_use, each fail); tests/test_views.py (Icarus with OpenSTA's SDF within 2% of OpenSTA on a 4-bit chain, Verilator lint of every model, OpenSTA's max_capacitance violation on a carry driving three A inputs); tests/test_datasheet.py (a missing table, a missing plot, a plotted point and an energy against its Liberty entry).
+   * - S1. Falling-input entries were taken 3 or 6 ns after a rise.
+     - From a settled state the multiplexer's S fall was up to 46% slower, the adder's CI fall 5%.
+     - major
+     - Each edge starts at the operating point.
+     - tests/test_settled_arcs.py

@@ -22,19 +22,19 @@ Each cell's results are kept in build/characterise/CORNER/NAME.json with a diges
 
 An input of a GDI cell that reaches a source or drain charges the cell's inner node itself, and an ideal source does that for free (design review C1). The Liberty tables keep the convention above, so that sign-off can judge them. Beside them, every arc with such a side input is simulated once more with those side inputs driven through slat_inv_x1, and that inverter's supply current is counted. The pairs are taken at 50 ps and 5 fF, and go into the datasheet and a comment at the head of each Liberty file.
 
-For slat_mux2_gdi_x1 the pairs of the run of commit 977e3cc differ most for S with A0 = 1 and A1 = 0. When S falls, Y rises 102 ps after it with ideal side inputs and 129 ps after it with held ones at the typical corner (152 and 198 ps at the slow corner), and the energy goes from 3.9 to 13.8 fJ. The inverter that holds A0 then charges m through the PMOS of the pair, and that charge was free in the table. For S with A0 = 0 and A1 = 1 the held delay is at most 2.8 ps longer and the energy up to 3.1 fJ higher. For the data inputs the pairs agree within 0.3 ps and 0.4 fJ. The GDI adder's pairs come with its layout.
+For slat_mux2_gdi_x1 the pairs of the run with the inputs of commit 8b81c04 differ most for S with A0 = 1 and A1 = 0. When S falls, Y rises 102.1 ps after it with ideal side inputs and 130.5 ps after it with held ones at the typical corner (151.8 and 199.5 ps at the slow corner), and the energy goes from 3.81 to 14.08 fJ. The inverter that holds A0 then charges m through the PMOS of the pair, and that charge was free in the table. For S with A0 = 0 and A1 = 1 the held delay is at most 2.0 ps longer and the energy up to 2.64 fJ higher. For the data inputs the pairs agree within 0.6 ps and 0.65 fJ. The GDI adder's pairs come with its layout.
 
 The tap has no signal pin, so benches/slat_tap_rails.sp stands in for its logic and arcs, with the reason in signoff/slat.toml. Its extracted netlist holds only the capacitance between the rails (0.159 fF), so the bench can find a resistive path between them and nothing about the well ties, which drc and lvs judge. The fillers have no devices and no signal pin, so benches/slat_fill1_rails.sp and benches/slat_fill2_rails.sp stand in for theirs in the same way, and their Liberty cells hold the area, the two pg_pins and the measured leakage. The tie cell has no input, so it gets leakage and no arcs.
 
 ## Results
 
-The run at commit 977e3cc made 72 ngspice runs in 204 CPU seconds at both corners, against the architecture's budget of 25 CPU minutes for the whole library. CI prints this line on every run, in its build step.
+A run with the inputs of commit 8b81c04 made 76 ngspice runs in 337 CPU seconds (45 s wall on 8 workers) at both corners, against the architecture's budget of 25 CPU minutes for the whole library. CI prints this line on every run, in its build step.
 
 | Cell | Delay, typ (ps) | Delay, slow (ps) | Input capacitance, typ (fF) | Leakage, typ (pW) |
 |---|---|---|---|---|
-| slat_inv_x1 | 41.6 to 45.2 | 55.0 to 60.0 | 3.24 | 37 to 53 |
-| slat_fa_mirror_x1 | 109 to 237 | 166 to 369 | 9.9 to 12.9 | 248 to 427 |
-| slat_mux2_gdi_x1 | 89 to 442 | 130 to 828 | 3.3 to 6.4 | 90 to 2926 |
+| slat_inv_x1 | 42.2 to 45.9 | 55.9 to 61.1 | 3.35 | 37 to 53 |
+| slat_fa_mirror_x1 | 108.8 to 239.7 | 165.6 to 373.1 | 9.48 to 12.85 | 248 to 427 |
+| slat_mux2_gdi_x1 | 91.5 to 423.4 | 134.9 to 789.8 | 3.78 to 6.67 | 90 to 2926 |
 
 Delays are the timing groups' cell_rise and cell_fall at 50 ps and 5 fF, from the datasheets. The multiplexer's slow arcs pass a weak level through its GDI pair (A0 low through the PMOS, A1 high through the NMOS), and its greatest leakage is in states where m stands a threshold from its rail and the first restoring inverter conducts.
 

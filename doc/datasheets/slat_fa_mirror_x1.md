@@ -10,8 +10,8 @@ Static mirror full adder with output inverters.
 | Pin | Direction | Function | Capacitance, typ_1p20V_25C / slow_1p08V_125C (fF) |
 |---|---|---|---|
 | A | input |  | 12.31 / 11.86 |
-| B | input |  | 12.88 / 12.50 |
-| CI | input |  | 9.51 / 9.22 |
+| B | input |  | 12.85 / 12.48 |
+| CI | input |  | 9.48 / 9.19 |
 | S | output | A^B^CI |  |
 | CO | output | (A&B)|(A&CI)|(B&CI) |  |
 | VDD | inout |  |  |
@@ -34,7 +34,7 @@ Every figure below is given for each Liberty file. Each file was simulated by ng
 | slat_typ_1p20V_25C.lib | typ_1p20V_25C | 1 | 1.2 | 25 | mos_tt |
 | slat_slow_1p08V_125C.lib | slow_1p08V_125C | 1 | 1.08 | 125 | mos_ss |
 
-Both files were written by `python -m slat.characterise typ_1p20V_25C slow_1p08V_125C` on the netlists of `signoff extract`, from the inputs of commit bfef108. That is the last commit that changed the cell netlists, placement files, width records, technology files, leaf generator or characteriser.
+Both files were written by `python -m slat.characterise typ_1p20V_25C slow_1p08V_125C` on the netlists of `signoff extract`, from the inputs of commit 8b81c04. That is the last commit that changed the cell netlists, placement files, width records, technology files, leaf generator or characteriser.
 
 ## Timing
 
@@ -42,30 +42,30 @@ Delays and slews (20% to 80%) are read from the Liberty files at an input slew o
 
 | Output | Input | Side state | Sense | Delay rise, fall, typ_1p20V_25C (ps) | Delay rise, fall, slow_1p08V_125C (ps) | Slew rise, fall, typ_1p20V_25C (ps) | Slew rise, fall, slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|---|---|
-| S | A | !B & !CI | positive unate | 116.6, 179.5 | 178.9, 279.4 | 36.9, 44.4 | 57.9, 71.0 |
-| S | A | !B & CI | negative unate | 224.8, 203.9 | 349.2, 319.2 | 40.1, 36.0 | 62.7, 57.9 |
-| S | A | B & !CI | negative unate | 219.3, 204.5 | 341.1, 320.8 | 38.0, 39.9 | 59.4, 64.2 |
-| S | A | B & CI | positive unate | 142.0, 135.7 | 223.8, 206.8 | 41.9, 36.2 | 65.9, 58.1 |
-| S | B | !A & !CI | positive unate | 108.8, 173.4 | 165.6, 268.5 | 35.9, 44.4 | 56.4, 71.0 |
-| S | B | !A & CI | negative unate | 228.8, 217.4 | 357.5, 341.3 | 39.9, 36.6 | 62.4, 58.7 |
-| S | B | A & !CI | negative unate | 236.9, 207.0 | 369.5, 327.3 | 38.4, 38.7 | 59.9, 62.4 |
-| S | B | A & CI | positive unate | 139.3, 127.9 | 218.7, 194.9 | 42.0, 35.3 | 66.2, 56.8 |
+| S | A | !B & !CI | positive unate | 116.6, 183.2 | 178.9, 283.8 | 36.9, 44.4 | 57.9, 71.0 |
+| S | A | !B & CI | negative unate | 226.1, 203.9 | 351.2, 319.2 | 40.6, 36.0 | 63.4, 57.9 |
+| S | A | B & !CI | negative unate | 223.8, 204.5 | 347.5, 320.8 | 38.0, 39.9 | 59.4, 64.2 |
+| S | A | B & CI | positive unate | 142.0, 139.1 | 223.8, 211.4 | 41.9, 36.2 | 65.9, 58.1 |
+| S | B | !A & !CI | positive unate | 108.8, 175.8 | 165.6, 273.7 | 35.9, 44.5 | 56.4, 71.5 |
+| S | B | !A & CI | negative unate | 230.0, 217.4 | 359.0, 341.3 | 39.9, 36.6 | 62.4, 58.7 |
+| S | B | A & !CI | negative unate | 239.7, 207.0 | 373.1, 327.3 | 38.3, 38.7 | 59.8, 62.4 |
+| S | B | A & CI | positive unate | 139.3, 130.7 | 218.7, 198.4 | 42.0, 35.3 | 66.2, 56.7 |
 | S | CI | !A & !B | positive unate | 110.7, 169.2 | 169.7, 261.8 | 37.6, 44.4 | 59.1, 71.0 |
-| S | CI | !A & B | negative unate | 212.6, 203.8 | 330.5, 318.6 | 38.2, 36.7 | 59.6, 58.8 |
-| S | CI | A & !B | negative unate | 217.6, 195.4 | 337.6, 305.6 | 38.5, 36.0 | 60.1, 58.0 |
-| S | CI | A & B | positive unate | 136.5, 124.1 | 214.3, 189.4 | 41.9, 37.5 | 65.9, 60.5 |
-| S | A | any | non unate | 224.8, 204.5 | 349.2, 320.8 | 41.9, 44.4 | 65.9, 71.0 |
-| S | B | any | non unate | 236.9, 217.4 | 369.5, 341.3 | 42.0, 44.4 | 66.2, 71.0 |
-| S | CI | any | non unate | 217.6, 203.8 | 337.6, 318.6 | 41.9, 44.4 | 65.9, 71.0 |
-| CO | A | !B & CI | positive unate | 129.7, 162.1 | 201.2, 249.0 | 41.6, 43.1 | 65.5, 69.0 |
-| CO | A | B & !CI | positive unate | 131.6, 152.6 | 204.3, 234.8 | 40.9, 44.5 | 64.4, 71.3 |
-| CO | B | !A & CI | positive unate | 136.2, 167.1 | 212.7, 259.0 | 40.1, 43.1 | 63.0, 69.0 |
-| CO | B | A & !CI | positive unate | 137.1, 165.7 | 215.4, 256.0 | 40.9, 42.0 | 64.4, 67.3 |
-| CO | CI | !A & B | positive unate | 123.5, 147.6 | 190.9, 226.9 | 40.1, 45.0 | 63.0, 72.5 |
-| CO | CI | A & !B | positive unate | 122.1, 150.6 | 188.8, 230.7 | 42.3, 42.0 | 66.7, 67.3 |
-| CO | A | any | positive unate | 131.6, 162.1 | 204.3, 249.0 | 41.6, 44.5 | 65.5, 71.3 |
-| CO | B | any | positive unate | 137.1, 167.1 | 215.4, 259.0 | 40.9, 43.1 | 64.4, 69.0 |
-| CO | CI | any | positive unate | 123.5, 150.6 | 190.9, 230.7 | 42.3, 45.0 | 66.7, 72.5 |
+| S | CI | !A & B | negative unate | 214.8, 203.8 | 333.7, 318.6 | 38.2, 36.7 | 59.6, 58.8 |
+| S | CI | A & !B | negative unate | 221.1, 195.4 | 343.2, 305.6 | 38.4, 36.0 | 59.9, 58.0 |
+| S | CI | A & B | positive unate | 136.5, 130.8 | 214.3, 199.5 | 41.9, 37.8 | 65.9, 60.9 |
+| S | A | any | non unate | 226.1, 204.5 | 351.2, 320.8 | 41.9, 44.4 | 65.9, 71.0 |
+| S | B | any | non unate | 239.7, 217.4 | 373.1, 341.3 | 42.0, 44.5 | 66.2, 71.5 |
+| S | CI | any | non unate | 221.1, 203.8 | 343.2, 318.6 | 41.9, 44.4 | 65.9, 71.0 |
+| CO | A | !B & CI | positive unate | 129.7, 162.2 | 201.2, 249.0 | 41.6, 43.1 | 65.5, 69.0 |
+| CO | A | B & !CI | positive unate | 131.6, 157.1 | 204.3, 241.2 | 40.9, 44.5 | 64.4, 71.4 |
+| CO | B | !A & CI | positive unate | 136.2, 168.2 | 212.7, 260.3 | 40.1, 43.1 | 63.0, 69.0 |
+| CO | B | A & !CI | positive unate | 137.1, 168.0 | 215.4, 258.7 | 40.9, 42.1 | 64.4, 67.4 |
+| CO | CI | !A & B | positive unate | 123.5, 149.0 | 190.9, 228.7 | 40.1, 45.9 | 63.0, 73.6 |
+| CO | CI | A & !B | positive unate | 122.1, 150.3 | 188.8, 230.1 | 42.3, 42.0 | 66.7, 67.4 |
+| CO | A | any | positive unate | 131.6, 162.2 | 204.3, 249.0 | 41.6, 44.5 | 65.5, 71.4 |
+| CO | B | any | positive unate | 137.1, 168.2 | 215.4, 260.3 | 40.9, 43.1 | 64.4, 69.0 |
+| CO | CI | any | positive unate | 123.5, 150.3 | 190.9, 230.1 | 42.3, 45.9 | 66.7, 73.6 |
 
 Each pair of plots below gives the delay of one arc over every side state, from the Liberty tables, against load at three input slews and against input slew at three loads. The output's rise is on the left and its fall on the right, solid at typ_1p20V_25C and dashed at slow_1p08V_125C. The points are table entries, and the specify point is among them.
 
@@ -93,24 +93,24 @@ Energy per output transition at 50 ps and 5 fF, from the internal_power tables (
 
 | Output | Input | Side state | Energy rise, fall, typ_1p20V_25C (fJ) | Energy rise, fall, slow_1p08V_125C (fJ) |
 |---|---|---|---|---|
-| S | A | !B & !CI | 1.37, 19.12 | 1.43, 15.18 |
-| S | A | !B & CI | 14.31, 5.33 | 11.45, 4.42 |
-| S | A | B & !CI | 13.77, 6.22 | 11.04, 5.13 |
-| S | A | B & CI | 2.09, 17.74 | 2.02, 14.07 |
-| S | B | !A & !CI | -0.31, 18.93 | 0.03, 15.07 |
-| S | B | !A & CI | 15.31, 5.77 | 12.26, 4.79 |
-| S | B | A & !CI | 15.47, 5.91 | 12.42, 4.90 |
-| S | B | A & CI | 1.45, 17.20 | 1.49, 13.72 |
-| S | CI | !A & !B | 2.49, 16.53 | 2.21, 13.25 |
-| S | CI | !A & B | 13.49, 6.94 | 10.83, 5.65 |
-| S | CI | A & !B | 14.08, 6.20 | 11.28, 5.07 |
-| S | CI | A & B | 3.90, 14.30 | 3.42, 11.46 |
-| CO | A | !B & CI | 5.33, 14.31 | 4.42, 11.45 |
-| CO | A | B & !CI | 6.22, 13.77 | 5.13, 11.04 |
-| CO | B | !A & CI | 5.77, 15.31 | 4.79, 12.26 |
-| CO | B | A & !CI | 5.91, 15.47 | 4.90, 12.42 |
-| CO | CI | !A & B | 6.94, 13.49 | 5.65, 10.83 |
-| CO | CI | A & !B | 6.20, 14.08 | 5.07, 11.28 |
+| S | A | !B & !CI | 1.37, 19.48 | 1.43, 15.40 |
+| S | A | !B & CI | 14.47, 5.33 | 11.56, 4.42 |
+| S | A | B & !CI | 14.09, 6.22 | 11.26, 5.13 |
+| S | A | B & CI | 2.09, 18.66 | 2.02, 14.77 |
+| S | B | !A & !CI | -0.31, 19.19 | 0.03, 15.37 |
+| S | B | !A & CI | 15.35, 5.77 | 12.27, 4.79 |
+| S | B | A & !CI | 15.51, 5.91 | 12.43, 4.90 |
+| S | B | A & CI | 1.45, 17.94 | 1.49, 14.24 |
+| S | CI | !A & !B | 2.49, 16.51 | 2.21, 13.24 |
+| S | CI | !A & B | 13.36, 6.94 | 10.71, 5.65 |
+| S | CI | A & !B | 13.55, 6.20 | 10.88, 5.07 |
+| S | CI | A & B | 3.90, 15.40 | 3.42, 12.35 |
+| CO | A | !B & CI | 5.33, 14.47 | 4.42, 11.56 |
+| CO | A | B & !CI | 6.22, 14.09 | 5.13, 11.26 |
+| CO | B | !A & CI | 5.77, 15.35 | 4.79, 12.27 |
+| CO | B | A & !CI | 5.91, 15.51 | 4.90, 12.43 |
+| CO | CI | !A & B | 6.94, 13.36 | 5.65, 10.71 |
+| CO | CI | A & !B | 6.20, 13.55 | 5.07, 10.88 |
 
 ## Limits
 

@@ -31,7 +31,7 @@ Every figure below is given for each Liberty file. Each file was simulated by ng
 | slat_typ_1p20V_25C.lib | typ_1p20V_25C | 1 | 1.2 | 25 | mos_tt |
 | slat_slow_1p08V_125C.lib | slow_1p08V_125C | 1 | 1.08 | 125 | mos_ss |
 
-Both files were written by `python -m slat.characterise typ_1p20V_25C slow_1p08V_125C` on the netlists of `signoff extract`, from the inputs of commit bfef108. That is the last commit that changed the cell netlists, placement files, width records, technology files, leaf generator or characteriser.
+Both files were written by `python -m slat.characterise typ_1p20V_25C slow_1p08V_125C` on the netlists of `signoff extract`, from the inputs of commit 8b81c04. That is the last commit that changed the cell netlists, placement files, width records, technology files, leaf generator or characteriser.
 
 ## Timing
 
@@ -39,7 +39,7 @@ Delays and slews (20% to 80%) are read from the Liberty files at an input slew o
 
 | Output | Input | Side state | Sense | Delay rise, fall, typ_1p20V_25C (ps) | Delay rise, fall, slow_1p08V_125C (ps) | Slew rise, fall, typ_1p20V_25C (ps) | Slew rise, fall, slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|---|---|
-| Y | A | any | negative unate | 45.9, 42.2 | 61.1, 55.9 | 31.9, 24.6 | 45.8, 36.2 |
+| Y | A | any | negative unate | 45.9, 42.2 | 61.1, 55.9 | 31.9, 24.6 | 45.9, 36.2 |
 
 Each pair of plots below gives the delay of one arc over every side state, from the Liberty tables, against load at three input slews and against input slew at three loads. The output's rise is on the left and its fall on the right, solid at typ_1p20V_25C and dashed at slow_1p08V_125C. The points are table entries, and the specify point is among them.
 

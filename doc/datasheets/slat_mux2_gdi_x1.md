@@ -10,7 +10,7 @@ Modified GDI multiplexer: the GDI pair gives m = S ? A1 : A0 (A1 through the NMO
 | Pin | Direction | Function | Capacitance, typ_1p20V_25C / slow_1p08V_125C (fF) |
 |---|---|---|---|
 | A0 | input |  | 6.51 / 6.44 |
-| A1 | input |  | 5.46 / 5.35 |
+| A1 | input |  | 6.67 / 6.87 |
 | S | input |  | 3.78 / 3.66 |
 | Y | output | (!S&A0)|(S&A1) |  |
 | VDD | inout |  |  |
@@ -33,7 +33,7 @@ Every figure below is given for each Liberty file. Each file was simulated by ng
 | slat_typ_1p20V_25C.lib | typ_1p20V_25C | 1 | 1.2 | 25 | mos_tt |
 | slat_slow_1p08V_125C.lib | slow_1p08V_125C | 1 | 1.08 | 125 | mos_ss |
 
-Both files were written by `python -m slat.characterise typ_1p20V_25C slow_1p08V_125C` on the netlists of `signoff extract`, from the inputs of commit bfef108. That is the last commit that changed the cell netlists, placement files, width records, technology files, leaf generator or characteriser.
+Both files were written by `python -m slat.characterise typ_1p20V_25C slow_1p08V_125C` on the netlists of `signoff extract`, from the inputs of commit 8b81c04. That is the last commit that changed the cell netlists, placement files, width records, technology files, leaf generator or characteriser.
 
 ## Timing
 
@@ -41,15 +41,15 @@ Delays and slews (20% to 80%) are read from the Liberty files at an input slew o
 
 | Output | Input | Side state | Sense | Delay rise, fall, typ_1p20V_25C (ps) | Delay rise, fall, slow_1p08V_125C (ps) | Slew rise, fall, typ_1p20V_25C (ps) | Slew rise, fall, slow_1p08V_125C (ps) |
 |---|---|---|---|---|---|---|---|
-| Y | A0 | !A1 & !S | positive unate | 97.9, 386.0 | 142.4, 757.6 | 31.4, 95.6 | 49.0, 185.3 |
+| Y | A0 | !A1 & !S | positive unate | 97.9, 386.0 | 142.4, 757.6 | 31.4, 95.6 | 49.0, 185.1 |
 | Y | A0 | A1 & !S | positive unate | 97.6, 386.0 | 141.7, 757.6 | 31.4, 95.5 | 49.0, 185.2 |
-| Y | A1 | !A0 & S | positive unate | 385.1, 86.2 | 763.9, 124.9 | 105.1, 25.9 | 202.1, 42.3 |
-| Y | A1 | A0 & S | positive unate | 385.1, 86.2 | 763.9, 124.9 | 105.1, 25.9 | 202.1, 42.3 |
-| Y | S | !A0 & A1 | positive unate | 423.4, 301.9 | 789.8, 527.9 | 105.1, 95.0 | 202.1, 182.9 |
+| Y | A1 | !A0 & S | positive unate | 385.1, 91.5 | 763.9, 134.9 | 105.1, 25.8 | 202.1, 42.3 |
+| Y | A1 | A0 & S | positive unate | 385.1, 93.1 | 763.9, 138.2 | 105.1, 25.8 | 202.1, 42.3 |
+| Y | S | !A0 & A1 | positive unate | 423.4, 403.4 | 789.8, 770.6 | 105.1, 95.6 | 202.1, 185.3 |
 | Y | S | A0 & !A1 | negative unate | 102.1, 97.2 | 151.8, 145.3 | 31.4, 25.9 | 49.0, 42.3 |
-| Y | A0 | any | positive unate | 97.9, 386.0 | 142.4, 757.6 | 31.4, 95.6 | 49.0, 185.3 |
-| Y | A1 | any | positive unate | 385.1, 86.2 | 763.9, 124.9 | 105.1, 25.9 | 202.1, 42.3 |
-| Y | S | any | non unate | 423.4, 301.9 | 789.8, 527.9 | 105.1, 95.0 | 202.1, 182.9 |
+| Y | A0 | any | positive unate | 97.9, 386.0 | 142.4, 757.6 | 31.4, 95.6 | 49.0, 185.2 |
+| Y | A1 | any | positive unate | 385.1, 93.1 | 763.9, 138.2 | 105.1, 25.8 | 202.1, 42.3 |
+| Y | S | any | non unate | 423.4, 403.4 | 789.8, 770.6 | 105.1, 95.6 | 202.1, 185.3 |
 
 Each pair of plots below gives the delay of one arc over every side state, from the Liberty tables, against load at three input slews and against input slew at three loads. The output's rise is on the left and its fall on the right, solid at typ_1p20V_25C and dashed at slow_1p08V_125C. The points are table entries, and the specify point is among them.
 
@@ -70,9 +70,9 @@ Energy per output transition at 50 ps and 5 fF, from the internal_power tables (
 |---|---|---|---|---|
 | Y | A0 | !A1 & !S | 3.18, 18.70 | 2.57, 13.31 |
 | Y | A0 | A1 & !S | 3.21, 18.70 | 2.60, 13.31 |
-| Y | A1 | !A0 & S | 14.39, 9.65 | 9.32, 7.65 |
-| Y | A1 | A0 & S | 14.39, 9.66 | 9.32, 7.65 |
-| Y | S | !A0 & A1 | 14.87, 17.83 | 9.72, 12.24 |
+| Y | A1 | !A0 & S | 14.39, 9.32 | 9.32, 7.62 |
+| Y | A1 | A0 & S | 14.39, 9.45 | 9.32, 7.76 |
+| Y | S | !A0 & A1 | 14.87, 17.95 | 9.72, 12.70 |
 | Y | S | A0 & !A1 | 3.81, 9.26 | 3.15, 7.54 |
 
 An input transition that moves no output draws energy too, from the internal_power tables of the input pins, at 50 ps.
@@ -81,10 +81,10 @@ An input transition that moves no output draws energy too, from the internal_pow
 |---|---|---|---|
 | A0 | !A1 & S | -0.70, 0.70 | -0.63, 0.63 |
 | A0 | A1 & S | -0.71, 0.71 | -0.63, 0.64 |
-| A1 | !A0 & !S | -0.70, 0.70 | -0.57, 0.57 |
+| A1 | !A0 & !S | -0.70, 0.69 | -0.57, 0.56 |
 | A1 | A0 & !S | -0.11, 0.11 | -0.09, 0.09 |
 | S | !A0 & !A1 | 0.13, 0.62 | 0.11, 0.54 |
-| S | A0 & A1 | -0.39, 0.39 | -0.35, 0.34 |
+| S | A0 & A1 | -0.39, 0.08 | -0.35, 0.13 |
 
 ## Limits
 
@@ -108,15 +108,15 @@ The Liberty tables drive the side inputs from ideal sources. In this cell a side
 | Corner | Arc | Side state | Held | Delay, Liberty (ps) | Delay, held (ps) | Energy, Liberty (fJ) | Energy, held (fJ) |
 |---|---|---|---|---|---|---|---|
 | typ_1p20V_25C | A0 to Y rise | !A1 & !S | A1 | 97.9 | 97.9 | 3.18 | 3.17 |
-| typ_1p20V_25C | A0 to Y fall | !A1 & !S | A1 | 386.0 | 386.2 | 18.70 | 18.70 |
+| typ_1p20V_25C | A0 to Y fall | !A1 & !S | A1 | 386.0 | 386.3 | 18.70 | 18.70 |
 | typ_1p20V_25C | A0 to Y rise | A1 & !S | A1 | 97.6 | 97.5 | 3.21 | 2.56 |
-| typ_1p20V_25C | A0 to Y fall | A1 & !S | A1 | 386.0 | 386.3 | 18.70 | 19.16 |
+| typ_1p20V_25C | A0 to Y fall | A1 & !S | A1 | 386.0 | 386.4 | 18.70 | 19.16 |
 | typ_1p20V_25C | A1 to Y rise | !A0 & S | A0 | 385.1 | 385.1 | 14.40 | 14.40 |
-| typ_1p20V_25C | A1 to Y fall | !A0 & S | A0 | 86.2 | 86.2 | 9.65 | 9.65 |
+| typ_1p20V_25C | A1 to Y fall | !A0 & S | A0 | 91.5 | 91.5 | 9.32 | 9.32 |
 | typ_1p20V_25C | A1 to Y rise | A0 & S | A0 | 385.1 | 385.2 | 14.39 | 14.11 |
-| typ_1p20V_25C | A1 to Y fall | A0 & S | A0 | 86.2 | 86.2 | 9.66 | 9.95 |
+| typ_1p20V_25C | A1 to Y fall | A0 & S | A0 | 93.1 | 93.1 | 9.45 | 9.78 |
 | typ_1p20V_25C | S to Y rise | !A0 & A1 | A0, A1 | 423.4 | 424.5 | 14.87 | 17.51 |
-| typ_1p20V_25C | S to Y fall | !A0 & A1 | A0, A1 | 301.9 | 301.9 | 17.83 | 18.40 |
+| typ_1p20V_25C | S to Y fall | !A0 & A1 | A0, A1 | 403.4 | 404.4 | 17.95 | 18.66 |
 | typ_1p20V_25C | S to Y rise | A0 & !A1 | A0, A1 | 102.1 | 130.5 | 3.81 | 14.08 |
 | typ_1p20V_25C | S to Y fall | A0 & !A1 | A0, A1 | 97.2 | 114.3 | 9.26 | 8.16 |
 | slow_1p08V_125C | A0 to Y rise | !A1 & !S | A1 | 142.4 | 142.4 | 2.57 | 2.57 |
@@ -124,11 +124,11 @@ The Liberty tables drive the side inputs from ideal sources. In this cell a side
 | slow_1p08V_125C | A0 to Y rise | A1 & !S | A1 | 141.7 | 141.6 | 2.60 | 2.08 |
 | slow_1p08V_125C | A0 to Y fall | A1 & !S | A1 | 757.6 | 758.2 | 13.31 | 13.67 |
 | slow_1p08V_125C | A1 to Y rise | !A0 & S | A0 | 763.9 | 764.0 | 9.32 | 9.32 |
-| slow_1p08V_125C | A1 to Y fall | !A0 & S | A0 | 124.9 | 124.9 | 7.65 | 7.65 |
+| slow_1p08V_125C | A1 to Y fall | !A0 & S | A0 | 134.9 | 134.9 | 7.62 | 7.62 |
 | slow_1p08V_125C | A1 to Y rise | A0 & S | A0 | 763.9 | 764.0 | 9.32 | 9.10 |
-| slow_1p08V_125C | A1 to Y fall | A0 & S | A0 | 124.9 | 124.9 | 7.65 | 7.89 |
+| slow_1p08V_125C | A1 to Y fall | A0 & S | A0 | 138.2 | 138.2 | 7.76 | 8.04 |
 | slow_1p08V_125C | S to Y rise | !A0 & A1 | A0, A1 | 789.8 | 791.8 | 9.72 | 11.64 |
-| slow_1p08V_125C | S to Y fall | !A0 & A1 | A0, A1 | 527.9 | 527.6 | 12.24 | 12.67 |
+| slow_1p08V_125C | S to Y fall | !A0 & A1 | A0, A1 | 770.6 | 772.3 | 12.70 | 13.27 |
 | slow_1p08V_125C | S to Y rise | A0 & !A1 | A0, A1 | 151.8 | 199.5 | 3.15 | 11.39 |
 | slow_1p08V_125C | S to Y fall | A0 & !A1 | A0, A1 | 145.3 | 175.1 | 7.54 | 6.74 |
 

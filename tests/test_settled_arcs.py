@@ -253,6 +253,14 @@ def test_arcs_over_all_side_states_hold_from_a_settled_state(settled, cell, corn
     assert not wrong, f"{cell} at {corner}:\n" + "\n".join(wrong)
 
 
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_every_cell_with_an_arc_is_simulated(corner):
+    library = load(corner)
+    timed = {str(cell.args[0]).strip('"') for cell in library.get_groups("cell")
+             if any(pin.get_groups("timing") for pin in cell.get_groups("pin"))}
+    assert timed == set(CELLS), f"cells with timing groups: {sorted(timed)}"
+
+
 # THE CHECK'S OWN CASES
 
 def test_near_holds_5_percent_or_2_ps():

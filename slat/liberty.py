@@ -72,6 +72,8 @@ def evaluate(expression, levels):
         return int(eval(code, {"__builtins__": {}}, {"levels": levels})) & 1
     except KeyError as error:
         raise LibertyError(f"the function {expression!r} names {error.args[0]}, which has no level") from None
+    except SyntaxError:
+        raise LibertyError(f"cannot read the function {expression!r}") from None
 
 
 def cases(cell, inputs):

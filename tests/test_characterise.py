@@ -229,4 +229,6 @@ def test_function_reader():
         liberty.evaluate("A+B", {"A": 1, "B": 0})
     with pytest.raises(liberty.LibertyError):
         liberty.evaluate("A&C", {"A": 1})
+    with pytest.raises(liberty.LibertyError, match="cannot read"):
+        liberty.evaluate("A&", {"A": 1})
     assert np.array_equal(np.array(liberty.slowest([[[1.0]]])), [[1.0]])

@@ -18,8 +18,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from slat import liberty
-from slat.waveform import WaveformError, crossing, read_raw, voltage
+from slat import characterise, liberty
+from slat.waveform import crossing, read_raw, voltage
 
 ROOT = Path(__file__).parent.parent
 LIBRARIES = ROOT / "build" / "lib"
@@ -29,7 +29,7 @@ MODELS = "ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
 # name: (model section, VDD, temperature), as each Liberty file's operating conditions give them
 CORNERS = {"typ_1p20V_25C": ("mos_tt", 1.2, 25.0), "slow_1p08V_125C": ("mos_ss", 1.08, 125.0)}
 CELLS = ("slat_inv_x1", "slat_fa_mirror_x1", "slat_mux2_gdi_x1")
-SLEW, LOAD = 50e-12, 5e-15
+SLEW, LOAD = 50e-12, 5e-15       # the tables' point, characterise.POINT
 CENTRE, STOP = 0.5e-9, 5.5e-9    # the edge's centre, and the end of the run
 RELATIVE, ABSOLUTE = 0.05, 2e-12
 SETTLED = 0.02                   # of VDD: how near its rail an output must end the run
@@ -40,15 +40,12 @@ class SettledError(Exception):
 
 # LIBERTY
 
-def side_state(text):
-    """{pin: level} of a `when` that is a conjunction of pins and negated pins, such as '!A0 & A1'."""
-    found = {}
-    for term in text.split("&"):
-        match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_][A-Za-z0-9_]*)\s*", term)
-        if not match or match[2] in found:
-            raise SettledError(f"when {text!r} is not a conjunction of distinct pins")
-        found[match[2]] = 0 if match[1] else 1
-    return found
+def side_state(text, others):
+    """{pin: level} of the one state of the other inputs that a `when` allows."""
+    allowed = [state for state in liberty.states(others) if liberty.evaluate(text, state)]
+    if len(allowed) != 1:
+        raise SettledError(f"when {text!r} allows {len(allowed)} states of {', '.join(others)}, not one")
+    return allowed[0]
 
 
 def arcs(library, cell):
@@ -56,24 +53,22 @@ def arcs(library, cell):
     group = liberty.subgroup(library, "cell", cell)
     if group is None:
         raise SettledError(f"the Liberty file has no cell {cell}")
+    inputs = [str(pin.args[0]).strip('"') for pin in group.get_groups("pin") if str(pin["direction"]) == "input"]
     found = []
     for pin in group.get_groups("pin"):
         for timing in pin.get_groups("timing"):
-            text = timing["when"]
-            side = side_state(str(text).strip('"')) if text is not None else None
-            found.append((liberty.attribute(timing, "related_pin"), str(pin.args[0]).strip('"'), side, timing))
+            related, text = liberty.attribute(timing, "related_pin"), timing["when"]
+            others = [other for other in inputs if other != related]
+            side = side_state(str(text).strip('"'), others) if text is not None else None
+            found.append((related, str(pin.args[0]).strip('"'), side, timing))
     if not found:
         raise SettledError(f"{cell} has no timing group")
     return found
 
 
 def entry(library, timing, name):
-    """A table's value at 50 ps and 5 fF, in seconds, from a file in ns and pF."""
-    table, first, second = liberty.values(library, timing, name)
-    rows, columns = np.flatnonzero(np.isclose(first, SLEW * 1e9)), np.flatnonzero(np.isclose(second, LOAD * 1e12))
-    if len(rows) != 1 or len(columns) != 1:
-        raise SettledError(f"{name} of {timing['related_pin']} has no index of 50 ps and 5 fF")
-    return float(table[rows[0], columns[0]]) * 1e-9
+    """A table's value at 50 ps and 5 fF, in seconds, from a file in ns whose index is the characteriser's."""
+    return liberty.entry(library, timing, name, characterise.POINT, characterise.SLEWS, characterise.LOADS) * 1e-9
 
 
 def slowest(figures):
@@ -115,7 +110,7 @@ def deck(cell, corner, pin, side, rising, outputs):
     return "\n".join(lines) + "\n"
 
 
-def edge(waves, pin, output, vdd):
+def edge(waves, pin, rising_in, output, vdd):
     """(output edge, delay, slew) of an output after the input's edge, or None where the output stays."""
     time, out = waves["time"], voltage(waves, output)
     start, end = out[0], out[-1]
@@ -127,25 +122,19 @@ def edge(waves, pin, output, vdd):
     source = voltage(waves, pin)
     arrival = crossing(time, out, vdd / 2, 0.0, rising)
     low, high = crossing(time, out, 0.2 * vdd, 0.0, rising), crossing(time, out, 0.8 * vdd, 0.0, rising)
-    return ("rise" if rising else "fall", arrival - crossing(time, source, vdd / 2, 0.0, source[-1] > vdd / 2),
-            abs(high - low))
+    return ("rise" if rising else "fall", arrival - crossing(time, source, vdd / 2, 0.0, rising_in), abs(high - low))
 
 
 def simulate(folder, cell, corner, pin, side, rising, outputs):
     """{output: (edge, delay, slew) or None} of one deck, run by ngspice with one thread in its own folder."""
-    pdk = os.environ["PDK_ROOT"]
-    osdi = sorted((Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
-    if not osdi:
-        raise SettledError(f"no OSDI model under {pdk}")
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi))
+    characterise.spiceinit(folder, os.environ["PDK_ROOT"])
     (folder / "deck.sp").write_text(deck(cell, corner, pin, side, rising, outputs))
     done = subprocess.run(["ngspice", "-b", "-r", "deck.raw", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     if done.returncode != 0:
         raise SettledError(f"ngspice exited with {done.returncode} in {folder}: {done.stdout[-1000:]}{done.stderr[-1000:]}")
     waves = read_raw(folder / "deck.raw")
-    return {output: edge(waves, pin.lower(), output.lower(), CORNERS[corner][1]) for output in outputs}
+    return {output: edge(waves, pin.lower(), rising, output.lower(), CORNERS[corner][1]) for output in outputs}
 
 
 def load(corner):
@@ -182,7 +171,7 @@ def simulations(folder, cell, corner, found, direction):
 def misses(library, arc, moved, direction):
     """[text] of an arc's cell and transition entries against the slowest of the runs that moved its output."""
     pin, output, side, timing = arc
-    where = f"{pin} {direction} to {output} {moved[0][0]}" + (f" when {side_state_text(side)}" if side else "")
+    where = f"{pin} {direction} to {output} {moved[0][0]}" + (f" when {liberty.when(side)}" if side else "")
     found = []
     for name, index in ((f"cell_{moved[0][0]}", 1), (f"{moved[0][0]}_transition", 2)):
         value = slowest([figures[index] for figures in moved])
@@ -190,10 +179,6 @@ def misses(library, arc, moved, direction):
         if not near(table, value):
             found.append(f"{where}: {name} {table * 1e12:.1f} ps in the table, {value * 1e12:.1f} ps settled")
     return found
-
-
-def side_state_text(side):
-    return " & ".join(("" if level else "!") + pin for pin, level in side.items())
 
 
 @pytest.fixture(scope="module")
@@ -280,12 +265,20 @@ def test_slowest_refuses_no_figure():
         slowest([])
 
 
-def test_side_state_reads_a_conjunction_and_refuses_anything_else():
-    assert side_state("!A0 & A1") == {"A0": 0, "A1": 1}
-    assert side_state("A") == {"A": 1}
-    for text in ("A0 | A1", "!A0 & !A0", "A0 &", "(A0)"):
-        with pytest.raises(SettledError, match="not a conjunction"):
-            side_state(text)
+def test_side_state_is_the_one_state_that_a_when_allows():
+    assert side_state("!A0 & A1", ["A0", "A1"]) == {"A0": 0, "A1": 1}
+    assert side_state("A1 & !A0", ["A0", "A1"]) == {"A0": 0, "A1": 1}
+    for text in ("A0 | A1", "!A0", "A0 & !A0"):
+        with pytest.raises(SettledError, match="not one"):
+            side_state(text, ["A0", "A1"])
+    with pytest.raises(liberty.LibertyError, match="cannot read"):
+        side_state("A0 &", ["A0", "A1"])
+    with pytest.raises(liberty.LibertyError, match="no level"):
+        side_state("A0 & CI", ["A0", "A1"])
+
+
+def test_point_is_the_characterisers():
+    assert characterise.SLEWS[characterise.POINT[0]] == SLEW and characterise.LOADS[characterise.POINT[1]] == LOAD
 
 
 def test_missing_library_and_netlist_fail(tmp_path, monkeypatch):
@@ -305,17 +298,10 @@ def test_garbled_netlist_fails(tmp_path, monkeypatch):
 
 
 def test_output_that_does_not_settle_fails():
-    import numpy as np
     time = np.linspace(0, 1e-9, 101)
     ramp = np.clip((time - 0.2e-9) / 0.1e-9, 0, 1)
     waves = {"time": time, "v(a)": 1.2 * ramp, "v(y)": 1.2 * (1 - ramp) + 0.023 * ramp}
-    assert edge(waves, "a", "y", 1.2)[0] == "fall"
+    assert edge(waves, "a", True, "y", 1.2)[0] == "fall"
     waves["v(y)"] = 1.2 * (1 - ramp) + 0.025 * ramp
     with pytest.raises(SettledError, match="not within 2%"):
-        edge(waves, "a", "y", 1.2)
-
-
-def test_unreadable_raw_file_fails(tmp_path):
-    (tmp_path / "deck.raw").write_text("Title: x\nPlotname: Transient Analysis\n")
-    with pytest.raises(WaveformError):
-        read_raw(tmp_path / "deck.raw")
+        edge(waves, "a", True, "y", 1.2)

@@ -234,7 +234,8 @@ def parse(case, log):
 
 
 def _energy(case, row, edge, corner, load, arcs, span):
-    """Energy of one edge from the supplies, less standing current and the loads that rise."""
+    """Energy of one edge from the supplies, less the current still flowing at the window's end times the window, and
+    less the loads that rise."""
     charge = row[f"qdd_{edge}"] - row[f"idd_{edge}"] * span
     if case.held:
         charge += row[f"qdrv_{edge}"] - row[f"idrv_{edge}"] * span

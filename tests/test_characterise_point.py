@@ -16,7 +16,7 @@ RESULTS = ROOT / "build" / "characterise" / "typ_1p20V_25C"
 LIBRARY = ROOT / "build" / "lib" / "slat_typ_1p20V_25C.lib"
 VDD = 1.2
 POINT = (1, 2)          # 50 ps and 5 fF in the tables
-SETTLING = 200e-12      # the last part of a window, over which a source's standing current is averaged
+SETTLING = 200e-12      # the last part of a window, over which the current still flowing at its end is averaged
 INCLUDE = re.compile(r'^\.(?:include|lib)\s+"([^"]+)"', re.MULTILINE | re.IGNORECASE)
 
 
@@ -41,7 +41,8 @@ def simulate(name, folder):
 
 
 def delivered(waves, source, start, stop):
-    """Charge a voltage source delivers into its positive node from start to stop, less its standing current."""
+    """Charge a voltage source delivers into its positive node from start to stop, less the current still flowing
+    at stop (its mean over the last SETTLING), times the window."""
     time = waves["time"]
     # ngspice counts a source's current from its positive node through the source.
     current = -waves[f"i({source})"]

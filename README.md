@@ -46,6 +46,8 @@ A design that uses the library loads these views:
 | Icarus Verilog | `verilog/NAME.v` of every cell, compiled with `-gspecify`, and an SDF file that OpenSTA writes |
 | Verilator | `verilog/NAME.v` of every cell; it skips the specify blocks |
 
+Each Liberty file holds at its own corner only, and no other temperature has been characterised. The slow file is no bound below 125 C. At the slow process and 1.08 V the arcs of slat_mux2_gdi_x1 that pass a weak level grow slower as the temperature falls, and at 25 C and -40 C they are slower than its slow file.
+
 The Liberty files carry the limits and attributes that these tools read from a kit's library. Each has `default_max_capacitance`, `default_max_transition`, `default_fanout_load` and `default_max_fanout` (8, as in the kit). Every output has a `max_capacitance` at the last load index of its tables, the tie's outputs included. Every cell has a `cell_footprint` of its function (both full adders share `fa`), and the tap and the fillers are `dont_use`. The characteriser checks these conventions on each file as it writes it, and fails the build on a fault. Since OpenROAD's repair may swap cells of one footprint, the block marks its instances dont_touch (doc/block.md).
 
 `tests/test_views.py` runs the views in each simulator and in OpenSTA, on a ripple chain of four `slat_fa_mirror_x1` in `tests/cases/views/`. OpenSTA writes the SDF at the datasheet's input slew and load (50 ps and 5 fF) and reports the chain's delay:

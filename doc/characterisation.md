@@ -11,7 +11,7 @@ The tables follow the convention that the `arcs` check of `signoff run` simulate
 - Every output carries the same load, as in the `arcs` check.
 - Every input and state of the other inputs (the side state) is one deck. Where the input moves an output, the deck gives a timing group with that side state as its `when`, and the cell also gets one timing group per input without `when`, whose entries are the greatest of its side states. The datasheets mark that group as side state "any".
 - Each deck is one ngspice process with `set num_threads=1`, in a run folder of its own under build/characterise/. It sweeps its 25 points in a `foreach` loop of the control section, with `alterparam` and `reset`. At each point it runs one transient for the rising input and one for the falling input, each from the DC operating point with the input at its first level, so that every edge starts from a settled state. Each edge's figures are taken over a window of 3 ns, or 6 ns for the GDI cells, from 0.5 ns before the ramp's centre. The decks run in a thread pool as wide as the machine.
-- Internal energy is the charge that the VDD source delivers over the edge's window, less its standing current, times VDD, less C_load x VDD^2 for each output that rises. Where two outputs switch together (the full adder's S and CO), each gets half. Input energy is written where the input moves no output (the multiplexer's unselected inputs).
+- Internal energy is the charge that the VDD source delivers over the edge's window, less the current still flowing at the window's end, times the window, times VDD, less C_load x VDD^2 for each output that rises. In slat_mux2_gdi_x1 that current is not leakage after an edge into a weak state (A0 fall, A1 rise, and S either way with !A0 & A1). The first restoring inverter conducts while m creeps towards its rail for microseconds, and neither the internal energy nor the leakage of the settled state holds that charge, so a power analysis from the Liberty files reads the multiplexer's power low. Where two outputs switch together (the full adder's S and CO), each gets half. Input energy is written where the input moves no output (the multiplexer's unselected inputs).
 - Pin capacitance is the charge that the input's source delivers, over VDD, at 50 ps and the lightest load. The cell's value is the greatest over its side states. Leakage is the DC power from VDD in each input state, and cell_leakage_power is their mean.
 - A measure that fails, a missing point or value, a value that is not finite, or an output that ends its window more than 2% of VDD from its rail stops the run with the cell, deck and point. No entry is ever interpolated or filled in.
 - Each Liberty file is checked as soon as it is written (`slat.liberty.conventions`). A missing default (`default_max_capacitance`, `default_max_transition`, `default_fanout_load`, `default_max_fanout`), an output without `max_capacitance` or with one past the last load index of its tables, a cell that drives nothing without `dont_use`, a cell without `cell_footprint` and a `when` on an arc or power group of a one-input cell each fail the run. An output without tables, such as the tie's, is judged by the last load index of the library's delay template.

@@ -31,7 +31,7 @@ Every figure below is given for each Liberty file. Each file was simulated by ng
 | slat_typ_1p20V_25C.lib | typ_1p20V_25C | 1 | 1.2 | 25 | mos_tt |
 | slat_slow_1p08V_125C.lib | slow_1p08V_125C | 1 | 1.08 | 125 | mos_ss |
 
-Both files were written by `python -m slat.characterise typ_1p20V_25C slow_1p08V_125C` on the netlists of `signoff extract`, from the inputs of commit 211ffa3. That is the last commit that changed the cell netlists, placement files, width records, technology files, leaf generator or characteriser.
+Both files were written by `python -m slat.characterise typ_1p20V_25C slow_1p08V_125C` on the netlists of `signoff extract`, from the inputs of commit 717f79c. That is the last commit that changed the cell netlists, placement files, width records, technology files, leaf generator or characteriser.
 
 ## Timing
 
@@ -48,7 +48,7 @@ Each pair of plots below gives the delay of one arc over every side state, from 
 
 ## Energy
 
-Energy per output transition at 50 ps and 5 fF, from the internal_power tables (rise_power and fall_power) of the Liberty files. It is what the supply delivers to the cell alone. The energy that charges the load is left out, and a power analysis adds it from the net's capacitance. A negative entry is charge that the cell returns to the supply over the transition.
+Energy per output transition at 50 ps and 5 fF, from the internal_power tables (rise_power and fall_power) of the Liberty files. It is what the supply delivers to the cell over the edge's window, less the current still flowing at its end (Characterisation, section Method). The energy that charges the load is left out, and a power analysis adds it from the net's capacitance. A negative entry is charge that the cell returns to the supply over the transition.
 
 | Output | Input | Side state | Energy rise, fall, typ_1p20V_25C (fJ) | Energy rise, fall, slow_1p08V_125C (fJ) |
 |---|---|---|---|---|

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from slat import bench
+from slat import bench, characterise
 from slat.netlist import NetlistError
 from slat.waveform import crossing, read_raw, swing, voltage, window_extremes, worst_delay
 
@@ -76,7 +76,7 @@ def gdi_run(tmp_path_factory):
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     osdi = sorted((kit / "osdi").glob("*.osdi"))
     assert osdi, f"no OSDI model under {kit}"
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi))
+    characterise.spiceinit(folder, os.environ["PDK_ROOT"])
     title, _, body = (ROOT / "benches" / "slat_fa_gdi_x1_transitions.sp").read_text().partition("\n")
     body = body.replace("\n.end\n", "\n")
     deck = (f"{title}\n.lib {kit}/models/cornerMOSlv.lib mos_tt\n.temp 25\n.param vdd={VDD}\n"

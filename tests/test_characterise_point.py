@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from slat import characterise
 from slat.waveform import crossing, read_raw, voltage
 
 ROOT = Path(__file__).parent.parent
@@ -29,7 +30,7 @@ def simulate(name, folder):
     pdk = os.environ["PDK_ROOT"]
     osdi = sorted((Path(pdk) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi").glob("*.osdi"))
     assert osdi, f"no OSDI model under {pdk}"
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi '{path}'\n" for path in osdi))
+    characterise.spiceinit(folder, pdk)
     text = (CASES / f"{name}.sp").read_text().replace("$PDK_ROOT", pdk).replace("$REPOSITORY", str(ROOT))
     for path in INCLUDE.findall(text):
         assert Path(path).is_file(), f"{name}.sp includes {path}, which does not exist; run make first"
